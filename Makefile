@@ -1,0 +1,59 @@
+# ------------------------------------------------------------------------------
+# Makefile  build, test and demo of the bhanose channel
+# ------------------------------------------------------------------------------
+PYTHON   ?= python3
+CONFIG   := signoff/bhanose.toml
+BUILD    := build
+IVERILOG ?= iverilog
+
+RTL      := rtl/controller.sv
+COSIM    := $(BUILD)/rtl/controller_cosim.vvp
+
+.PHONY: all rtl test pytest signoff demo corners clean
+
+all: rtl
+
+# ------------------------------------------------------------------------------
+# controller for d_cosim
+# ------------------------------------------------------------------------------
+rtl: $(COSIM)
+
+$(COSIM): $(RTL) benches/controller_cosim.sv
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ $^
+
+# ------------------------------------------------------------------------------
+# tests and sign-off
+# ------------------------------------------------------------------------------
+test: rtl
+	$(PYTHON) -m pytest -q tests
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+pytest: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# demo: the channel at typical, R0 = 10 kOhm, Rs/R0 = 4
+# ------------------------------------------------------------------------------
+demo: rtl
+	signoff sim $(CONFIG) channel --corner tt --at r0=10000 --at ratio=4 --out $(BUILD)/demo -j 1 \
+	  | grep -E 'coarse_code|baseline_code|rs_ratio|error_pct|power_mw'
+
+# ------------------------------------------------------------------------------
+# recorded sweeps, outside CI
+# ------------------------------------------------------------------------------
+corners: rtl
+	for bench in flatness loop_coarse loop_source loop_sink window; do \
+	  for corner in tt ss_cold ff_hot; do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --out $(BUILD)/corners/$$bench-$$corner -j 2 \
+	      > $(BUILD)/corners-$$bench-$$corner.log 2>&1 || true; \
+	  done; \
+	done
+
+clean:
+	rm -rf $(BUILD)

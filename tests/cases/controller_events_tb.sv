@@ -1,0 +1,242 @@
+// ------------------------------------------------------------------------------
+// controller_events_tb.sv  directed sequences and events of the controller
+// ------------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module controller_events_tb;
+
+  localparam int HALF   = 5000;
+  localparam int PERIOD = 2 * HALF;
+
+  // ----------------------------------------------------------------------------
+  // controller
+  // ----------------------------------------------------------------------------
+  logic        clk   = 1'b0;
+  logic        rst_n = 1'b1;
+  logic        cmp   = 1'b0;
+  logic        above = 1'b0;
+  logic        below = 1'b0;
+
+  logic [7:0]  coarse, source, sink;
+  logic        track, overrange;
+  logic [2:0]  state;
+  logic        sink_selected;
+  logic [7:0]  baseline_code;
+  logic        baseline_valid;
+  logic [19:0] baseline_sum;
+  logic [11:0] baseline_count;
+  logic        window_valid;
+  logic [1:0]  window_index;
+  logic [7:0]  window_coarse;
+  logic [19:0] window_sum;
+  logic [11:0] window_count;
+
+  controller dut (.*);
+
+  localparam logic [2:0] RESET         = 3'd0;
+  localparam logic [2:0] COARSE_SEARCH = 3'd1;
+  localparam logic [2:0] DITHER        = 3'd2;
+  localparam logic [2:0] HOLD          = 3'd3;
+  localparam logic [2:0] FINE_SEARCH   = 3'd4;
+  localparam logic [2:0] TRACK         = 3'd5;
+
+  // ----------------------------------------------------------------------------
+  // clock and plant
+  // ----------------------------------------------------------------------------
+  always #(HALF) clk = ~clk;
+
+  // Ideal plant, 7 mV hysteresis on cmp. Inputs settle 2 us after each rising
+  // edge. force_above and force_below override the window for one sample.
+  real x0    = 100.6;
+  real ratio = 1.0;
+  real vs    = 0.0;
+  bit  force_above = 1'b0;
+  bit  force_below = 1'b0;
+
+  always @(posedge clk) begin
+    #(2000);
+    vs = 0.7 * ratio * (coarse + 3.0 * source - 0.75 * sink) / x0;
+    if (vs > 0.7035) cmp = 1'b1;
+    else if (vs < 0.6965) cmp = 1'b0;
+    above = (vs > 0.72) || force_above;
+    below = (vs < 0.68) || force_below;
+  end
+
+  // ----------------------------------------------------------------------------
+  // checks
+  // ----------------------------------------------------------------------------
+  int failures = 0;
+  int checks   = 0;
+
+  task automatic check(input string name, input bit ok);
+    checks = checks + 1;
+    if (!ok) begin
+      failures = failures + 1;
+      $display("events FAIL %s at %0d us", name, $time / 1000);
+    end
+  endtask
+
+  // Rising edges fall at odd multiples of HALF. Codes and track move only
+  // there, or at once when rst_n falls.
+  always @(coarse, source, sink, track)
+    if (rst_n && $time > 0 && $time % PERIOD != HALF)
+      check("codes change only on the rising edge", 1'b0);
+
+  // A search runs with track low
+  always @(negedge clk)
+    if (state == COARSE_SEARCH || state == FINE_SEARCH)
+      check("track low while searching", track == 1'b0);
+
+  task automatic clocks(input int count);
+    repeat (count) @(posedge clk);
+    #(1000);
+  endtask
+
+  task automatic wait_state(input logic [2:0] wanted, input int limit, input string name);
+    int waited = 0;
+    while (state != wanted && waited < limit) begin
+      clocks(1);
+      waited = waited + 1;
+    end
+    check(name, state == wanted);
+  endtask
+
+  task automatic wait_window(input int limit, input string name);
+    int waited = 0;
+    while (!window_valid && waited < limit) begin
+      clocks(1);
+      waited = waited + 1;
+    end
+    check(name, window_valid == 1'b1);
+  endtask
+
+  task automatic restart(input real baseline);
+    x0    = baseline;
+    ratio = 1.0;
+    @(negedge clk);
+    #(1000) rst_n = 1'b0;
+    clocks(2);
+    @(negedge clk);
+    #(1000) rst_n = 1'b1;
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // sequences
+  // ----------------------------------------------------------------------------
+  initial begin
+    real mean;
+
+    // reset, settling and the coarse search
+    restart(100.6);
+    clocks(3);
+    check("coarse code held through the settling count", coarse == 8'h00 && state == RESET);
+    clocks(1);
+    check("MSB set after four settling clocks", coarse == 8'h80 && state == COARSE_SEARCH);
+    clocks(15);
+    check("coarse search still running before its last decision", state == COARSE_SEARCH);
+    clocks(1);
+    check("coarse search takes 16 clocks", state == DITHER && coarse == 8'd100 && track == 1'b1);
+
+    // baseline dither
+    while (state == DITHER) begin
+      check("dither stays within two codes", coarse >= 8'd98 && coarse <= 8'd102);
+      clocks(1);
+    end
+    check("dither ends in hold", state == HOLD);
+    check("held code is the search result", baseline_code == 8'd100 && coarse == 8'd100);
+    check("baseline latched on leaving the dither", baseline_valid == 1'b1 && baseline_count != 0);
+    mean = real'(baseline_sum) / baseline_count;
+    check("baseline mean within half a code", mean > 100.1 && mean < 101.1);
+    clocks(10);
+    check("hold keeps the fine DACs off", state == HOLD && source == 0 && sink == 0 && track == 1'b1);
+
+    // Rs rises: sink search and three windows
+    ratio = 2.0;
+    clocks(2);
+    check("window exit in hold starts a fine search", state == FINE_SEARCH && track == 1'b0 && sink_selected);
+    wait_state(TRACK, 40, "sink search ends in track");
+    check("sink code within one LSB of 66.3", sink >= 8'd65 && sink <= 8'd68);
+    for (int w = 0; w < 3; w++) begin
+      wait_window(40, "window latched");
+      check("window index in order", window_index == w);
+      check("window coarse at C + index", window_coarse == 8'd100 + w);
+      mean = real'(window_sum) / window_count;
+      check("window mean within 1.5 LSB of (C' - x0 / 2) / 0.75",
+            mean > (100 + w - 50.3) / 0.75 - 1.5 && mean < (100 + w - 50.3) / 0.75 + 1.5);
+      clocks(1);
+    end
+    wait_window(40, "windows repeat after the third");
+    check("repeat starts at window 0", window_index == 0 && window_coarse == 8'd100);
+    check("no overrange at Rs/R0 = 2", overrange == 1'b0);
+
+    // one sample outside the window is ignored, two start a search
+    wait (state == TRACK && dut.wait_q == 0 && clk == 1'b1);
+    @(posedge clk);
+    force_above = 1'b1;
+    @(posedge clk);
+    #(1000) force_above = 1'b0;
+    clocks(4);
+    check("one sample above is ignored", state == TRACK);
+    wait (state == TRACK && dut.wait_q == 0 && clk == 1'b1);
+    @(posedge clk);
+    force_above = 1'b1;
+    @(posedge clk);
+    @(posedge clk);
+    #(1000) force_above = 1'b0;
+    check("two samples above start a fine search", state == FINE_SEARCH && sink_selected && track == 1'b0);
+    wait_state(TRACK, 40, "search again ends in track");
+    check("search again keeps the sink DAC", sink_selected && sink >= 8'd65 && sink <= 8'd68);
+
+    // Rs back to R0: the sink code falls to zero and is released
+    ratio = 1.0;
+    wait_state(HOLD, 80, "fine code at zero returns to hold");
+    check("release clears the fine DACs", source == 0 && sink == 0 && coarse == 8'd100 && track == 1'b1);
+    clocks(10);
+    check("hold stays inside the window", state == HOLD);
+
+    // Rs far below the source range: overrange without a wrap
+    ratio = 0.1;
+    wait_state(TRACK, 40, "source search ends in track");
+    check("source DAC selected", !sink_selected);
+    clocks(4);
+    for (int i = 0; i < 20; i++) begin
+      check("source code stays at 255", source == 8'hff);
+      clocks(1);
+    end
+    check("overrange raised at the source full scale", overrange == 1'b1);
+
+    // reset in the middle: codes to zero at once, search again on release
+    clocks(20);
+    check("no search again at the source full scale", state == TRACK && source == 8'hff);
+    @(negedge clk);
+    #(1000) rst_n = 1'b0;
+    #(10);
+    check("reset clears codes and track at once",
+          coarse == 0 && source == 0 && sink == 0 && track == 1'b0 && overrange == 1'b0);
+    clocks(2);
+    check("reset holds the codes at zero", coarse == 0 && source == 0 && sink == 0);
+    ratio = 1.0;
+    @(negedge clk);
+    #(1000) rst_n = 1'b1;
+    clocks(4);
+    check("search restarts after reset", state == COARSE_SEARCH && coarse == 8'h80);
+    wait_state(HOLD, 60, "second baseline reaches hold");
+    check("second baseline lands on the same code", baseline_code == 8'd100);
+
+    // coarse search at the top rail
+    restart(300.0);
+    wait_state(HOLD, 40, "coarse search at full scale ends in hold");
+    check("coarse full scale raises overrange", overrange == 1'b1 && coarse == 8'hff);
+    clocks(20);
+    check("no fine search without a baseline", state == HOLD && source == 0 && sink == 0);
+
+    // coarse search at the bottom rail
+    restart(0.5);
+    wait_state(HOLD, 40, "coarse search at zero ends in hold");
+    check("coarse zero raises overrange", overrange == 1'b1 && coarse == 8'h00);
+
+    $display("events checks=%0d failures=%0d", checks, failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,120 @@
+* channel.sp  whole channel from a supply ramp, with its controller
+* ------------------------------------------------------------------------------
+* channel.sp  whole channel from a supply ramp, with its controller
+* ------------------------------------------------------------------------------
+* The runner bhanose/channel.py puts the corner header, the cells and the
+* levels above them in front of this body, and sets r0 and ratio.
+
+.param r0=10000 ratio=4
+.param iref={16*0.7/(144*r0)}
+.param tramp=10u trst=32u tstep=560u tresp=20u tstop=1250u
+.param thold0=490u thold1=550u
+
+* ------------------------------------------------------------------------------
+* supply and references
+* ------------------------------------------------------------------------------
+vsupply vdd_src 0 pwl(0 0 {tramp} {vdd})
+rsupply vdd_src vdd 0.5
+csupply vdd 0 100n
+
+* reference current, drawn out of the pin, ramped with the supply
+iref iref 0 pwl(0 0 {tramp} {iref})
+riref iref 0 100meg
+
+* reference voltages: bench buffers behind 1 kOhm, pin and board capacitance
+vref_src vref_src 0 pwl(0 0 {tramp} 0.70)
+vhi_src vhi_src 0 pwl(0 0 {tramp} 0.72)
+vlo_src vlo_src 0 pwl(0 0 {tramp} 0.68)
+rref vref_src vref 1k
+rhi vhi_src vhi 1k
+rlo vlo_src vlo 1k
+cref vref 0 10p
+chi vhi 0 10p
+clo vlo 0 10p
+
+* ------------------------------------------------------------------------------
+* sensor: Rs with 2 pF, stepped from R0 to ratio * R0 after the baseline
+* ------------------------------------------------------------------------------
+vrs rs_ohm 0 pwl(0 {r0} {tstep} {r0} {tstep+tresp} {ratio*r0})
+bsensor vs 0 i=v(vs)/v(rs_ohm)
+csensor vs 0 2p
+
+* ------------------------------------------------------------------------------
+* channel
+* ------------------------------------------------------------------------------
+xchannel vdd 0 iref vref vhi vlo vs
++ coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7
++ source0 source1 source2 source3 source4 source5 source6 source7
++ sink0 sink1 sink2 sink3 sink4 sink5 sink6 sink7
++ track cmp above below channel
+
+* ------------------------------------------------------------------------------
+* controller in Icarus through d_cosim
+* ------------------------------------------------------------------------------
+* clock and reset from the bench, behind 1 kOhm
+vclk clk_src 0 pulse(0 {vdd} 5u 3n 3n 4.997u 10u)
+vrst rst_src 0 pwl(0 0 {trst} 0 {trst+3n} {vdd})
+rclk clk_src clk 1k
+rrst rst_src rst_n 1k
+cclk clk 0 10f
+crst rst_n 0 10f
+
+* comparator outputs into the controller's input pins
+ccmp cmp 0 5f
+cabove above 0 5f
+cbelow below 0 5f
+
+* A single threshold keeps an input from ever reading as unknown.
+acontrol_in [clk rst_n cmp above below] [clk_d rst_d cmp_d above_d below_d] logic_in
+.model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
+
+acontrol [clk_d rst_d cmp_d above_d below_d]
++ [coarse7_d coarse6_d coarse5_d coarse4_d coarse3_d coarse2_d coarse1_d coarse0_d
++  source7_d source6_d source5_d source4_d source3_d source2_d source1_d source0_d
++  sink7_d sink6_d sink5_d sink4_d sink3_d sink2_d sink1_d sink0_d track_d overrange_d] controller
+.model controller d_cosim(simulation="ivlng" sim_args=["controller.vvp"])
+
+acontrol_out [coarse7_d coarse6_d coarse5_d coarse4_d coarse3_d coarse2_d coarse1_d coarse0_d
++  source7_d source6_d source5_d source4_d source3_d source2_d source1_d source0_d
++  sink7_d sink6_d sink5_d sink4_d sink3_d sink2_d sink1_d sink0_d track_d overrange_d]
++ [coarse7_o coarse6_o coarse5_o coarse4_o coarse3_o coarse2_o coarse1_o coarse0_o
++  source7_o source6_o source5_o source4_o source3_o source2_o source1_o source0_o
++  sink7_o sink6_o sink5_o sink4_o sink3_o sink2_o sink1_o sink0_o track_o overrange] logic_out
+.model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=3n t_fall=3n)
+coverrange overrange 0 5f
+* controller outputs reach the channel's kit buffers through 200 Ohm
+rcoarse0 coarse0_o coarse0 200
+rcoarse1 coarse1_o coarse1 200
+rcoarse2 coarse2_o coarse2 200
+rcoarse3 coarse3_o coarse3 200
+rcoarse4 coarse4_o coarse4 200
+rcoarse5 coarse5_o coarse5 200
+rcoarse6 coarse6_o coarse6 200
+rcoarse7 coarse7_o coarse7 200
+rsource0 source0_o source0 200
+rsource1 source1_o source1 200
+rsource2 source2_o source2 200
+rsource3 source3_o source3 200
+rsource4 source4_o source4 200
+rsource5 source5_o source5 200
+rsource6 source6_o source6 200
+rsource7 source7_o source7 200
+rsink0 sink0_o sink0 200
+rsink1 sink1_o sink1 200
+rsink2 sink2_o sink2 200
+rsink3 sink3_o sink3 200
+rsink4 sink4_o sink4 200
+rsink5 sink5_o sink5 200
+rsink6 sink6_o sink6 200
+rsink7 sink7_o sink7 200
+rtrack track_o track 200
+
+* ------------------------------------------------------------------------------
+* run
+* ------------------------------------------------------------------------------
+.save v(vs) v(rs_ohm) i(vsupply) v(track) v(cmp) v(above) v(below)
+.tran 20n {tstop}
+.meas tran supply_current avg i(vsupply) from={thold0} to={thold1}
+.meas tran sensor_current avg par('v(vs)/v(rs_ohm)') from={thold0} to={thold1}
+.meas tran vs_hold avg v(vs) from={thold0} to={thold1}
+.end

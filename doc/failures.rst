@@ -1,0 +1,80 @@
+================================
+bhanose design failures
+================================
+
+Each design failure met while building the channel is kept here with its cause
+and its fix.
+
+1 Controller
+============
+
+1.1 Endless fine search at full scale
+-------------------------------------
+
+With the source DAC at code 255 and VS still below the window, the two-sample
+exit rule started a new fine search every 24 clocks, and each search pulled the
+code from 255 back to 128. The exit rule now only raises overrange when the fine
+code is at full scale and must rise, and a release at code 0 takes priority over
+the exit rule.
+
+1.2 Records hidden behind simulator progress
+--------------------------------------------
+
+ngspice prints its transient progress on standard output without a newline, so a
+controller record could follow that text on the same line and be missed. The
+reduction now finds a record anywhere in a line and reads it to the end of the
+line. A recorded log in the tests covers this.
+
+2 Bias splitter
+===============
+
+2.1 Output mirrors near triode at 100 kOhm, ff_hot
+--------------------------------------------------
+
+The lv NMOS threshold is so low at ff_hot that the input diode sits at 40 to
+60 mV, near triode. A replica-diode cascode bias left the output mirrors 10 to
+20 mV off the diode's drain voltage, which gave 25 % of coarse error at 100 kOhm
+ff_hot and 0.4 to 1 % at typical. An amplifier now forces the coarse mirror's
+drain to the diode's drain.
+
+2.2 Weak drain-forcing amplifier
+--------------------------------
+
+A single five-transistor stage could not swing over the cascode gate range and
+had 3 to 5 mV of systematic offset (0.1 to 0.4 % of ratio error). It is now two
+stages, the second at the load's current density, with denser output cascodes
+so that the gate line stays off the floor.
+
+2.3 Amplifier offset from short loads
+-------------------------------------
+
+Loads of L = 0.3 um gave about 5 mV of offset sigma, so the sink-to-coarse ratio
+had 0.69 % sigma at 100 kOhm. The loads are now stacked devices of 260 um2, which
+brought it to 0.21 %.
+
+2.4 Bias outputs through a helper line
+--------------------------------------
+
+Bias outputs taken from an NMOS helper line suffered drain-induced barrier
+lowering between its diode and its copies, +17 to +125 % of error from 10 to
+100 kOhm. They now come straight off the PMOS input line, cascoded.
+
+2.5 Leakage of a wide cascode
+-----------------------------
+
+A 9440 um PMOS cascode feeding the NMOS diode, with its drain at 40 mV, leaked
+about 2 % of the diode current at 100 kOhm ff_hot through gate-induced drain
+leakage. The cascodes are now four times denser, with a bias diode 20 rather
+than 30 times denser, and the error is -0.25 %.
+
+3 Hysteresis comparator
+=======================
+
+3.1 Hysteresis of wide weak-inversion loads
+-------------------------------------------
+
+With wide loads in weak inversion the hysteresis came out far below the simple
+estimate (0.4 mV for a 10/9 ratio), rose strongly as IREF fell, and collapsed to
+0.8 mV at 100 kOhm ff_hot, where the diodes neared triode. The loads are now
+denser (1 um by 1 um) with a 42/32 ratio set by simulation. The hysteresis still
+spans 4.0 to 9.7 mV across IREF and corners.

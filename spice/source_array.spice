@@ -1,0 +1,53 @@
+* ------------------------------------------------------------------------------
+* source_array.spice  fine PMOS source array, three coarse units a step
+* ------------------------------------------------------------------------------
+.subckt source_array vdd vss gate vr vs b0 b1 b2 b3 b4 b5 b6 b7 bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7
+
+* reference, 48 units of 3 Iu
+* 30 um2 a unit; W/L of 11 at three times the coarse current
+xref  dref gate vdd vdd sg13_lv_pmos w=18u l=1.65u ng=2 m=48
+* replica of the unit switch, always on, so VR sees the drop of the units
+xrsw  vr   vss  dref vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=48
+
+* binary units
+xu0   d0   gate vdd vdd sg13_lv_pmos w=18u l=1.65u ng=2 m=1
+xu1   d1   gate vdd vdd sg13_lv_pmos w=18u l=1.65u ng=2 m=2
+xu2   d2   gate vdd vdd sg13_lv_pmos w=18u l=1.65u ng=2 m=4
+xu3   d3   gate vdd vdd sg13_lv_pmos w=18u l=1.65u ng=2 m=8
+xu4   d4   gate vdd vdd sg13_lv_pmos w=18u l=1.65u ng=2 m=16
+xu5   d5   gate vdd vdd sg13_lv_pmos w=18u l=1.65u ng=2 m=32
+xu6   d6   gate vdd vdd sg13_lv_pmos w=18u l=1.65u ng=2 m=64
+xu7   d7   gate vdd vdd sg13_lv_pmos w=18u l=1.65u ng=2 m=128
+
+* steering pairs
+* 6/0.13 per unit, three coarse switches for three times the current
+xon0  vs   bn0  d0  vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
+xoff0 vss  b0  d0  vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
+xon1  vs   bn1  d1  vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=2
+xoff1 vss  b1  d1  vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=2
+xon2  vs   bn2  d2  vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=4
+xoff2 vss  b2  d2  vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=4
+xon3  vs   bn3  d3  vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=8
+xoff3 vss  b3  d3  vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=8
+xon4  vs   bn4  d4  vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=16
+xoff4 vss  b4  d4  vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=16
+xon5  vs   bn5  d5  vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=32
+xoff5 vss  b5  d5  vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=32
+xon6  vs   bn6  d6  vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=64
+xoff6 vss  b6  d6  vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=64
+xon7  vs   bn7  d7  vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=128
+xoff7 vss  b7  d7  vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=128
+
+* wire loads
+cgate gate vss 0.5p
+cref  dref vss 10f
+cd0   d0   vss 5f
+cd1   d1   vss 5f
+cd2   d2   vss 5f
+cd3   d3   vss 5f
+cd4   d4   vss 10f
+cd5   d5   vss 10f
+cd6   d6   vss 10f
+cd7   d7   vss 10f
+
+.ends source_array

@@ -5,6 +5,10 @@
 * The runner bhanose/channel.py puts the corner header, the cells and the
 * levels above them in front of this body, and sets r0 and ratio.
 
+* The result is a code, and the whole channel at reltol = 1e-4 takes five
+* times as long as at 1e-3, so this run alone is loosened.
+.option reltol=1e-3
+
 .param r0=10000 ratio=4
 .param iref={16*0.7/(144*r0)}
 .param tramp=10u trst=32u tstep=560u tresp=20u tstop=1250u
@@ -112,9 +116,30 @@ rtrack track_o track 200
 * ------------------------------------------------------------------------------
 * run
 * ------------------------------------------------------------------------------
-.save v(vs) v(rs_ohm) i(vsupply) v(track) v(cmp) v(above) v(below)
-.tran 20n {tstop}
-.meas tran supply_current avg i(vsupply) from={thold0} to={thold1}
-.meas tran sensor_current avg par('v(vs)/v(rs_ohm)') from={thold0} to={thold1}
-.meas tran vs_hold avg v(vs) from={thold0} to={thold1}
+.csparam tstop_s={tstop}
+.csparam thold0_s={thold0}
+.csparam thold1_s={thold1}
+
+.control
+save v(vdd) v(vs) v(rs_ohm) i(vsupply) v(track) v(cmp) v(above) v(below)
+save v(coarse0) v(coarse1) v(coarse2) v(coarse3) v(coarse4) v(coarse5) v(coarse6) v(coarse7)
+save v(source0) v(source1) v(source2) v(source3) v(source4) v(source5) v(source6) v(source7)
+save v(sink0) v(sink1) v(sink2) v(sink3) v(sink4) v(sink5) v(sink6) v(sink7)
+tran 20n $&tstop_s
+
+* supply and sensor currents over the hold interval
+let sensor_i = v(vs) / v(rs_ohm)
+meas tran supply_current avg i(vsupply) from=$&thold0_s to=$&thold1_s
+meas tran sensor_current avg sensor_i from=$&thold0_s to=$&thold1_s
+meas tran vs_hold avg v(vs) from=$&thold0_s to=$&thold1_s
+
+* codes and VS for the datasheet's transient figure
+let half = 0.5 * v(vdd)
+let coarse_code = (v(coarse0) gt half) + 2 * (v(coarse1) gt half) + 4 * (v(coarse2) gt half) + 8 * (v(coarse3) gt half) + 16 * (v(coarse4) gt half) + 32 * (v(coarse5) gt half) + 64 * (v(coarse6) gt half) + 128 * (v(coarse7) gt half)
+let source_code = (v(source0) gt half) + 2 * (v(source1) gt half) + 4 * (v(source2) gt half) + 8 * (v(source3) gt half) + 16 * (v(source4) gt half) + 32 * (v(source5) gt half) + 64 * (v(source6) gt half) + 128 * (v(source7) gt half)
+let sink_code = (v(sink0) gt half) + 2 * (v(sink1) gt half) + 4 * (v(sink2) gt half) + 8 * (v(sink3) gt half) + 16 * (v(sink4) gt half) + 32 * (v(sink5) gt half) + 64 * (v(sink6) gt half) + 128 * (v(sink7) gt half)
+set wr_singlescale
+set wr_vecnames
+wrdata channel_wave.txt v(vs) coarse_code source_code sink_code v(track)
+.endc
 .end

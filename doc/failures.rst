@@ -78,3 +78,73 @@ estimate (0.4 mV for a 10/9 ratio), rose strongly as IREF fell, and collapsed to
 0.8 mV at 100 kOhm ff_hot, where the diodes neared triode. The loads are now
 denser (1 um by 1 um) with a 42/32 ratio set by simulation. The hysteresis still
 spans 4.0 to 9.7 mV across IREF and corners.
+
+4 Current DACs and regulating loops
+===================================
+
+4.1 Dead operating points with track high
+-----------------------------------------
+
+With track high and ideal reference currents, the loop benches solved to a dead
+state (VS near 0 V with vr driven to -4.4 V) or to VS near VDD. The references
+are now kit-transistor mirrors that cannot pass a rail, VS is held at 0.70 V for
+the operating point only by a 1e8 H inductor, and each op-amp output has a weak
+pull-down that turns the DAC on when VS starts at 0 V.
+
+4.2 Cascode stand-in in triode
+------------------------------
+
+The first cascode stand-in for the splitter left its input cascode in triode,
+which made the coarse reference 23 % high (VS at 0.86 V). A diode on top of the
+input branch now sets the cascodes.
+
+4.3 PMOS cascode above 0.7 V at 1.08 V
+--------------------------------------
+
+A cascoded PMOS stand-in for the sink reference does not fit above 0.7 V at
+1.08 V, and the sink reference was 27 % low at ss_cold. The bench now uses a
+plain PMOS mirror with L = 2 um.
+
+4.4 Sink loop margin from replica-switch capacitance
+----------------------------------------------------
+
+The sink loop had 36 degrees at 100 kOhm and Rs/R0 = 4 at typical. The 4/0.5
+replica switch put about 1.3 pF on vr, which strengthened the sensor path. The
+switches are now 1/0.5 and the output mirror ratio is 1/16, which gives 68.5
+degrees.
+
+4.5 Longer sink stacks
+----------------------
+
+Longer stacks of sink unit segments raise the gate line but lose margin through
+their junction-capacitance ladder (16 segments gave 42.7 against 54.1 degrees at
+the same point). Eight segments are kept, which leaves the sink loop without
+gain at 100 kOhm ff_hot (section 5 of the datasheet lists it as open).
+
+4.6 Coarse margin at 1 kOhm, ff_hot
+-----------------------------------
+
+Once the references were nominal, the coarse loop fell to 56 degrees at 1 kOhm
+ff_hot. The output mirror ratio of the coarse op-amp is now 1/6.
+
+4.7 Phase unwrapping slip
+-------------------------
+
+Continuous phase unwrapping slipped by a turn and gave -293.6 degrees at one
+point. The margin is now taken from the principal phase at the crossover.
+
+4.8 Closed-loop step stalls in the DAC benches
+----------------------------------------------
+
+The closed-loop small-step transient stalls at its first time step (timestep
+too small) at some points of the DAC loop benches, and a stalled run loses its
+margin too. The step is left off in those benches and runs only in the textbook
+case. This stays open.
+
+4.9 Systematic op-amp offset
+----------------------------
+
+The first stage has 16 mV of systematic offset at 10 kOhm typical, from the kit
+NMOS's Early voltage of 1 to 2 V and the short PMOS mirrors, and about 51 mV at
+100 kOhm ff_hot, where gate-line leakage is a large share of the first-stage
+output current. It is estimated as a 0.08 to 0.18 % gain error. This stays open.

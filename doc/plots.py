@@ -1,0 +1,112 @@
+# ------------------------------------------------------------------------------
+# plots.py  datasheet figures from schematic bench runs
+# ------------------------------------------------------------------------------
+"""Run three benches at typical through signoff and draw the datasheet's figures.
+
+    python3 doc/plots.py            writes doc/figures/*.png
+
+Every figure comes from the schematic. The runs are left in build/plots/.
+"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build" / "plots"
+FIGURES = ROOT / "doc" / "figures"
+CONFIG = "signoff/bhanose.toml"
+
+
+def simulate(bench, *conditions):
+    folder = RUNS / bench
+    command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--out", str(folder), "-j", "1"]
+    for condition in conditions:
+        command += ["--at", condition]
+    subprocess.run(command, cwd=ROOT, check=True)
+    return folder
+
+
+def table(folder, name):
+    found = sorted(folder.glob(f"spec/*/*/{name}"))
+    if len(found) != 1:
+        raise SystemExit(f"plots: expected one {name} under {folder}, found {len(found)}")
+    rows = [[float(word) for word in line.split()] for line in found[0].read_text().split("\n")[1:] if line.strip()]
+    if not rows:
+        raise SystemExit(f"plots: {found[0]} holds no data")
+    return list(zip(*rows))
+
+
+def figure(name):
+    FIGURES.mkdir(parents=True, exist_ok=True)
+    plt.tight_layout()
+    plt.savefig(FIGURES / name, dpi=90)
+    plt.close()
+
+
+# ------------------------------------------------------------------------------
+# channel transient
+# ------------------------------------------------------------------------------
+def channel():
+    columns = table(simulate("channel", "r0=10000", "ratio=4"), "channel_wave.txt")
+    time = [value * 1e6 for value in columns[0]]
+    vs, coarse, source, sink, track = columns[1:6]
+    fig, axes = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
+    axes[0].plot(time, vs)
+    axes[0].set_ylabel("VS (V)")
+    axes[0].set_ylim(0.6, 0.8)
+    axes[1].plot(time, coarse, label="coarse")
+    axes[1].plot(time, source, label="source")
+    axes[1].plot(time, sink, label="sink")
+    axes[1].set_ylabel("code")
+    axes[1].legend(loc="center left")
+    axes[2].plot(time, track)
+    axes[2].set_ylabel("track (V)")
+    axes[2].set_xlabel("time (us)")
+    axes[0].set_title("Channel at tt, R0 = 10 kOhm, Rs/R0 = 1 to 4 (schematic)")
+    figure("channel_transient.png")
+
+
+# ------------------------------------------------------------------------------
+# full-scale current against VS
+# ------------------------------------------------------------------------------
+def flatness():
+    columns = table(simulate("flatness", "r0=10000"), "flatness_dc.txt")
+    vs = columns[0]
+    fig, axis = plt.subplots(figsize=(6, 4))
+    for index, label in ((1, "coarse"), (2, "source"), (3, "sink")):
+        current = columns[index]
+        middle = current[len(current) // 2]
+        axis.plot(vs, [100 * (value / middle - 1) for value in current], label=label)
+    axis.set_xlabel("VS (V)")
+    axis.set_ylabel("full-scale change (%)")
+    axis.set_title("DAC full scale against VS, tt, R0 = 10 kOhm (schematic)")
+    axis.legend()
+    figure("dac_flatness.png")
+
+
+# ------------------------------------------------------------------------------
+# coarse loop return ratio
+# ------------------------------------------------------------------------------
+def loop():
+    columns = table(simulate("loop_coarse", "r0=10000", "ratio=4"), "loop_ac.txt")
+    frequency, gain, phase = columns[0], columns[1], columns[2]
+    fig, axes = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    axes[0].semilogx(frequency, gain)
+    axes[0].axhline(0, color="grey", linewidth=0.5)
+    axes[0].set_ylabel("|T| (dB)")
+    axes[1].semilogx(frequency, phase)
+    axes[1].set_ylabel("phase of T (deg)")
+    axes[1].set_xlabel("frequency (Hz)")
+    axes[0].set_title("Coarse loop return ratio, tt, R0 = 10 kOhm, Rs/R0 = 4 (schematic)")
+    figure("loop_coarse.png")
+
+
+if __name__ == "__main__":
+    for step in sys.argv[1:] or ["channel", "flatness", "loop"]:
+        globals()[step]()

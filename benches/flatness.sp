@@ -135,6 +135,9 @@ let fs_shift_pct     = 100 * (vecmax(ic) - vecmin(ic)) / ic_mid
 let source_shift_pct = 100 * (vecmax(is) - vecmin(is)) / is_mid
 let sink_shift_pct   = 100 * (vecmax(ik) - vecmin(ik)) / ik_mid
 print fs_shift_pct
+set wr_singlescale
+set wr_vecnames
+wrdata flatness_dc.txt ic is ik
 print source_shift_pct
 print sink_shift_pct
 

@@ -68,6 +68,11 @@ if $loop_ok = 1
   print dc_gain_db
   print pm_deg
   print ugf_hz
+  * return ratio for the datasheet's figure
+  let loop_phase_deg = ph(loop_t) * 180 / pi
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop_ac.txt loop_db loop_phase_deg
 
   let loop_do_tran = @vloop_f[dc]
   if loop_do_tran > 0.5

@@ -152,4 +152,151 @@ DAC, and one that reaches 255 and must rise stays at 255 and raises overrange.
 5 Electrical characteristics
 ============================
 
-CHARACTERISTICS
+All figures in this section come from the schematic, with junction areas from
+the kit's device models and estimated wire loads, since no block is drawn yet.
+Each table names the run that made it. The corners are tt (1.2 V, 25 C),
+ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 85 C).
+
+5.1 Channel
+-----------
+
+The table below gives the whole channel on transistors, with the controller in
+Icarus through d_cosim, from a supply ramp with reset held. It comes from
+`signoff sim signoff/bhanose.toml channel` at each corner with R0 = 10 kOhm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Rs/R0
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Rs/R0 error
+     - 0.25
+     - 0.09 %
+     - 0.00 %
+     - 0.09 %
+     - at most 3 % at tt, 5 % at every corner
+   * - Rs/R0 error
+     - 4
+     - 1.04 %
+     - 0.69 %
+     - 2.49 %
+     - at most 3 % at tt, 5 % at every corner
+   * - supply power less the sensor current
+     - 4
+     - 0.92 mW
+     - 0.71 mW
+     - 1.03 mW
+     - at most 1.7 mW at tt
+   * - coarse code of R0
+     - 
+     - 145
+     - 147
+     - 143
+     - 
+
+Power is VDD times the supply current less the sensor current, averaged over 60 us
+of the hold before the response. The figure below shows the run at typical with
+Rs stepped from R0 to 4 R0 at 560 us.
+
+.. image:: figures/channel_transient.png
+
+5.2 Current DACs and loops
+--------------------------
+
+The coarse DAC's full-scale current is flat against VS because its reference
+drain follows VS. The table below gives the full-scale change over VS of 0.65
+to 0.75 V, worst over R0 of 1, 10 and 100 kOhm, from the flatness bench in the
+whole run `signoff run signoff/bhanose.toml`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - DAC
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - coarse
+     - 0.020 %
+     - 0.025 %
+     - 0.014 %
+     - at most 0.5 %
+   * - source
+     - 0.023 %
+     - 0.027 %
+     - 0.017 %
+     - none
+   * - sink
+     - 0.55 %
+     - 0.94 %
+     - 0.36 %
+     - none
+
+The sink figures are raised by the plain PMOS mirror of the bench that feeds the
+sink reference, whose Early voltage is about 10 V.
+
+.. image:: figures/dac_flatness.png
+
+Each regulating loop is broken at its op-amp's first-stage output and measured
+by Tian's two injections, with the whole DAC load, VS with its 5 pF of MIM, the
+sensor with 2 pF and the other two DACs at their codes. The table below gives
+the smallest phase margin over R0 of 1, 10 and 100 kOhm and Rs/R0 of 0.25 and
+4, from the loop benches in the same run. The limit is 55 degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - tt
+     - ss_cold
+     - ff_hot
+   * - coarse
+     - 66.7 deg
+     - 70.1 deg
+     - 64.3 deg
+   * - source
+     - 63.9 deg
+     - 67.7 deg
+     - 66.2 deg
+   * - sink
+     - 68.5 deg
+     - 58.6 deg
+     - 75.3 deg at 1 and 10 kOhm, no gain at 100 kOhm
+
+At 100 kOhm and ff_hot the sink gate line sits at 0.071 V, below the 0.13 V
+floor of its op-amp's first stage, so that loop has no gain there. The coarse
+loop crosses over near 1.4 MHz at 1 kOhm, 0.3 MHz at 10 kOhm and 50 kHz at
+100 kOhm at typical, with 64 to 77 dB of DC loop gain.
+
+.. image:: figures/loop_coarse.png
+
+5.3 Detectors
+-------------
+
+The window thresholds sit 20.4 to 21.5 mV above 0.70 V and 20.4 to 21.4 mV
+below it over 20 mismatch samples at typical (window bench, same run), against
+the stretch goal of 20 +/- 6 mV. The hysteresis comparator's window is 7.7 mV at
+10 kOhm and typical, and spans 4.0 to 9.7 mV over R0 of 1 to 100 kOhm and the
+three corners (comparator bench, `signoff sim` at each corner).
+
+6 Open items
+============
+
+The items below are not met or not built yet. They are listed with their
+reasons in signoff/pending.
+
+- The sink loop at 100 kOhm and ff_hot (section 5.2).
+- The coarse layout, so the corner error is judged on the schematic and not yet
+  on the extracted coarse DAC.
+- The real-number model and its agreement with the transistors.
+- The controller's bench around the model and its OpenROAD flow.
+- The settling count after reset, which must be set from a start-up at
+  100 kOhm and ss_cold, where the sink gate line takes 4.2 ms to settle in the
+  flatness bench.
+- The splitter's bias outputs track IREF within -0.4 to -2.6 %, and +8.2 % at
+  100 kOhm and ff_hot; its sink-to-coarse ratio has 0.21 % sigma at 100 kOhm,
+  above the 0.10 % given to each output by the mismatch budget.

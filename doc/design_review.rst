@@ -1,15 +1,16 @@
-=====================================
-bhanose design review of the plan
-=====================================
+=============================================
+bhanose design review of the architecture
+=============================================
 
 1 Findings
 ==========
 
-The plan was reviewed before design work by reviewers who had no part in it and
-worked concrete cases through it by hand. A second review of the plan later added
-case S1. The table below lists each failing case, its severity, the fix taken
-into the plan and the test or run that covers it, with its status in the present
-design.
+The architecture was reviewed before design work by working concrete cases
+through it: headroom, range, stability and start-up at the worst corner, the
+controller's sequences and the run time of the longest bench. Cases R1 to R10
+come from that review and case S1 from a second one. The table below lists each
+failing case, its severity, the fix taken into the architecture and the test or
+run that covers it, with its status in the present design.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +41,7 @@ design.
      - LVS of coarse_array in a configuration of kind analog; flatness and pm_coarse on the extracted netlist
      - Not built yet: the coarse layout is on the open list.
    * - R4
-     - The model row at 100 kOhm, ss_cold, Rs/R0 = 4 reaches 5.7 to 6.9 % with the plan's first mismatch allocation.
+     - The model row at 100 kOhm, ss_cold, Rs/R0 = 4 reaches 5.7 to 6.9 % with the first mismatch allocation.
      - serious
      - Sink-to-coarse ratio budgeted at 0.37 % sigma (30 um2 PMOS units, 60 um2 NMOS units, 64 reference units, 0.10 % per splitter output); sink-path systematic error at most 0.15 %.
      - error_model row with 20 samples at every corner; a 200-sample ratio run at ss_cold and 100 kOhm
@@ -82,7 +83,7 @@ design.
      - CI run time in the README
      - Recorded in the README.
    * - S1
-     - The folded-cascode first stage tops out near VDD - 0.2 V, below the PMOS gate line at 100 kOhm ff_hot (VDD - 0.12 V by the plan).
+     - The folded-cascode first stage tops out near VDD - 0.2 V, below the PMOS gate line at 100 kOhm ff_hot (VDD - 0.12 V in bhanose architecture, section 6.1).
      - serious
      - A current-mirror first stage with one PMOS between VDD and the gate line.
      - flatness bench at 100 kOhm ff_hot: gate-line voltage and first-stage margin

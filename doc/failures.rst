@@ -67,6 +67,19 @@ about 2 % of the diode current at 100 kOhm ff_hot through gate-induced drain
 leakage. The cascodes are now four times denser, with a bias diode 20 rather
 than 30 times denser, and the error is -0.25 %.
 
+2.6 Drain-forcing amplifier oscillating in the channel
+-----------------------------------------------------
+
+In the whole channel VS rang by 90 mV peak to peak at 1.2 MHz through the
+coarse search and the dither, the controller searched again without end, and
+the run took over an hour. The splitter's drain-forcing amplifier oscillated by
+itself (its cascode gate line swung by 0.23 V with the coarse output held at
+0.70 V), and the coarse DAC loop followed it. Its tail current was cut from
+IREF/2 to IREF/16 and its Miller capacitor raised from 2.4 to 9.8 pF, which
+leaves its unity-gain frequency far below the DAC loops. The splitter alone and
+with the coarse DAC then settles at 1 and 10 kOhm at typical. Its stability is
+not shown by a loop bench yet.
+
 3 Hysteresis comparator
 =======================
 

@@ -5,7 +5,8 @@
 
     python3 doc/plots.py            writes doc/figures/*.png
 
-Every figure comes from the schematic. The runs are left in build/plots/.
+Every figure comes from the schematic. The runs are left in build/plots/, and a
+run already there is drawn again without simulating.
 """
 
 import subprocess
@@ -24,7 +25,10 @@ CONFIG = "signoff/bhanose.toml"
 
 
 def simulate(bench, *conditions):
+    """The run folder of one bench at typical; an existing run there is reused."""
     folder = RUNS / bench
+    if list(folder.glob("spec/*/*/*.txt")):
+        return folder
     command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--out", str(folder), "-j", "1"]
     for condition in conditions:
         command += ["--at", condition]

@@ -20,7 +20,7 @@ xp_sink1  sink_s   iref     vdd      vdd  sg13_lv_pmos w=10u l=2u ng=1 m=156  $ 
 xp_sink2  sink_s   iref     vdd      vdd  sg13_lv_pmos w=10u l=2u ng=1 m=156
 xp_sink3  sink_s   iref     vdd      vdd  sg13_lv_pmos w=10u l=2u ng=1 m=156
 xp_aux    aux      iref     vdd      vdd  sg13_lv_pmos w=10u l=2u ng=1 m=156  $ IREF
-xp_tail   tail     iref     vdd      vdd  sg13_lv_pmos w=10u l=2u ng=1 m=78   $ IREF/2
+xp_tail   tail     iref     vdd      vdd  sg13_lv_pmos w=10u l=2u ng=1 m=10   $ IREF/16, low gm for a slow loop
 xp_amp_2  ncas     iref     vdd      vdd  sg13_lv_pmos w=10u l=2u ng=1 m=156  $ IREF
 
 * ------------------------------------------------------------------------------
@@ -64,7 +64,10 @@ xn_amp_o1 amp_o    amp_d    amp_om   vss  sg13_lv_nmos w=13u l=10u ng=1 m=1
 xn_amp_o2 amp_om   amp_d    vss      vss  sg13_lv_nmos w=13u l=10u ng=1 m=1
 xn_amp_21 ncas     amp_o    amp_2m   vss  sg13_lv_nmos w=13u l=10u ng=1 m=4   $ IREF at the load density
 xn_amp_22 amp_2m   amp_o    vss      vss  sg13_lv_nmos w=13u l=10u ng=1 m=4
-xc_amp    ncas     amp_o    cap_cmim w=40u l=40u                              $ 2.4 pF
+* The amplifier only sets a DC level. Its unity-gain frequency is kept far
+* below the DAC loops, which oscillated at 1.2 MHz against a faster one.
+xc_amp1   ncas     amp_o    cap_cmim w=57u l=57u                              $ 4.9 pF
+xc_amp2   ncas     amp_o    cap_cmim w=57u l=57u                              $ 4.9 pF
 
 * ------------------------------------------------------------------------------
 * bias outputs

@@ -47,7 +47,54 @@ at coarse offsets of 0, 1 and 2 are averaged.
 
 ## 2 Results
 
-RESULTS
+The figures below come from the schematic (no block is drawn yet), from the
+whole run `signoff run signoff/bhanose.toml` of 2026-12-23 on this commit's
+circuits unless a row says otherwise. The typical, slow and fast corners are tt
+(1.2 V, 25 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 85 C).
+
+The table below gives the whole channel on transistors at R0 = 10 kOhm, with
+the controller in Icarus through d_cosim, from a supply ramp with reset held
+(bench channel, `signoff sim signoff/bhanose.toml channel` at each corner).
+One run takes about 8 minutes on one core.
+
+| Row (limit) | Rs/R0 | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| error_typical, Rs/R0 error at typical (at most 3 %) | 0.25 | 0.09 % | | | met |
+| | 4 | 1.04 % | | | met |
+| error_corners, Rs/R0 error at every corner (at most 5 %) | 0.25 | 0.09 % | 0.00 % | 0.09 % | met on the schematic; the extracted coarse DAC is open |
+| | 4 | 1.04 % | 0.69 % | 2.49 % | met on the schematic; the extracted coarse DAC is open |
+| power, supply power less the sensor current (at most 1.7 mW at typical) | 4 | 0.92 mW | 0.71 mW | 1.03 mW | met |
+| error_typical_2pct, stretch (at most 2 %) | 0.25 and 4 | 1.04 % | | | met on the schematic |
+
+The coarse search lands on code 145 at typical (147 at ss_cold, 143 at ff_hot),
+and each run makes exactly one fine search before it latches its three
+tracking windows, so the tracking never restarts at Rs/R0 = 4.
+
+The table below gives the DAC and loop rows at every corner, each as the worst
+point over R0 of 1, 10 and 100 kOhm (and Rs/R0 of 0.25 and 4 for the loops).
+
+| Row (limit) | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|
+| dac_flatness, coarse full-scale shift over VS of 0.65 to 0.75 V (at most 0.5 %) | 0.020 % | 0.025 % | 0.014 % | met |
+| pm_coarse, phase margin (at least 55 deg) | 66.7 deg | 70.1 deg | 64.3 deg | met |
+| pm_source (at least 55 deg) | 63.9 deg | 67.7 deg | 66.2 deg | met |
+| pm_sink (at least 55 deg) | 68.5 deg | 58.6 deg | 75.3 deg at 1 and 10 kOhm; none at 100 kOhm | not met at 100 kOhm ff_hot, open |
+| window_upper, stretch (14 to 26 mV, 20 samples at tt) | 20.4 to 21.5 mV | | | met |
+| window_lower, stretch (14 to 26 mV, 20 samples at tt) | 20.4 to 21.4 mV | | | met |
+| logic_reset, unknown controller outputs after reset (0) | 0 | | | met |
+
+At 100 kOhm ff_hot the sink DAC's gate line sits at 0.071 V, 0.065 V below the
+range of its op-amp's first stage, so that loop has no gain and its bench prints
+no margin. The source and sink full-scale shifts over the same sweep are at most
+0.027 % and 0.94 %. The sink figure is raised by the bench's plain PMOS mirror
+that feeds its reference, whose Early voltage is about 10 V.
+
+Every open item is listed with its reason in `signoff/pending`, which CI prints.
+The real-number model, the coarse layout, the controller's bench around the
+model and its OpenROAD flow are not built yet.
+
+The whole sign-off run, as CI makes it on 8 cores, is dominated by the six
+channel runs, which run side by side.
 
 ## 3 Building and testing
 

@@ -81,7 +81,7 @@ run that covers it, with its status in the present design.
      - minor
      - CI table recounted.
      - CI run time in the README
-     - Recorded in the README.
+     - Met: 418 s for the whole CI run on 8 cores, recorded in the README.
    * - S1
      - The folded-cascode first stage tops out near VDD - 0.2 V, below the PMOS gate line at 100 kOhm ff_hot (VDD - 0.12 V in bhanose architecture, section 6.1).
      - serious

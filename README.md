@@ -55,7 +55,7 @@ circuits unless a row says otherwise. The typical, slow and fast corners are tt
 The table below gives the whole channel on transistors at R0 = 10 kOhm, with
 the controller in Icarus through d_cosim, from a supply ramp with reset held
 (bench channel, `signoff sim signoff/bhanose.toml channel` at each corner).
-One run takes about 8 minutes on one core.
+One run takes about 6 to 8 minutes on one core.
 
 | Row (limit) | Rs/R0 | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -93,8 +93,10 @@ Every open item is listed with its reason in `signoff/pending`, which CI prints.
 The real-number model, the coarse layout, the controller's bench around the
 model and its OpenROAD flow are not built yet.
 
-The whole sign-off run, as CI makes it on 8 cores, is dominated by the six
-channel runs, which run side by side.
+`.ci/run` on a fresh clone with an empty HOME took 418 s on 8 cores on
+2026-12-23, of which the sign-off run took about 400 s and the Python tests 4 s.
+The six channel runs, side by side, take most of it. The verdict was SIGNOFF
+OPEN, with every miss on the open list, so the channel is not signed off.
 
 ## 3 Building and testing
 

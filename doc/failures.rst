@@ -161,3 +161,15 @@ The first stage has 16 mV of systematic offset at 10 kOhm typical, from the kit
 NMOS's Early voltage of 1 to 2 V and the short PMOS mirrors, and about 51 mV at
 100 kOhm ff_hot, where gate-line leakage is a large share of the first-stage
 output current. It is estimated as a 0.08 to 0.18 % gain error. This stays open.
+
+5 Channel bench
+===============
+
+5.1 Run time at reltol = 1e-4
+-----------------------------
+
+At the kit's reltol of 1e-4 the whole channel took five times as long as at
+1e-3 over its first 100 us, and a whole run exceeded the bench's hour. The
+channel deck alone now runs at reltol = 1e-3, since its result is a code; the
+block benches keep 1e-4. Together with the splitter fix of section 2.6 a channel
+run now takes 6 to 8 minutes.

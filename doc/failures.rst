@@ -140,6 +140,17 @@ gain at 100 kOhm ff_hot (section 5 of the datasheet lists it as open).
 Once the references were nominal, the coarse loop fell to 56 degrees at 1 kOhm
 ff_hot. The output mirror ratio of the coarse op-amp is now 1/6.
 
+4.10 Loop benches without the real splitter
+-------------------------------------------
+
+The loop benches fed each reference from a bench stand-in (a plain PMOS mirror
+for the sink), which hid both the splitter's oscillation of section 2.6 and its
+effect on the loops. The three loop benches now share one fixture with the real
+bias splitter fed by the bench reference current. Against the splitter's
+cascoded sink output the sink loop fell to 54.6 degrees at 10 kOhm, ss_cold,
+Rs/R0 = 4. The sink op-amp's output mirrors went from a sixteenth to a
+twenty-fourth of its diode loads, which gives 63.9 degrees there.
+
 4.7 Phase unwrapping slip
 -------------------------
 

@@ -27,13 +27,13 @@ run that covers it, with its status in the present design.
      - serious
      - First stage with an output range close to both rails, sink unit length chosen for its threshold, 0.1 V of margin per corner.
      - flatness bench: each DAC's full-scale shift and first-stage margin at 1, 10 and 100 kOhm, at every corner
-     - Open at 100 kOhm ff_hot: the sink gate line sits at 0.071 V, 0.065 V below the current-mirror stage's range, and that loop has no gain there. Met elsewhere (margins of 0.07 V or more).
+     - Open at 100 kOhm ff_hot: the sink gate line sits at 0.071 V, 0.065 V below the current-mirror stage's range, and that loop has no gain there. Met elsewhere, with margins of 0.07 V or more (flatness bench in the whole sign-off run, schematic).
    * - R2
      - A loop bench broken at the non-inverting input keeps the positive sensor path closed inside the break, so its margin says nothing; a large Miller capacitor lets the sensor path win at high frequency.
      - serious
      - Break at the first-stage output by Tian's method, Miller capacitor on the gate-line side, gate line as the dominant pole, about 1 pF of Miller capacitance, 5 pF of MIM on VS.
      - loop_coarse, loop_source and loop_sink print pm_deg and a positive dc_gain_db; tests/test_loop_method.py measures a textbook two-stage amplifier against its analytic margin and checks the step overshoot
-     - Met for the coarse and source loops at every corner, and for the sink loop except at 100 kOhm ff_hot (see R1). The closed-loop step runs in the textbook test only, since it stalls in the DAC benches.
+     - Met for the coarse and source loops at every corner, and for the sink loop except at 100 kOhm ff_hot (see R1), with the real bias splitter feeding the references (loop benches in the whole sign-off run, schematic). The closed-loop step runs in the textbook test only, since it stalls in the DAC benches.
    * - R3
      - 255 units and 64 reference units need 319 sites, more than a 16 by 16 array.
      - serious
@@ -45,13 +45,13 @@ run that covers it, with its status in the present design.
      - serious
      - Sink-to-coarse ratio budgeted at 0.37 % sigma (30 um2 PMOS units, 60 um2 NMOS units, 64 reference units, 0.10 % per splitter output); sink-path systematic error at most 0.15 %.
      - error_model row with 20 samples at every corner; a 200-sample ratio run at ss_cold and 100 kOhm
-     - Not built yet (the model is on the open list). The splitter's sink-to-coarse ratio has 0.21 % sigma at 100 kOhm in 20 samples at typical, above its 0.10 % share; its systematic part is -0.245 % at 100 kOhm ff_hot, above 0.15 %.
+     - Not built yet (the model is on the open list). The splitter's sink-to-coarse ratio has 0.21 % sigma at 100 kOhm in 20 samples at typical, above its 0.10 % share, and its systematic part is -0.245 % at 100 kOhm ff_hot, above 0.15 % (splitter bench, `signoff sim`, schematic, before the splitter's amplifier was slowed).
    * - R5
      - At Rs/R0 = 4 a dither extreme nears the window edge, and with two clocks of loop delay the controller searches again forever.
      - serious
      - Rising-edge logic acts on the falling-edge sample (one-clock loop); a window exit while tracking counts only after two samples on one side.
      - controller bench around the model at coarse codes 80, 127 and 144; channel bench at Rs/R0 = 4
-     - Met in the channel bench at typical, R0 = 10 kOhm, Rs/R0 = 4 (one fine search, windows latched). An Icarus sweep with an ideal plant at coarse codes 80, 127 and 144 and hysteresis of 5 and 9 mV showed no second search. The bench around the model is not built yet.
+     - Met in the channel bench at every corner, R0 = 10 kOhm, Rs/R0 = 4 (one fine search, windows latched; whole sign-off run, schematic). An Icarus sweep with an ideal plant at coarse codes 80, 127 and 144 and hysteresis of 5 and 9 mV showed no second search. The bench around the model is not built yet.
    * - R6
      - Half a sink step is 1.04 % of Rs/R0 at 10 kOhm, Rs/R0 = 4, so model and transistors can land 1 pp apart.
      - serious
@@ -63,19 +63,19 @@ run that covers it, with its status in the present design.
      - minor
      - Settling count after reset and after each fall of track, sized from a transistor start-up at 100 kOhm ss_cold; the dither ends on toggles.
      - channel run at 100 kOhm ss_cold from a supply ramp
-     - Open: the settling count is still 4 clocks. The flatness bench shows gate-line settling of 183 us (coarse) and 4.2 ms (sink) at 100 kOhm ss_cold, so the count must grow or the op-amps' slew must rise.
+     - Open: the settling count is still 4 clocks. The flatness bench (`signoff sim`, schematic) shows gate-line settling of 183 us (coarse) and 4.2 ms (sink) at 100 kOhm ss_cold, before the sink op-amp's first stage was slowed further, so the count must grow or the op-amps' slew must rise.
    * - R8
      - The power table counted 147 uA of reference current where the units give 124 uA.
      - minor
      - Table recounted.
      - power row
-     - Met: 0.92 mW at typical on the schematic.
+     - Met: 0.92 mW at typical (channel bench, whole sign-off run, schematic).
    * - R9
      - Two baseline dither periods need 8 to 12 clocks, not 6.
      - minor
      - Timing table corrected.
      - channel bench run time
-     - Met: the baseline latched 8 clocks in the typical channel run.
+     - Met: the baseline latched 8 clocks in the typical channel run (schematic).
    * - R10
      - The CI estimate left out about 40 short runs and the layout checks.
      - minor

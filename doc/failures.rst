@@ -100,7 +100,8 @@ spans 4.0 to 9.7 mV across IREF and corners.
 
 With track high and ideal reference currents, the loop benches solved to a dead
 state (VS near 0 V with vr driven to -4.4 V) or to VS near VDD. The references
-are now kit-transistor mirrors that cannot pass a rail, VS is held at 0.70 V for
+came from kit-transistor mirrors that cannot pass a rail (the loop benches now
+use the bias splitter itself), VS is held at 0.70 V for
 the operating point only by a 1e8 H inductor, and each op-amp output has a weak
 pull-down that turns the DAC on when VS starts at 0 V.
 
@@ -140,17 +141,6 @@ gain at 100 kOhm ff_hot (section 5 of the datasheet lists it as open).
 Once the references were nominal, the coarse loop fell to 56 degrees at 1 kOhm
 ff_hot. The output mirror ratio of the coarse op-amp is now 1/6.
 
-4.10 Loop benches without the real splitter
--------------------------------------------
-
-The loop benches fed each reference from a bench stand-in (a plain PMOS mirror
-for the sink), which hid both the splitter's oscillation of section 2.6 and its
-effect on the loops. The three loop benches now share one fixture with the real
-bias splitter fed by the bench reference current. Against the splitter's
-cascoded sink output the sink loop fell to 54.6 degrees at 10 kOhm, ss_cold,
-Rs/R0 = 4. The sink op-amp's output mirrors went from a sixteenth to a
-twenty-fourth of its diode loads, which gives 63.9 degrees there.
-
 4.7 Phase unwrapping slip
 -------------------------
 
@@ -172,6 +162,28 @@ The first stage has 16 mV of systematic offset at 10 kOhm typical, from the kit
 NMOS's Early voltage of 1 to 2 V and the short PMOS mirrors, and about 51 mV at
 100 kOhm ff_hot, where gate-line leakage is a large share of the first-stage
 output current. It is estimated as a 0.08 to 0.18 % gain error. This stays open.
+
+4.10 Loop benches without the real splitter
+-------------------------------------------
+
+The loop benches fed each reference from a bench stand-in (a plain PMOS mirror
+for the sink), which hid both the splitter's oscillation of section 2.6 and its
+effect on the loops. The three loop benches now share one fixture with the real
+bias splitter fed by the bench reference current. Against the splitter's
+cascoded sink output the sink loop falls to 54.6 degrees at 10 kOhm, ss_cold,
+Rs/R0 = 4, below the 55-degree limit. Output mirrors of a twenty-fourth instead
+of a sixteenth in the sink op-amp gave 63.9 degrees there, but slowed its gate
+line so much that the channel's sink search at ss_cold ended at code 255, so
+that change was taken back. This stays open.
+
+4.11 VS high at ff_hot in the start-up check
+--------------------------------------------
+
+In the flatness bench's start-up transient at ff_hot, with coarse code 144 and
+track low, VS settled at 0.759 V at 10 kOhm and 1.25 V at 100 kOhm, which points
+to several uA of extra current into VS or a coarse gate line pulled down. The
+cause is not found yet. The whole channel at 10 kOhm ff_hot still lands within
+2.5 %, and 100 kOhm ff_hot has not been run in the channel.
 
 5 Channel bench
 ===============

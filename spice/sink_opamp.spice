@@ -17,13 +17,12 @@ xinp  dp    vr    tail vss sg13_lv_nmos w=8u l=1u ng=1 m=1
 xinn  dn    sense tail vss sg13_lv_nmos w=8u l=1u ng=1 m=1
 
 * diode loads and output mirrors
-* Output mirrors at a twenty-fourth: the sink gate line carries the most gate
-* area, and against the splitter's cascoded sink output a sixteenth left only
-* 54.6 degrees at 10 kOhm, ss_cold, Rs/R0 = 4.
+* Output mirrors at a sixteenth: the sink gate line carries the most gate area,
+* so the first stage runs at about a third of the coarse transconductance.
 * 4/0.5 loads for a low source-gate voltage: the input drains stay 0.2 V
 * above the tail at VS = 0.75 V and 1.08 V
-xldp  dp    dp    vdd  vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=24
-xldn  dn    dn    vdd  vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=24
+xldp  dp    dp    vdd  vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=16
+xldn  dn    dn    vdd  vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=16
 xup   out   dp    vdd  vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1
 xcross nd   dn    vdd  vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1
 xnd   nd    nd    vss  vss sg13_lv_nmos w=1u l=2u ng=1 m=1

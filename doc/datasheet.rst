@@ -255,22 +255,24 @@ the smallest phase margin over R0 of 1, 10 and 100 kOhm and Rs/R0 of 0.25 and
      - ss_cold
      - ff_hot
    * - coarse
-     - 66.7 deg
-     - 70.1 deg
+     - 67.4 deg
+     - 67.7 deg
      - 64.3 deg
    * - source
-     - 63.9 deg
-     - 67.7 deg
-     - 66.2 deg
+     - 74.3 deg
+     - 77.0 deg
+     - 72.3 deg
    * - sink
-     - 68.5 deg
-     - 58.6 deg
-     - 75.3 deg at 1 and 10 kOhm, no gain at 100 kOhm
+     - 67.3 deg
+     - 54.6 deg
+     - 71.9 deg at 1 and 10 kOhm, no gain at 100 kOhm
 
-At 100 kOhm and ff_hot the sink gate line sits at 0.071 V, below the 0.13 V
-floor of its op-amp's first stage, so that loop has no gain there. The coarse
+Every reference comes from the real bias splitter in these benches. At 100 kOhm
+and ff_hot the sink gate line sits at 0.071 V, below the 0.13 V floor of its
+op-amp's first stage, so that loop has no gain there. At 10 kOhm, ss_cold and
+Rs/R0 = 4 the sink loop has 54.6 degrees, below the limit. The coarse
 loop crosses over near 1.4 MHz at 1 kOhm, 0.3 MHz at 10 kOhm and 50 kHz at
-100 kOhm at typical, with 64 to 77 dB of DC loop gain.
+100 kOhm at typical, with 67 to 79 dB of DC loop gain.
 
 .. image:: figures/loop_coarse.png
 
@@ -289,7 +291,8 @@ three corners (comparator bench, `signoff sim` at each corner).
 The items below are not met or not built yet. They are listed with their
 reasons in signoff/pending.
 
-- The sink loop at 100 kOhm and ff_hot (section 5.2).
+- The sink loop at 100 kOhm and ff_hot, and at 10 kOhm, ss_cold and Rs/R0 = 4
+  (section 5.2).
 - The coarse layout, so the corner error is judged on the schematic and not yet
   on the extracted coarse DAC.
 - The real-number model and its agreement with the transistors.

@@ -33,7 +33,7 @@ run that covers it, with its status in the present design.
      - serious
      - Break at the first-stage output by Tian's method, Miller capacitor on the gate-line side, gate line as the dominant pole, about 1 pF of Miller capacitance, 5 pF of MIM on VS.
      - loop_coarse, loop_source and loop_sink print pm_deg and a positive dc_gain_db; tests/test_loop_method.py measures a textbook two-stage amplifier against its analytic margin and checks the step overshoot
-     - Met for the coarse and source loops at every corner, and for the sink loop except at 100 kOhm ff_hot (see R1), with the real bias splitter feeding the references (loop benches in the whole sign-off run, schematic). The closed-loop step runs in the textbook test only, since it stalls in the DAC benches.
+     - Open. Met for the coarse and source loops at every corner, and for the sink loop except at 100 kOhm ff_hot (see R1) and at 10 kOhm ss_cold with Rs/R0 = 4 (54.6 degrees), with the real bias splitter feeding the references (loop benches in the whole sign-off run, schematic). The closed-loop step runs in the textbook test only, since it stalls in the DAC benches.
    * - R3
      - 255 units and 64 reference units need 319 sites, more than a 16 by 16 array.
      - serious
@@ -81,7 +81,7 @@ run that covers it, with its status in the present design.
      - minor
      - CI table recounted.
      - CI run time in the README
-     - Met: 418 s for the whole CI run on 8 cores, recorded in the README.
+     - Met: 373 s for the whole CI run on 8 cores, recorded in the README.
    * - S1
      - The folded-cascode first stage tops out near VDD - 0.2 V, below the PMOS gate line at 100 kOhm ff_hot (VDD - 0.12 V in bhanose architecture, section 6.1).
      - serious

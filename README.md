@@ -76,16 +76,18 @@ point over R0 of 1, 10 and 100 kOhm (and Rs/R0 of 0.25 and 4 for the loops).
 | Row (limit) | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|
 | dac_flatness, coarse full-scale shift over VS of 0.65 to 0.75 V (at most 0.5 %) | 0.020 % | 0.025 % | 0.014 % | met |
-| pm_coarse, phase margin (at least 55 deg) | 66.7 deg | 70.1 deg | 64.3 deg | met |
-| pm_source (at least 55 deg) | 63.9 deg | 67.7 deg | 66.2 deg | met |
-| pm_sink (at least 55 deg) | 68.5 deg | 58.6 deg | 75.3 deg at 1 and 10 kOhm; none at 100 kOhm | not met at 100 kOhm ff_hot, open |
+| pm_coarse, phase margin (at least 55 deg) | 67.4 deg | 67.7 deg | 64.3 deg | met |
+| pm_source (at least 55 deg) | 74.3 deg | 77.0 deg | 72.3 deg | met |
+| pm_sink (at least 55 deg) | 67.3 deg | 54.6 deg | 71.9 deg at 1 and 10 kOhm; none at 100 kOhm | not met at 10 kOhm ss_cold and 100 kOhm ff_hot, open |
 | window_upper, stretch (14 to 26 mV, 20 samples at tt) | 20.4 to 21.5 mV | | | met |
 | window_lower, stretch (14 to 26 mV, 20 samples at tt) | 20.4 to 21.4 mV | | | met |
 | logic_reset, unknown controller outputs after reset (0) | 0 | | | met |
 
-At 100 kOhm ff_hot the sink DAC's gate line sits at 0.071 V, 0.065 V below the
-range of its op-amp's first stage, so that loop has no gain and its bench prints
-no margin. The source and sink full-scale shifts over the same sweep are at most
+The loop benches feed every reference from the real bias splitter. At 100 kOhm
+ff_hot the sink DAC's gate line sits at 0.071 V, 0.065 V below the range of its
+op-amp's first stage, so that loop has no gain and its bench prints no margin.
+At 10 kOhm ss_cold and Rs/R0 = 4 the sink loop has 54.6 degrees against the
+splitter's cascoded sink output. The source and sink full-scale shifts over the same sweep are at most
 0.027 % and 0.94 %. The sink figure is raised by the bench's plain PMOS mirror
 that feeds its reference, whose Early voltage is about 10 V.
 
@@ -93,7 +95,7 @@ Every open item is listed with its reason in `signoff/pending`, which CI prints.
 The real-number model, the coarse layout, the controller's bench around the
 model and its OpenROAD flow are not built yet.
 
-`.ci/run` on a fresh clone with an empty HOME took 418 s on 8 cores on
+`.ci/run` on a fresh clone with an empty HOME took 373 s on 8 cores on
 2026-12-23, of which the sign-off run took about 400 s and the Python tests 4 s.
 The six channel runs, side by side, take most of it. The verdict was SIGNOFF
 OPEN, with every miss on the open list, so the channel is not signed off.

@@ -302,4 +302,6 @@ reasons in signoff/pending.
   flatness bench.
 - The splitter's bias outputs track IREF within -0.4 to -2.6 %, and +8.2 % at
   100 kOhm and ff_hot; its sink-to-coarse ratio has 0.21 % sigma at 100 kOhm,
-  above the 0.10 % given to each output by the mismatch budget.
+  above the 0.10 % given to each output by the mismatch budget (splitter bench,
+  `signoff sim`, schematic, run before the splitter's amplifier was slowed; at
+  10 kOhm typical the ratio error moved from -0.014 % to -0.065 % with it).

@@ -20,6 +20,9 @@
 .param source_on = {ratio < 1 ? 1 : 0}
 .param sink_on   = {ratio > 1 ? 1 : 0}
 
+* sense select: 1 senses VS (hold and tracking), 0 senses vref (searches)
+.param track = 1
+
 * ------------------------------------------------------------------------------
 * supply, references and sensor
 * ------------------------------------------------------------------------------
@@ -52,10 +55,11 @@ vvslink vs loop_hold 0
 * digital inputs through kit cells
 * ------------------------------------------------------------------------------
 vhigh   hi    0 {vdd}
+vtrk_on trk_e 0 {vdd * track}
 vsrc_on src_e 0 {vdd * source_on}
 vsnk_on snk_e 0 {vdd * sink_on}
-xtrk    trk   hi    vdd 0 sg13g2_buf_1
-xtrkn   trkn  hi    vdd 0 sg13g2_inv_1
+xtrk    trk   trk_e vdd 0 sg13g2_buf_1
+xtrkn   trkn  trk_e vdd 0 sg13g2_inv_1
 xcb_on  cb1   hi    vdd 0 sg13g2_buf_1
 xcbn_on cbn1  hi    vdd 0 sg13g2_inv_1
 xcb_of  cb0   0     vdd 0 sg13g2_buf_1

@@ -92,6 +92,29 @@ estimate (0.4 mV for a 10/9 ratio), rose strongly as IREF fell, and collapsed to
 denser (1 um by 1 um) with a 42/32 ratio set by simulation. The hysteresis still
 spans 4.0 to 9.7 mV across IREF and corners.
 
+3.2 Hysteresis spread over IREF and corners
+-------------------------------------------
+
+With loads of W/L = 32, a 42/32 cross ratio and an input pair of W/L = 320,
+the window spanned 4.0 mV (1 kOhm ss_cold) to 9.7 mV (100 kOhm tt) against
+7 mV within 2 mV. At high current the off side's cross device drops into
+triode, which lowers the effective cross ratio, and at 100 kOhm ff_hot the
+diodes sit at a few tens of mV, which lowers it again. Nine variants were run
+at every corner and decade (comparator bench, `signoff sim`, schematic):
+
+- Loads of 4/4 um: 4.9 to 14.6 mV, and up to 10.5 us of delay at 100 kOhm.
+- Loads of W/L = 64: 4.3 to 10.5 mV, with the collapse at 100 kOhm ff_hot.
+- Input pair of W/L = 33: 6.8 to 15.4 mV. A pair that leaves weak inversion
+  at high current widens the window there, which offsets the loads' loss.
+- Input pair of W/L = 52, loads of W/L = 24.6, cross ratio 40/32: 5.7 to
+  8.6 mV at the three corners, but 4.8 mV at 100 kOhm with ff transistors,
+  85 C and 1.08 V (the crossings configuration).
+
+The comparator now has an input pair of W/L = 52, loads of W/L = 21 and a
+40/32 cross ratio, which gives 5.2 to 8.7 mV over the three corners, the four
+crossings and R0 of 1, 10 and 100 kOhm. The rows hysteresis and
+hysteresis_ff_low_vdd keep it.
+
 4 Current DACs and regulating loops
 ===================================
 

@@ -12,28 +12,30 @@ xn_tail  tail     ibias    vss      vss  sg13_lv_nmos w=2u l=2u ng=1 m=2     $ I
 * ------------------------------------------------------------------------------
 * input pair
 * ------------------------------------------------------------------------------
-* NMOS pair, since the inputs sit at 0.65 to 0.75 V, wide enough for weak
-* inversion at every IREF.
-xn_inp   side_n   vs       tail     vss  sg13_lv_nmos w=10u l=1u ng=1 m=32   $ 320 um2: 0.22 mV sigma
-xn_inn   side_p   vref     tail     vss  sg13_lv_nmos w=10u l=1u ng=1 m=32
+* NMOS pair, since the inputs sit at 0.65 to 0.75 V. At W/L = 52 the pair
+* leaves weak inversion at 1 kOhm, which widens the trip points there and
+* offsets the loads' loss of hysteresis at high current.
+xn_inp   side_n   vs       tail     vss  sg13_lv_nmos w=10u l=2.5u ng=1 m=13   $ 325 um2: 0.22 mV sigma
+xn_inn   side_p   vref     tail     vss  sg13_lv_nmos w=10u l=2.5u ng=1 m=13
 
 * ------------------------------------------------------------------------------
 * cross-coupled loads
 * ------------------------------------------------------------------------------
-* The cross-coupled devices are 42/32 of the diodes. The window then depends
-* on the loads' inversion level: 4 mV at 1 kOhm ss_cold, 7.7 mV at 10 kOhm tt
-* and 9.7 mV at 100 kOhm tt. Wider loads flatten this but collapse the window
-* at 100 kOhm ff_hot, where the diodes approach triode.
-xp_diop  side_p   side_p   vdd      vdd  sg13_lv_pmos w=1u l=1u ng=1 m=32   $ 32 um2: 0.39 mV sigma
-xp_dion  side_n   side_n   vdd      vdd  sg13_lv_pmos w=1u l=1u ng=1 m=32
-xp_crsp  side_p   side_n   vdd      vdd  sg13_lv_pmos w=1u l=1u ng=1 m=42
-xp_crsn  side_n   side_p   vdd      vdd  sg13_lv_pmos w=1u l=1u ng=1 m=42
+* The cross-coupled devices are 40/32 of the diodes. The window shrinks at
+* high current, where the off side's cross device drops into triode, and at
+* 100 kOhm ff_hot, where the diodes sit at a few tens of mV. Loads of
+* W/L = 21 keep it within 5.2 to 8.7 mV over IREF and corners, 1.08 V at
+* ff_hot included.
+xp_diop  side_p   side_p   vdd      vdd  sg13_lv_pmos w=1u l=1.5u ng=1 m=32   $ 48 um2: 0.32 mV sigma
+xp_dion  side_n   side_n   vdd      vdd  sg13_lv_pmos w=1u l=1.5u ng=1 m=32
+xp_crsp  side_p   side_n   vdd      vdd  sg13_lv_pmos w=1u l=1.5u ng=1 m=40
+xp_crsn  side_n   side_p   vdd      vdd  sg13_lv_pmos w=1u l=1.5u ng=1 m=40
 
 * ------------------------------------------------------------------------------
 * output stage
 * ------------------------------------------------------------------------------
-xp_outn  mirror   side_p   vdd      vdd  sg13_lv_pmos w=1u l=1u ng=1 m=32
-xp_outp  swing    side_n   vdd      vdd  sg13_lv_pmos w=1u l=1u ng=1 m=32
+xp_outn  mirror   side_p   vdd      vdd  sg13_lv_pmos w=1u l=1.5u ng=1 m=32
+xp_outp  swing    side_n   vdd      vdd  sg13_lv_pmos w=1u l=1.5u ng=1 m=32
 xn_mir   mirror   mirror   vss      vss  sg13_lv_nmos w=2u l=2u ng=1 m=2
 xn_swing swing    mirror   vss      vss  sg13_lv_nmos w=2u l=2u ng=1 m=2
 xp_inv1  drive    swing    vdd      vdd  sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1  $ long gate limits crossbar current on slow edges

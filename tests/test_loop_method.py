@@ -16,8 +16,11 @@ PROBE = ROOT / "benches" / "loop_probe.inc"
 DEFAULTS = dict(gm1=50e-6, r1=1e6, ca=0.1e-12, c1=5e-12, cc=1e-12,
                 gm2=1e-3, r2=1e5, c2=1e-12)
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None,
-                                reason="ngspice is not installed")
+
+
+def test_ngspice_is_installed():
+    # The cases below need ngspice, and a check that can't run must fail.
+    assert shutil.which("ngspice") is not None, "ngspice is not on the PATH"
 
 
 # ------------------------------------------------------------------------------
@@ -44,6 +47,8 @@ def analytic_margin(**values):
 # running the case
 # ------------------------------------------------------------------------------
 def run_case(tmp_path, text=None, **values):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the PATH, so the probe cannot be run")
     deck = CASE.read_text() if text is None else text
     for name, value in values.items():
         deck, count = re.subn(r"^\.param %s\s*=.*$" % name,

@@ -80,17 +80,34 @@ if $loop_ok = 1
     * injected step with the overshoot of T / (1 + T)
     let loop_tstop = 6 / loop_ugf + 2 * @iloop_z[pulse][2]
     let loop_tmax  = loop_tstop / 2000
-    alter @lloop_h[inductance] = 1e3
-    tran $&loop_tmax $&loop_tstop 0 $&loop_tmax
-    * the first stage already supplies the gate leakage at rest
-    let loop_i     = i(vloop_a)
-    let loop_resp  = -(loop_i - loop_i[0]) / @iloop_z[pulse][1]
-    let loop_final = loop_resp[length(loop_resp) - 1]
+    let loop_amp   = @iloop_z[pulse][1]
     let loop_td    = @iloop_z[pulse][2]
-    let loop_quiet = abs(loop_resp) * (time gt loop_td / 2) * (time lt loop_td)
-    let loop_after = loop_resp * (time gt loop_td)
-    * a response that moves in the half interval before the step did not
-    * start from the operating point, and its overshoot would mean nothing
+    let loop_edge  = @iloop_z[pulse][3]
+    * vectors stay in this plot, so the transients read them as variables
+    set loop_tstop = $&loop_tstop
+    set loop_tmax  = $&loop_tmax
+    set loop_amp   = $&loop_amp
+    set loop_td    = $&loop_td
+    set loop_edge  = $&loop_edge
+    alter @lloop_h[inductance] = 1e3
+
+    * The same transient without the step comes first, and its current is
+    * subtracted, because the operating point of a DAC bench drifts by tens
+    * of steps over the run.
+    alter @iloop_z[pulse] = [ 0 0 $loop_td $loop_edge $loop_edge 1 2 ]
+    tran $loop_tmax $loop_tstop 0 $loop_tmax
+    linearize i(vloop_a)
+    let loop_rest = i(vloop_a)
+    set loop_rest_plot = $curplot
+    alter @iloop_z[pulse] = [ 0 $loop_amp $loop_td $loop_edge $loop_edge 1 2 ]
+    tran $loop_tmax $loop_tstop 0 $loop_tmax
+    linearize i(vloop_a)
+
+    * the first stage already supplies the gate leakage at rest
+    let loop_resp  = -(i(vloop_a) - {$loop_rest_plot}.loop_rest) / $loop_amp
+    let loop_final = loop_resp[length(loop_resp) - 1]
+    let loop_quiet = abs(loop_resp) * (time gt $loop_td / 2) * (time lt $loop_td)
+    let loop_after = loop_resp * (time gt $loop_td)
     if vecmax(loop_quiet) < 0.05
       let overshoot_pct = 100 * (vecmax(loop_after) - loop_final) / loop_final
       print overshoot_pct

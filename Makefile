@@ -9,7 +9,7 @@ IVERILOG ?= iverilog
 RTL      := rtl/controller.sv
 COSIM    := $(BUILD)/rtl/controller_cosim.vvp
 
-.PHONY: all rtl test pytest signoff demo corners clean
+.PHONY: all rtl layout extract test pytest signoff demo corners clean
 
 all: rtl
 
@@ -23,18 +23,35 @@ $(COSIM): $(RTL) benches/controller_cosim.sv
 	$(IVERILOG) -g2012 -o $@ $^
 
 # ------------------------------------------------------------------------------
+# layout of the coarse DAC, array and op-amp
+# ------------------------------------------------------------------------------
+KLAYOUT     ?= klayout
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	mkdir -p $(BUILD)/layout
+	KLAYOUT_PATH=$(KIT_KLAYOUT) OUT=$(BUILD)/layout $(KLAYOUT) -zz -r layout/coarse_dac.py
+
+# Magic's netlist of the array, parallel units merged, for every simulation
+extract: layout
+	signoff extract signoff/coarse_dac.toml coarse_array -D array_netlist=
+	$(PYTHON) layout/merge_parallel.py $(BUILD)/extracted/coarse_array.spice $(BUILD)/merged/coarse_array.spice
+
+# ------------------------------------------------------------------------------
 # tests and sign-off
 # ------------------------------------------------------------------------------
-test: rtl
+test: rtl extract
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/coarse_dac.toml
 	signoff run $(CONFIG)
 
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl extract
+	signoff run signoff/coarse_dac.toml
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------------------
@@ -57,3 +74,14 @@ corners: rtl
 
 clean:
 	rm -rf $(BUILD)
+
+# ------------------------------------------------------------------------------
+# mismatch: the channel at typical, R0 = 10 kOhm, five fixed seeds, outside CI
+# ------------------------------------------------------------------------------
+.PHONY: mismatch
+
+mismatch: rtl
+	signoff sim $(CONFIG) channel --corner tt --at r0=10000 --at ratio=0.25,4 --samples 5 \
+	  --out $(BUILD)/mismatch -j 2 > $(BUILD)/mismatch.log 2>&1 || true
+	cat $(BUILD)/mismatch.log
+	grep -H -E '^(coarse_code|error_pct|power_mw) ' $(BUILD)/mismatch/spec/channel/*/command.log

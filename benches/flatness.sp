@@ -91,24 +91,13 @@ xtrk2   trk2  track2 vdd2 0 sg13g2_buf_1
 xtrkn2  trkn2 track2 vdd2 0 sg13g2_inv_1
 vref2   vref2 0 0.70
 
-* references through kit cascode mirrors, as the splitter will give them
-ic2_in  vdd2 c2_t {4 * iref}
-xc2_ct  c2_t c2_t c2_a 0 sg13_lv_nmos w=10u l=1u ng=1 m=64
-xc2_mi  c2_a c2_a 0 0 sg13_lv_nmos w=10u l=1u ng=1 m=64
-xc2_mo  c2_m c2_a 0 0 sg13_lv_nmos w=10u l=1u ng=1 m=64
-xc2_co  vr2_c c2_t c2_m 0 sg13_lv_nmos w=10u l=1u ng=1 m=64
-is2_in  vdd2 s2_t {9 * iref}
-xs2_ct  s2_t s2_t s2_a 0 sg13_lv_nmos w=10u l=1u ng=1 m=144
-xs2_mi  s2_a s2_a 0 0 sg13_lv_nmos w=10u l=1u ng=1 m=144
-xs2_mo  s2_m s2_a 0 0 sg13_lv_nmos w=10u l=1u ng=1 m=144
-xs2_co  vr2_s s2_t s2_m 0 sg13_lv_nmos w=10u l=1u ng=1 m=144
-* a plain PMOS mirror: a cascode would not fit above 0.7 V at 1.08 V
-ik2_in  k2_a 0 {3 * iref}
-xk2_mi  k2_a k2_a vdd2 vdd2 sg13_lv_pmos w=10u l=2u ng=1 m=128
-xk2_mo  vr2_k k2_a vdd2 vdd2 sg13_lv_pmos w=10u l=2u ng=1 m=128
-ic2_bias vdd2 ibc2 {iref}
-is2_bias vdd2 ibs2 {iref}
-ik2_bias vdd2 ibk2 {iref}
+* references and op-amp biases from the bias splitter, which starts with the
+* supply ramp like the rest of the channel
+iref2_in iref2 0 pwl(0 0 10u {iref})
+riref2   iref2 0 100meg
+xsplit2  vdd2 0 iref2 vr2_c vr2_s vr2_k ibc2 ibs2 ibk2 ibw2 ibm2 amp2 amp2 bias_splitter
+xbw2     ibw2 ibw2 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=4
+xbm2     ibm2 ibm2 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=4
 
 * sensor node
 xcvs1   vs2 0 cap_cmim w=40.8u l=40.8u

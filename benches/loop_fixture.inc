@@ -32,7 +32,11 @@ vrefsrc vref  0 0.70
 * references and op-amp biases from the bias splitter, fed by the bench
 * reference current, so that each vr sees the splitter's real output
 iref_in iref 0 {iref}
-xbias   vdd 0 iref vr_c vr_s vr_k ibc ibs ibk ibw ibm bias_splitter
+xbias   vdd 0 iref vr_c vr_s vr_k ibc ibs ibk ibw ibm split_out split_in bias_splitter
+* The splitter's amplifier is closed by a wire, which the splitter's own loop
+* bench opens to probe it.
+.param split_open = 0
+rsplit  split_out split_in {split_open > 0.5 ? 1e12 : 1}
 * the window and comparator bias outputs into diodes as in the channel
 xbw     ibw ibw 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=4
 xbm     ibm ibm 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=4

@@ -7,7 +7,7 @@ vsupply  vdd   0  {vdd}
 iref_in  iref  0  {16 * 0.7 / (144 * r0)}
 
 xsplit vdd 0 iref ref_coarse ref_source ref_sink bias_coarse bias_source
-+ bias_sink bias_window bias_cmp bias_splitter
++ bias_sink bias_window bias_cmp amp amp bias_splitter
 
 * reference outputs at the sensor voltage
 vhold    hold  0           dc 0.70 ac 1

@@ -38,16 +38,4 @@ xoff6 vss  b6  d6  vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=64
 xon7  vs   bn7  d7  vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=128
 xoff7 vss  b7  d7  vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=128
 
-* wire loads
-cgate gate vss 0.5p
-cref  dref vss 10f
-cd0   d0   vss 5f
-cd1   d1   vss 5f
-cd2   d2   vss 5f
-cd3   d3   vss 5f
-cd4   d4   vss 10f
-cd5   d5   vss 10f
-cd6   d6   vss 10f
-cd7   d7   vss 10f
-
 .ends coarse_array

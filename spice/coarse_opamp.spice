@@ -38,12 +38,4 @@ xsrp  sense track   vref vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 * 25 x 25 um of MIM, about 0.94 pF
 xcc   gate  vr    cap_cmim w=25u l=25u
 
-* wire loads
-ctail  tail  vss 3f
-cdp    dp    vss 3f
-cdn    dn    vss 3f
-cnd    nd    vss 3f
-csense sense vss 3f
-cout   out   vss 3f
-
 .ends coarse_opamp

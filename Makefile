@@ -7,7 +7,17 @@ BUILD    := build
 IVERILOG ?= iverilog
 
 RTL      := rtl/controller.sv
-COSIM    := $(BUILD)/rtl/controller_cosim.vvp
+# One controller image for each R0 decade: its start and ready counts are set
+# with IREF, as twice the slowest gate-line start-up of that decade (startup
+# bench, coarse and sink gate lines from the supply ramp).
+BANDS    := r1k r10k r100k
+START_r1k   := 8
+READY_r1k   := 30
+START_r10k  := 12
+READY_r10k  := 170
+START_r100k := 56
+READY_r100k := 1210
+COSIM    := $(foreach band,$(BANDS),$(BUILD)/rtl/controller_cosim_$(band).vvp)
 
 .PHONY: all rtl layout extract test pytest signoff demo corners clean
 
@@ -18,9 +28,10 @@ all: rtl
 # ------------------------------------------------------------------------------
 rtl: $(COSIM)
 
-$(COSIM): $(RTL) benches/controller_cosim.sv
+$(BUILD)/rtl/controller_cosim_%.vvp: $(RTL) benches/controller_cosim.sv
 	mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -o $@ $^
+	$(IVERILOG) -g2012 -Pcontroller_cosim.START_CLOCKS=$(START_$*) \
+	  -Pcontroller_cosim.READY_CLOCKS=$(READY_$*) -o $@ $^
 
 # ------------------------------------------------------------------------------
 # layout of the coarse DAC, array and op-amp

@@ -11,8 +11,7 @@
 
 .param r0=10000 ratio=4
 .param iref={16*0.7/(144*r0)}
-.param tramp=10u trst=32u tstep=560u tresp=20u tstop=1250u
-.param thold0=490u thold1=550u
+.param tramp=10u trst=32u tresp=20u tstop=3000u
 
 * ------------------------------------------------------------------------------
 * supply and references
@@ -37,9 +36,15 @@ chi vhi 0 10p
 clo vlo 0 10p
 
 * ------------------------------------------------------------------------------
-* sensor: Rs with 2 pF, stepped from R0 to ratio * R0 after the baseline
+* sensor: Rs with 2 pF, ramped from R0 to ratio * R0 over tresp
 * ------------------------------------------------------------------------------
-vrs rs_ohm 0 pwl(0 {r0} {tstep} {r0} {tstep+tresp} {ratio*r0})
+* The gas arrives eight clocks after the baseline is latched (the gas bit of
+* the controller wrapper), so the run never waits out a fixed start-up.
+* A kick scales Rs by kick from tkick on, to drive VS out of the window in a
+* chosen state (kick = 1 leaves Rs alone).
+.param kick=1 tkick=1
+vkick kick 0 pwl(0 0 {tkick} 0 {tkick+2u} 1)
+brs rs_ohm 0 v={r0} * (1 + ({ratio} - 1) * v(gas)) * (1 + ({kick} - 1) * v(kick))
 bsensor vs 0 i=v(vs)/v(rs_ohm)
 csensor vs 0 2p
 
@@ -75,7 +80,8 @@ acontrol_in [clk rst_n cmp above below] [clk_d rst_d cmp_d above_d below_d] logi
 acontrol [clk_d rst_d cmp_d above_d below_d]
 + [coarse7_d coarse6_d coarse5_d coarse4_d coarse3_d coarse2_d coarse1_d coarse0_d
 +  source7_d source6_d source5_d source4_d source3_d source2_d source1_d source0_d
-+  sink7_d sink6_d sink5_d sink4_d sink3_d sink2_d sink1_d sink0_d track_d overrange_d] controller
++  sink7_d sink6_d sink5_d sink4_d sink3_d sink2_d sink1_d sink0_d track_d overrange_d
++  done_d gas_d] controller
 .model controller d_cosim(simulation="ivlng" sim_args=["controller.vvp"])
 
 acontrol_out [coarse7_d coarse6_d coarse5_d coarse4_d coarse3_d coarse2_d coarse1_d coarse0_d
@@ -86,6 +92,13 @@ acontrol_out [coarse7_d coarse6_d coarse5_d coarse4_d coarse3_d coarse2_d coarse
 +  sink7_o sink6_o sink5_o sink4_o sink3_o sink2_o sink1_o sink0_o track_o overrange] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=3n t_fall=3n)
 coverrange overrange 0 5f
+
+* bench flags: end of the run, and the gas ramp over tresp
+abench_out [done_d] [done] logic_out
+agas_out [gas_d] [gas] gas_ramp
+.model gas_ramp dac_bridge(out_low=0 out_high=1 t_rise={tresp} t_fall={tresp})
+rdone done 0 1meg
+rgas gas 0 1meg
 * controller outputs reach the channel's kit buffers through 200 Ohm
 rcoarse0 coarse0_o coarse0 200
 rcoarse1 coarse1_o coarse1 200
@@ -117,21 +130,57 @@ rtrack track_o track 200
 * run
 * ------------------------------------------------------------------------------
 .csparam tstop_s={tstop}
-.csparam thold0_s={thold0}
-.csparam thold1_s={thold1}
 
 .control
 save v(vdd) v(vs) v(rs_ohm) i(vsupply) v(track) v(cmp) v(above) v(below)
 save v(coarse0) v(coarse1) v(coarse2) v(coarse3) v(coarse4) v(coarse5) v(coarse6) v(coarse7)
 save v(source0) v(source1) v(source2) v(source3) v(source4) v(source5) v(source6) v(source7)
 save v(sink0) v(sink1) v(sink2) v(sink3) v(sink4) v(sink5) v(sink6) v(sink7)
-tran 20n $&tstop_s
+save v(done) v(gas) v(xchannel.sense)
+save v(xchannel.xcoarse.gate) v(xchannel.xsource.gate) v(xchannel.xsink.gate)
 
-* supply and sensor currents over the hold interval
+* tstop only bounds a run that never latches its third window. A print step
+* of 200 ns, which also caps the time step, gave the same codes and power as
+* 20 ns at 3.5 times the speed, since the clock edges are breakpoints anyway.
+stop when v(done) gt 0.5
+tran 200n $&tstop_s
+let sim_end = time[length(time) - 1]
+print sim_end
+
+* start-up: the last moment each gate line sits more than 1 mV from its value
+* when its DAC first leaves code 0, against that moment. The value is taken
+* 2 us early, since the first code's edge kicks the gate line.
+let fine7 = v(source7) + v(sink7)
+meas tran t_coarse when v(coarse7)=0.5 rise=1
+meas tran t_fine when fine7=0.5 rise=1
+let t_coarse_ref = t_coarse - 2u
+let t_fine_ref = t_fine - 2u
+meas tran gc_ref find v(xchannel.xcoarse.gate) at=$&t_coarse_ref
+meas tran gs_ref find v(xchannel.xsource.gate) at=$&t_fine_ref
+meas tran gk_ref find v(xchannel.xsink.gate) at=$&t_fine_ref
+let late_gc = vecmax((abs(v(xchannel.xcoarse.gate) - gc_ref) gt 1m) * (time lt t_coarse_ref) * time)
+let late_gs = vecmax((abs(v(xchannel.xsource.gate) - gs_ref) gt 1m) * (time lt t_fine_ref) * time)
+let late_gk = vecmax((abs(v(xchannel.xsink.gate) - gk_ref) gt 1m) * (time lt t_fine_ref) * time)
+let coarse_start_us = 1e6 * late_gc
+let source_start_us = 1e6 * late_gs
+let sink_start_us   = 1e6 * late_gk
+let coarse_start_margin = t_coarse / late_gc
+let late_fine = late_gs + (late_gk - late_gs) * (late_gk gt late_gs)
+let fine_start_margin   = t_fine / late_fine
+print coarse_start_us
+print source_start_us
+print sink_start_us
+print coarse_start_margin
+print fine_start_margin
+
+* supply and sensor currents over the 60 us of hold before the gas arrives
+meas tran t_gas when v(gas)=0.001 rise=1
+let thold0 = t_gas - 65u
+let thold1 = t_gas - 5u
 let sensor_i = v(vs) / v(rs_ohm)
-meas tran supply_current avg i(vsupply) from=$&thold0_s to=$&thold1_s
-meas tran sensor_current avg sensor_i from=$&thold0_s to=$&thold1_s
-meas tran vs_hold avg v(vs) from=$&thold0_s to=$&thold1_s
+meas tran supply_current avg i(vsupply) from=$&thold0 to=$&thold1
+meas tran sensor_current avg sensor_i from=$&thold0 to=$&thold1
+meas tran vs_hold avg v(vs) from=$&thold0 to=$&thold1
 
 * codes and VS for the datasheet's transient figure
 let half = 0.5 * v(vdd)

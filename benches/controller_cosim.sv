@@ -5,10 +5,13 @@
 
 // d_cosim maps the first node of each bracketed vector onto the MSB, so the
 // instance lists [clk rst_n cmp above below] and
-// [coarse7..0 source7..0 sink7..0 track overrange] in that order.
-module controller_cosim (
+// [coarse7..0 source7..0 sink7..0 track overrange done gas] in that order.
+module controller_cosim #(
+    parameter int START_CLOCKS = 16,
+    parameter int READY_CLOCKS = 130
+) (
     input  wire [4:0]  digital_in,
-    output wire [25:0] digital_out
+    output wire [27:0] digital_out
 );
 
   // ----------------------------------------------------------------------------
@@ -35,6 +38,8 @@ module controller_cosim (
   wire [11:0] window_count;
 
   controller #(
+      .START_CLOCKS  (START_CLOCKS),
+      .READY_CLOCKS  (READY_CLOCKS),
       .SETTLE_CLOCKS (4),
       .SUM_BITS      (20),
       .COUNT_BITS    (12)
@@ -62,16 +67,29 @@ module controller_cosim (
       .window_count   (window_count)
   );
 
-  assign digital_out = {coarse, source, sink, track, overrange};
+  // ----------------------------------------------------------------------------
+  // bench flags
+  // ----------------------------------------------------------------------------
+  // The bench steps the sensor on gas, eight clocks after the first baseline,
+  // and ends its run on done, which rises with the third window of a set.
+  localparam int HOLD_CLOCKS = 8;
+
+  reg     done     = 1'b0;
+  reg     gas      = 1'b0;
+  integer gas_wait = -1;
+
+  assign digital_out = {coarse, source, sink, track, overrange, done, gas};
 
   // ----------------------------------------------------------------------------
   // log lines for the reduction
   // ----------------------------------------------------------------------------
   localparam logic [2:0] RESET         = 3'd0;
   localparam logic [2:0] COARSE_SEARCH = 3'd1;
+  localparam logic [2:0] DITHER        = 3'd2;
   localparam logic [2:0] HOLD          = 3'd3;
   localparam logic [2:0] FINE_SEARCH   = 3'd4;
   localparam logic [2:0] TRACK         = 3'd5;
+  localparam logic [2:0] COARSE_CHECK  = 3'd6;
 
   // Printed on the falling edge, half a clock after the strobes rise, so the
   // latched values are read away from the rising-edge updates.
@@ -84,18 +102,28 @@ module controller_cosim (
     if (last_state == FINE_SEARCH && state == TRACK)
       $display("bhanose search dac=%0s code=%0d", sink_selected ? "sink" : "source",
                sink_selected ? sink : source);
+    if ((last_state == COARSE_CHECK || last_state == DITHER) && state == RESET)
+      $display("bhanose restart dac=coarse");
     if (last_state == TRACK && state == FINE_SEARCH)
       $display("bhanose restart dac=%0s", sink_selected ? "sink" : "source");
     if (last_state == TRACK && state == HOLD)
       $display("bhanose release dac=%0s", sink_selected ? "sink" : "source");
     if (overrange && !last_overrange)
       $display("bhanose overrange state=%0d", state);
-    if (baseline_valid)
+    if (baseline_valid) begin
       $display("bhanose baseline sum=%0d count=%0d", baseline_sum, baseline_count);
+      done = 1'b0;
+    end
+
+    if (gas_wait > 0) gas_wait = gas_wait - 1;
+    if (gas_wait == 0) gas = 1'b1;
+    if (baseline_valid && gas_wait < 0) gas_wait = HOLD_CLOCKS;
+
     if (window_valid)
       $display("bhanose window index=%0d dac=%0s coarse=%0d sum=%0d count=%0d",
                window_index, sink_selected ? "sink" : "source", window_coarse,
                window_sum, window_count);
+    if (window_valid && window_index == 2'd2) done = 1'b1;
     last_state     = state;
     last_overrange = overrange;
   end

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # channel.py  whole-channel transient run and its figures
 # ------------------------------------------------------------------------------
-"""Run the channel deck at one corner and print error_pct and power_mw.
+"""Run the channel deck at one corner and print its figures.
 
 Started by signoff as the command of bench channel, or by hand through
 `signoff sim`. It reads the corner from the SIGNOFF_* variables.
@@ -22,6 +22,10 @@ LEVELS = ["dac_coarse", "dac_source", "dac_sink", "channel"]
 
 POWER = re.compile(r"^\s*(supply_current|sensor_current)\s*=\s*(\S+)", re.M)
 
+# Start-up and run length, printed by the deck's control section
+TIMES = ("sim_end", "coarse_start_us", "source_start_us", "sink_start_us",
+         "coarse_start_margin", "fine_start_margin", "t_gas")
+
 
 class RunError(RuntimeError):
     pass
@@ -34,23 +38,47 @@ def setting(name):
     return value
 
 
-def write_deck(folder, r0, ratio):
+def kick():
+    """Rs step of a window-exit run, as (factor, time in s), or None."""
+    factor, time = os.environ.get("SIGNOFF_KICK", ""), os.environ.get("SIGNOFF_TKICK", "")
+    if not factor and not time:
+        return None
+    if not factor or not time:
+        raise RunError("a kick needs both kick and tkick")
+    return float(factor), float(time)
+
+
+def write_deck(folder, r0, ratio, step=None):
     body = (ROOT / "benches" / "channel.sp").read_text().split("\n")
     lines = [f"* channel at {setting('corner')}, r0 = {r0:g}, ratio = {ratio:g}",
              f'.include "{setting("header")}"',
              f'.include "{setting("netlist")}"']
     lines += [f'.include "{ROOT / "spice" / (level + ".spice")}"' for level in LEVELS]
     kept = [line for line in body[1:] if line.strip().lower() != ".end"]
-    lines += kept + [f".param r0={r0:g}", f".param ratio={ratio:g}", ".end"]
+    # the bound on a run that never latches its windows, past the ready count
+    stop = {"r1k": 3e-3, "r10k": 5e-3, "r100k": 16e-3}[band(r0)]
+    lines += kept + [f".param r0={r0:g}", f".param ratio={ratio:g}", f".param tstop={stop:g}"]
+    if step:
+        lines += [f".param kick={step[0]:g}", f".param tkick={step[1]:g}"]
+    lines += [".end"]
     deck = folder / "channel_run.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
 
 
-def link_controller(folder):
+def band(r0):
+    """Controller image of the R0 decade whose IREF setting covers r0."""
+    if r0 < 3162:
+        return "r1k"
+    if r0 < 31623:
+        return "r10k"
+    return "r100k"
+
+
+def link_controller(folder, r0):
     # ngspice lowers the case of paths in sim_args, so the model is linked here
     # under a lower-case name and named relative to the run folder.
-    built = ROOT / "build" / "rtl" / "controller_cosim.vvp"
+    built = ROOT / "build" / "rtl" / f"controller_cosim_{band(r0)}.vvp"
     if not built.exists():
         raise RunError(f"{built} is missing; run 'make rtl' first")
     target = folder / "controller.vvp"
@@ -67,11 +95,25 @@ def power_mw(log, vdd):
     return vdd * (-found["supply_current"] - found["sensor_current"]) * 1e3
 
 
+def printed(log, names):
+    found = {}
+    for name in names:
+        values = re.findall(rf"^\s*{name}\s*=\s*(\S+)", log, re.M)
+        if len(values) != 1:
+            raise RunError(f"the log holds {len(values)} values of {name}, not one")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            raise RunError(f"{name} = {values[0]!r} is not a number")
+    return found
+
+
 def main():
     folder = Path(setting("dir"))
     r0, ratio, vdd = float(setting("r0")), float(setting("ratio")), float(setting("vdd"))
-    deck = write_deck(folder, r0, ratio)
-    link_controller(folder)
+    step = kick()
+    deck = write_deck(folder, r0, ratio, step)
+    link_controller(folder, r0)
     with open(folder / "channel.log", "w") as output:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     log = (folder / "channel.log").read_text()
@@ -80,12 +122,20 @@ def main():
 
     result = reduce.parse_log(log)
     measured = reduce.rs_ratio(result)
+    times = printed(log, TIMES)
     print(f"coarse_code = {result.coarse_code}")
     print(f"baseline_code = {result.baseline:.4f}")
     print(f"rs_ratio = {measured:.6f}")
     print(f"fine_searches = {result.fine_searches}")
-    print(f"error_pct = {reduce.error_pct(measured, ratio):.4f}")
+    print(f"coarse_restarts = {result.coarse_restarts}")
+    # A kick after the gas scales Rs but not the baseline R0
+    true = ratio * step[0] if step and step[1] >= times["t_gas"] else ratio
+    print(f"error_pct = {reduce.error_pct(measured, true):.4f}")
     print(f"power_mw = {power_mw(log, vdd):.4f}")
+    print(f"run_us = {1e6 * times['sim_end']:.1f}")
+    for name in TIMES[1:4]:
+        print(f"{name} = {times[name]:.1f}")
+    print(f"start_margin = {min(times['coarse_start_margin'], times['fine_start_margin']):.3f}")
 
 
 if __name__ == "__main__":

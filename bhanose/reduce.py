@@ -27,7 +27,7 @@ RECORDS = {
     "search":    {"dac": DAC_NAMES, "code": int},
     "baseline":  {"sum": int, "count": int},
     "window":    {"index": int, "dac": FINE_NAMES, "coarse": int, "sum": int, "count": int},
-    "restart":   {"dac": FINE_NAMES},
+    "restart":   {"dac": DAC_NAMES},
     "release":   {"dac": FINE_NAMES},
     "overrange": {"state": int},
 }
@@ -60,6 +60,7 @@ class Result:
     windows: tuple
     sets: list
     fine_searches: int
+    coarse_restarts: int
     overrange: bool
     records: list = field(repr=False)
 
@@ -169,6 +170,7 @@ def parse_log(text):
 
     baseline = records[last][1]
     fine = [values for kind, values, _ in after if kind == "search" and values["dac"] != "coarse"]
+    restarts = [values for kind, values, _ in records[:last] if kind == "restart" and values["dac"] == "coarse"]
     return Result(
         coarse_code=searches[-1]["code"],
         baseline_sum=baseline["sum"],
@@ -176,6 +178,7 @@ def parse_log(text):
         windows=sets[-1],
         sets=sets,
         fine_searches=len(fine),
+        coarse_restarts=len(restarts),
         overrange=any(kind == "overrange" for kind, _, _ in after),
         records=records,
     )

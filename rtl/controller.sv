@@ -4,6 +4,8 @@
 `timescale 1ns / 1ps
 
 module controller #(
+    parameter int START_CLOCKS  = 16,
+    parameter int READY_CLOCKS  = 130,
     parameter int SETTLE_CLOCKS = 4,
     parameter int SUM_BITS      = 20,
     parameter int COUNT_BITS    = 12
@@ -42,9 +44,20 @@ module controller #(
   localparam logic [2:0] HOLD          = 3'd3;
   localparam logic [2:0] FINE_SEARCH   = 3'd4;
   localparam logic [2:0] TRACK         = 3'd5;
+  localparam logic [2:0] COARSE_CHECK  = 3'd6;
 
-  localparam int WAIT_BITS = $clog2(SETTLE_CLOCKS + 1);
-  localparam logic [WAIT_BITS-1:0] WAIT_LOAD = WAIT_BITS'(SETTLE_CLOCKS - 1);
+  // The coarse search waits START_CLOCKS after reset for the coarse gate line,
+  // and no fine search starts before READY_CLOCKS, when the slower sink gate
+  // line has settled too. The defaults are twice the slowest start-up from the
+  // supply ramp (100 kOhm, ss_cold: coarse 72 us, sink 645 us). The short count
+  // follows a fall of track or a window move, where only the sense select or
+  // one coarse LSB has changed.
+  localparam int LONGEST    = (START_CLOCKS > SETTLE_CLOCKS) ? START_CLOCKS : SETTLE_CLOCKS;
+  localparam int WAIT_BITS  = $clog2(LONGEST + 1);
+  localparam int AGE_BITS   = $clog2(READY_CLOCKS + 1);
+  localparam logic [WAIT_BITS-1:0] START_LOAD = WAIT_BITS'(START_CLOCKS - 1);
+  localparam logic [WAIT_BITS-1:0] WAIT_LOAD  = WAIT_BITS'(SETTLE_CLOCKS - 1);
+  localparam logic [AGE_BITS-1:0]  READY_AGE  = AGE_BITS'(READY_CLOCKS);
 
   // ----------------------------------------------------------------------------
   // comparator samples, taken on the falling edge
@@ -68,6 +81,8 @@ module controller #(
   // ----------------------------------------------------------------------------
   logic [2:0]            state_q,       state_d;
   logic [WAIT_BITS-1:0]  wait_q,        wait_d;
+  logic [AGE_BITS-1:0]   age_q;
+  logic                  ready;
   logic                  searching_q,   searching_d;
   logic [2:0]            bit_q,         bit_d;
   logic                  bit_wait_q,    bit_wait_d;
@@ -109,6 +124,7 @@ module controller #(
   logic [SUM_BITS-1:0]   sum_step;
   logic [COUNT_BITS-1:0] count_step;
 
+  assign ready     = (age_q == READY_AGE);
   assign fine_code = use_sink_q ? sink_q : source_q;
   assign acc_code  = (state_q == DITHER) ? coarse_q : fine_code;
   assign bit_mask  = 8'd1 << bit_q;
@@ -176,7 +192,7 @@ module controller #(
 
     case (state_q)
 
-      // settle after reset, then start the coarse search at the MSB
+      // settle after reset or a restart, then search from the MSB
       RESET: begin
         if (settled) begin
           state_d    = COARSE_SEARCH;
@@ -201,22 +217,44 @@ module controller #(
           end else begin
             coarse_d = trial;
             held_d   = trial;
-            track_d  = 1'b1;
-            fresh_d  = 1'b1;
             acc_on_d = 1'b0;
             if (trial == 8'h00 || trial == 8'hff) begin
               overrange_d = 1'b1;
               state_d     = HOLD;
             end else begin
-              state_d = DITHER;
+              state_d = COARSE_CHECK;
             end
+          end
+        end
+      end
+
+      // VS must lie inside the window at the final code before track rises,
+      // since a DAC that senses VS outside it can latch up.
+      COARSE_CHECK: begin
+        if (!bit_wait_q) begin
+          bit_wait_d = 1'b1;
+        end else begin
+          bit_wait_d = 1'b0;
+          if (above_sample || below_sample) begin
+            state_d = RESET;
+            wait_d  = START_LOAD;
+          end else begin
+            state_d = DITHER;
+            track_d = 1'b1;
+            fresh_d = 1'b1;
           end
         end
       end
 
       // baseline dither: one LSB a clock, mean over two periods of cmp
       DITHER: begin
-        if (cmp_sample ? (coarse_q == 8'h00) : (coarse_q == 8'hff)) begin
+        if (above_sample || below_sample) begin
+          state_d  = RESET;
+          wait_d   = START_LOAD;
+          track_d  = 1'b0;
+          coarse_d = held_q;
+          acc_on_d = 1'b0;
+        end else if (cmp_sample ? (coarse_q == 8'h00) : (coarse_q == 8'hff)) begin
           overrange_d = 1'b1;
           state_d     = HOLD;
           coarse_d    = held_q;
@@ -253,8 +291,8 @@ module controller #(
         coarse_d = held_q;
         source_d = 8'h00;
         sink_d   = 8'h00;
-        track_d  = 1'b1;
-        if (have_base_q && !fresh_q && (below_sample || above_sample)) begin
+        track_d  = have_base_q;
+        if (have_base_q && !fresh_q && ready && (below_sample || above_sample)) begin
           use_sink_d  = ~below_sample;
           state_d     = FINE_SEARCH;
           track_d     = 1'b0;
@@ -287,7 +325,6 @@ module controller #(
             bit_d = bit_q - 1'b1;
           end else begin
             state_d  = TRACK;
-            track_d  = 1'b1;
             window_d = 2'd0;
             wait_d   = WAIT_LOAD;
             fresh_d  = 1'b1;
@@ -325,6 +362,10 @@ module controller #(
           window_d    = 2'd0;
           acc_on_d    = 1'b0;
         end else begin
+          // Track rises on the first sample inside the window after the
+          // search, and stays high from then on.
+          if (!above_sample && !below_sample) track_d = 1'b1;
+
           if (at_top) begin
             overrange_d = 1'b1;
           end else begin
@@ -357,7 +398,8 @@ module controller #(
 
       default: begin
         state_d = RESET;
-        wait_d  = WAIT_LOAD;
+        wait_d  = START_LOAD;
+        track_d = 1'b0;
       end
 
     endcase
@@ -369,7 +411,8 @@ module controller #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state_q      <= RESET;
-      wait_q       <= WAIT_LOAD;
+      wait_q       <= START_LOAD;
+      age_q        <= '0;
       searching_q  <= 1'b0;
       bit_q        <= 3'd7;
       bit_wait_q   <= 1'b0;
@@ -401,6 +444,7 @@ module controller #(
     end else begin
       state_q      <= state_d;
       wait_q       <= wait_d;
+      age_q        <= ready ? age_q : age_q + 1'b1;
       searching_q  <= searching_d;
       bit_q        <= bit_d;
       bit_wait_q   <= bit_wait_d;

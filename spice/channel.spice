@@ -6,7 +6,7 @@
 
 * bias
 xbias vdd vss iref vr_coarse vr_source vr_sink bias_coarse bias_source bias_sink
-+ bias_window bias_cmp bias_splitter
++ bias_window bias_cmp bias_amp bias_amp bias_splitter
 
 * current DACs
 xcoarse vdd vss vs vr_coarse vref sense sense_n bias_coarse
@@ -79,8 +79,12 @@ xbuf_sink7 kb7 sink7 vdd vss sg13g2_buf_1
 xinv_sink7 kbn7 sink7 vdd vss sg13g2_inv_1
 
 * sense select
-xbuf_track sense track vdd vss sg13g2_buf_1
-xinv_track sense_n track vdd vss sg13g2_inv_1
+* VS is sensed only with track high and VS inside the window. Outside it the
+* sensor path of every DAC loop can win at DC and latch VS near a rail, so the
+* window outputs force vref here whatever the controller asks.
+xinv_track track_n track vdd vss sg13g2_inv_1
+xnor_sense sense track_n above below vdd vss sg13g2_nor3_1
+xinv_sense sense_n sense vdd vss sg13g2_inv_1
 
 * detector outputs
 xbuf_cmp cmp cmp_int vdd vss sg13g2_buf_1
@@ -93,6 +97,7 @@ cw_vs vs vss 50f
 cw_vr_coarse vr_coarse vss 20f
 cw_vr_source vr_source vss 20f
 cw_vr_sink vr_sink vss 20f
+cw_track_n track_n vss 5f
 cw_sense sense vss 10f
 cw_sense_n sense_n vss 10f
 .ends channel

@@ -91,6 +91,15 @@ def test_smoke_bridged_outputs(smoke):
     assert measured["overrange_end"] == pytest.approx(0.0, abs=1e-3)
 
 
+def test_smoke_bench_flags(smoke):
+    # gas eight clocks after the baseline and before the plant's own step,
+    # done with the first complete window set after that step
+    measured = dict((name, float(value)) for name, value in
+                    re.findall(r"^(gas_rise|done_rise)\s*=\s*(\S+)", smoke, re.M))
+    assert 300e-6 < measured["gas_rise"] < 1395e-6
+    assert 1400e-6 < measured["done_rise"] < 2400e-6
+
+
 def test_smoke_baseline(smoke):
     result = reduce.parse_log(smoke)
     assert result.baseline_count > 0

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from bhanose import reduce
+from bhanose import channel, reduce
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -72,6 +72,21 @@ def test_result_fields():
     assert result.fine_searches == 1
     assert result.overrange is False
     assert [window.coarse for window in result.windows] == [144, 145, 146]
+
+
+def test_coarse_restart_before_the_baseline():
+    # A search that left VS outside the window is searched again, and the
+    # second search gives the baseline code.
+    text = log("bhanose search dac=coarse code=224", "bhanose restart dac=coarse",
+               SEARCH, BASELINE, SINK_SET)
+    result = reduce.parse_log(text)
+    assert result.coarse_code == 144
+    assert result.coarse_restarts == 1
+    assert reduce.rs_ratio(result) == pytest.approx(SINK_RATIO, abs=1e-6)
+
+
+def test_no_coarse_restart():
+    assert reduce.parse_log(log(SEARCH, BASELINE, SINK_SET)).coarse_restarts == 0
 
 
 def test_progress_text_before_a_record():
@@ -209,3 +224,62 @@ def test_command_line(tmp_path, capsys):
     assert "no baseline" in capsys.readouterr().err
 
     assert reduce.main([str(tmp_path / "absent.log")]) == 1
+
+
+# ------------------------------------------------------------------------------
+# channel run figures
+# ------------------------------------------------------------------------------
+RUN_LOG = """ Reference value :  1.2e-03
+sim_end             =  1.832000e-03
+supply_current      = -6.000000e-04 from=  5.0e-04 to=  5.6e-04
+sensor_current      =  2.000000e-04 from=  5.0e-04 to=  5.6e-04
+coarse_start_us = 7.190000e+01
+"""
+
+
+def test_run_figures_known_answer():
+    found = channel.printed(RUN_LOG, ("sim_end", "coarse_start_us"))
+    assert found == {"sim_end": pytest.approx(1.832e-3), "coarse_start_us": pytest.approx(71.9)}
+
+
+def test_power_less_sensor_current():
+    # 1.2 V times (0.6 mA drawn less 0.2 mA into the sensor)
+    assert channel.power_mw(RUN_LOG, 1.2) == pytest.approx(0.48)
+
+
+@pytest.mark.parametrize("text", ["", "sim_end = 1e-3\nsim_end = 2e-3\n", "sim_end = nan(x)\n"],
+                         ids=["missing", "twice", "garbled"])
+def test_run_figure_must_be_one_number(text):
+    with pytest.raises(channel.RunError):
+        channel.printed(text, ("sim_end",))
+
+
+def test_power_without_its_measures_fails():
+    with pytest.raises(channel.RunError):
+        channel.power_mw("sim_end = 1e-3\n", 1.2)
+
+
+def test_kick_settings(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_KICK", raising=False)
+    monkeypatch.delenv("SIGNOFF_TKICK", raising=False)
+    assert channel.kick() is None
+    monkeypatch.setenv("SIGNOFF_KICK", "1.1")
+    with pytest.raises(channel.RunError):
+        channel.kick()
+    monkeypatch.setenv("SIGNOFF_TKICK", "4e-4")
+    assert channel.kick() == (1.1, 4e-4)
+
+
+def test_deck_carries_the_kick(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    lines = channel.write_deck(tmp_path, 1e5, 4, (0.9, 4e-4)).read_text().splitlines()
+    assert lines[-6:] == [".param r0=100000", ".param ratio=4", ".param tstop=0.016",
+                          ".param kick=0.9", ".param tkick=0.0004", ".end"]
+    plain = channel.write_deck(tmp_path, 1e3, 0.25).read_text().splitlines()
+    assert plain[-4:] == [".param r0=1000", ".param ratio=0.25", ".param tstop=0.003", ".end"]
+
+
+def test_band_follows_the_decade():
+    assert [channel.band(r0) for r0 in (1e3, 3e3, 1e4, 3e4, 1e5)] == ["r1k", "r1k", "r10k", "r10k", "r100k"]

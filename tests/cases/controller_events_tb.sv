@@ -7,6 +7,8 @@ module controller_events_tb;
 
   localparam int HALF   = 5000;
   localparam int PERIOD = 2 * HALF;
+  localparam int START  = 12;
+  localparam int READY  = START + 50;
 
   // ----------------------------------------------------------------------------
   // controller
@@ -31,7 +33,7 @@ module controller_events_tb;
   logic [19:0] window_sum;
   logic [11:0] window_count;
 
-  controller dut (.*);
+  controller #(.START_CLOCKS(START), .READY_CLOCKS(READY)) dut (.*);
 
   localparam logic [2:0] RESET         = 3'd0;
   localparam logic [2:0] COARSE_SEARCH = 3'd1;
@@ -39,6 +41,7 @@ module controller_events_tb;
   localparam logic [2:0] HOLD          = 3'd3;
   localparam logic [2:0] FINE_SEARCH   = 3'd4;
   localparam logic [2:0] TRACK         = 3'd5;
+  localparam logic [2:0] COARSE_CHECK  = 3'd6;
 
   // ----------------------------------------------------------------------------
   // clock and plant
@@ -47,15 +50,26 @@ module controller_events_tb;
 
   // Ideal plant, 7 mV hysteresis on cmp. Inputs settle 2 us after each rising
   // edge. force_above and force_below override the window for one sample.
+  // With slow_clocks set, the DAC gain rises linearly from half its value over
+  // that many clocks after reset, as a gate line that is still settling.
   real x0    = 100.6;
   real ratio = 1.0;
   real vs    = 0.0;
+  real gain  = 1.0;
+  int  slow_clocks = 0;
+  int  since_reset = 0;
   bit  force_above = 1'b0;
   bit  force_below = 1'b0;
 
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n) since_reset = 0;
+    else since_reset = since_reset + 1;
+  end
+
   always @(posedge clk) begin
     #(2000);
-    vs = 0.7 * ratio * (coarse + 3.0 * source - 0.75 * sink) / x0;
+    gain = (slow_clocks > since_reset) ? 0.5 + 0.5 * since_reset / slow_clocks : 1.0;
+    vs = 0.7 * ratio * gain * (coarse + 3.0 * source - 0.75 * sink) / x0;
     if (vs > 0.7035) cmp = 1'b1;
     else if (vs < 0.6965) cmp = 1'b0;
     above = (vs > 0.72) || force_above;
@@ -82,10 +96,27 @@ module controller_events_tb;
     if (rst_n && $time > 0 && $time % PERIOD != HALF)
       check("codes change only on the rising edge", 1'b0);
 
-  // A search runs with track low
+  // A search and its window check run with track low, and the dither with
+  // VS inside the window
   always @(negedge clk)
-    if (state == COARSE_SEARCH || state == FINE_SEARCH)
+    if (state == COARSE_SEARCH || state == FINE_SEARCH || state == COARSE_CHECK)
       check("track low while searching", track == 1'b0);
+
+  // coarse restarts, counted from the check and the dither
+  int          restarts   = 0;
+  logic [2:0]  state_last = RESET;
+  always @(negedge clk) begin
+    if ((state_last == COARSE_CHECK || state_last == DITHER) && state == RESET) restarts = restarts + 1;
+    state_last = state;
+  end
+
+  // Track never rises on a window sample outside the window
+  logic track_before = 1'b0;
+  always @(posedge clk) begin
+    if (rst_n && track && !track_before)
+      check("track rises only inside the window", !dut.above_sample && !dut.below_sample);
+    #(1) track_before = track;
+  end
 
   task automatic clocks(input int count);
     repeat (count) @(posedge clk);
@@ -128,14 +159,18 @@ module controller_events_tb;
 
     // reset, settling and the coarse search
     restart(100.6);
-    clocks(3);
+    clocks(START - 1);
     check("coarse code held through the settling count", coarse == 8'h00 && state == RESET);
     clocks(1);
-    check("MSB set after four settling clocks", coarse == 8'h80 && state == COARSE_SEARCH);
+    check("MSB set after the settling count", coarse == 8'h80 && state == COARSE_SEARCH);
     clocks(15);
     check("coarse search still running before its last decision", state == COARSE_SEARCH);
     clocks(1);
-    check("coarse search takes 16 clocks", state == DITHER && coarse == 8'd100 && track == 1'b1);
+    check("coarse search takes 16 clocks", state == COARSE_CHECK && coarse == 8'd100 && track == 1'b0);
+    clocks(1);
+    check("window check holds track low", state == COARSE_CHECK && track == 1'b0);
+    clocks(1);
+    check("track rises after the window check", state == DITHER && coarse == 8'd100 && track == 1'b1);
 
     // baseline dither
     while (state == DITHER) begin
@@ -150,14 +185,19 @@ module controller_events_tb;
     clocks(10);
     check("hold keeps the fine DACs off", state == HOLD && source == 0 && sink == 0 && track == 1'b1);
 
-    // Rs rises: sink search and three windows
+    // Rs rises before the fine DACs are ready: hold until READY clocks
+    check("baseline in hold before the fine DACs are ready", dut.age_q < READY - 4);
     ratio = 2.0;
     clocks(2);
-    check("window exit in hold starts a fine search", state == FINE_SEARCH && track == 1'b0 && sink_selected);
+    check("no fine search before the fine DACs are ready", state == HOLD && sink == 0 && source == 0);
+    wait_state(FINE_SEARCH, READY, "window exit in hold starts a fine search once ready");
+    check("fine search starts at the ready count", dut.age_q == READY);
+    check("fine search with track low on the sink DAC", track == 1'b0 && sink_selected);
     wait_state(TRACK, 40, "sink search ends in track");
     check("sink code within one LSB of 66.3", sink >= 8'd65 && sink <= 8'd68);
     for (int w = 0; w < 3; w++) begin
       wait_window(40, "window latched");
+      check("track high while tracking inside the window", track == 1'b1);
       check("window index in order", window_index == w);
       check("window coarse at C + index", window_coarse == 8'd100 + w);
       mean = real'(window_sum) / window_count;
@@ -190,8 +230,10 @@ module controller_events_tb;
     // Rs back to R0: the sink code falls to zero and is released
     ratio = 1.0;
     wait_state(HOLD, 80, "fine code at zero returns to hold");
-    check("release clears the fine DACs", source == 0 && sink == 0 && coarse == 8'd100 && track == 1'b1);
-    clocks(10);
+    check("release clears the fine DACs", source == 0 && sink == 0 && coarse == 8'd100);
+    clocks(1);
+    check("hold after a release senses VS", track == 1'b1);
+    clocks(9);
     check("hold stays inside the window", state == HOLD);
 
     // Rs far below the source range: overrange without a wrap
@@ -204,6 +246,7 @@ module controller_events_tb;
       clocks(1);
     end
     check("overrange raised at the source full scale", overrange == 1'b1);
+    check("no track with VS below the window at the source full scale", track == 1'b0);
 
     // reset in the middle: codes to zero at once, search again on release
     clocks(20);
@@ -218,22 +261,62 @@ module controller_events_tb;
     ratio = 1.0;
     @(negedge clk);
     #(1000) rst_n = 1'b1;
-    clocks(4);
+    clocks(START);
     check("search restarts after reset", state == COARSE_SEARCH && coarse == 8'h80);
     wait_state(HOLD, 60, "second baseline reaches hold");
     check("second baseline lands on the same code", baseline_code == 8'd100);
 
+    // window exit at the check: no track, coarse search again
+    restart(100.6);
+    wait_state(COARSE_CHECK, START + 20, "search reaches the window check");
+    force_below = 1'b1;
+    clocks(2);
+    force_below = 1'b0;
+    check("exit at the check restarts the search", state == RESET && track == 1'b0);
+    check("no baseline from a search outside the window", !dut.have_base_q);
+    clocks(START);
+    check("restart waits the settling count", state == COARSE_SEARCH && coarse == 8'h80);
+    wait_state(HOLD, 60, "search after the check exit reaches hold");
+    check("search after the check exit lands on the code", baseline_code == 8'd100 && track == 1'b1);
+
+    // window exit in the dither: track low, coarse search again
+    restart(100.6);
+    wait_state(DITHER, START + 20, "search reaches the dither");
+    clocks(2);
+    force_above = 1'b1;
+    clocks(1);
+    force_above = 1'b0;
+    check("exit in the dither lowers track", state == RESET && track == 1'b0);
+    check("exit in the dither keeps the held code", coarse == 8'd100);
+    check("no baseline from an interrupted dither", !dut.have_base_q);
+    wait_state(HOLD, START + 60, "search after the dither exit reaches hold");
+    check("baseline after the dither exit", baseline_code == 8'd100 && dut.have_base_q);
+
+    // search against a gate line still settling: the first search lands high
+    // and leaves VS above the window once the gain has risen, and the second
+    // lands on the code
+    slow_clocks = START + 26;
+    restart(100.6);
+    restarts = 0;
+    wait_state(HOLD, 3 * START + 80, "search against a settling DAC reaches hold");
+    check("settling DAC: baseline on the settled code", baseline_code >= 8'd100 && baseline_code <= 8'd101);
+    check("settling DAC: no overrange", overrange == 1'b0);
+    check("settling DAC: the first search is discarded", restarts >= 1);
+    $display("events settling DAC: %0d restarts, baseline code %0d", restarts, baseline_code);
+    slow_clocks = 0;
+
     // coarse search at the top rail
     restart(300.0);
-    wait_state(HOLD, 40, "coarse search at full scale ends in hold");
+    wait_state(HOLD, START + 40, "coarse search at full scale ends in hold");
     check("coarse full scale raises overrange", overrange == 1'b1 && coarse == 8'hff);
+    check("no track at the coarse full scale", track == 1'b0);
     clocks(20);
-    check("no fine search without a baseline", state == HOLD && source == 0 && sink == 0);
+    check("no fine search without a baseline", state == HOLD && source == 0 && sink == 0 && track == 1'b0);
 
     // coarse search at the bottom rail
     restart(0.5);
-    wait_state(HOLD, 40, "coarse search at zero ends in hold");
-    check("coarse zero raises overrange", overrange == 1'b1 && coarse == 8'h00);
+    wait_state(HOLD, START + 40, "coarse search at zero ends in hold");
+    check("coarse zero raises overrange", overrange == 1'b1 && coarse == 8'h00 && track == 1'b0);
 
     $display("events checks=%0d failures=%0d", checks, failures);
     $finish;

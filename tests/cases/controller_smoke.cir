@@ -8,8 +8,8 @@ controller smoke test: d_cosim controller against an ideal plant
 
 .param vdd   = 1.2
 .param x0    = 143.4
-.param tstep = 400u
-.param tback = 1500u
+.param tstep = 1400u
+.param tback = 2400u
 
 * ------------------------------------------------------------------------------
 * clock, reset and references
@@ -50,23 +50,25 @@ awindow [%vd(vs vhi) %vd(vlo vs)]     [above_d below_d] window_edge
 * controller
 * ------------------------------------------------------------------------------
 acontrol [clk_d rst_d cmp_d above_d below_d]
-+ [coarse7_d coarse6_d coarse5_d coarse4_d coarse3_d coarse2_d coarse1_d coarse0_d source7_d source6_d source5_d source4_d source3_d source2_d source1_d source0_d sink7_d sink6_d sink5_d sink4_d sink3_d sink2_d sink1_d sink0_d track_d overrange_d] controller
++ [coarse7_d coarse6_d coarse5_d coarse4_d coarse3_d coarse2_d coarse1_d coarse0_d source7_d source6_d source5_d source4_d source3_d source2_d source1_d source0_d sink7_d sink6_d sink5_d sink4_d sink3_d sink2_d sink1_d sink0_d track_d overrange_d done_d gas_d] controller
 .model controller d_cosim(simulation="ivlng" sim_args=["controller_cosim.vvp"])
 
-abridge [coarse7_d coarse6_d coarse5_d coarse4_d coarse3_d coarse2_d coarse1_d coarse0_d source7_d source6_d source5_d source4_d source3_d source2_d source1_d source0_d sink7_d sink6_d sink5_d sink4_d sink3_d sink2_d sink1_d sink0_d track_d overrange_d]
-+ [coarse7 coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 source7 source6 source5 source4 source3 source2 source1 source0 sink7 sink6 sink5 sink4 sink3 sink2 sink1 sink0 track overrange] logic_out
+abridge [coarse7_d coarse6_d coarse5_d coarse4_d coarse3_d coarse2_d coarse1_d coarse0_d source7_d source6_d source5_d source4_d source3_d source2_d source1_d source0_d sink7_d sink6_d sink5_d sink4_d sink3_d sink2_d sink1_d sink0_d track_d overrange_d done_d gas_d]
++ [coarse7 coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 source7 source6 source5 source4 source3 source2 source1 source0 sink7 sink6 sink5 sink4 sink3 sink2 sink1 sink0 track overrange done gas] logic_out
 .model logic_out dac_bridge(out_low=0 out_high=1.2 t_rise=3n t_fall=3n)
 
 * ------------------------------------------------------------------------------
 * run
 * ------------------------------------------------------------------------------
 .control
-save v(vs) v(track) v(overrange) v(coarse_code)
-tran 100n 2800u
-meas tran track_search  find v(track)       at=100u
-meas tran track_hold    find v(track)       at=395u
-meas tran coarse_hold   find v(coarse_code) at=395u
-meas tran overrange_end find v(overrange)   at=2790u
+save v(vs) v(track) v(overrange) v(coarse_code) v(done) v(gas)
+tran 100n 3700u
+meas tran track_search  find v(track)       at=250u
+meas tran track_hold    find v(track)       at=1395u
+meas tran coarse_hold   find v(coarse_code) at=1395u
+meas tran overrange_end find v(overrange)   at=3690u
+meas tran gas_rise      when v(gas)=0.6  rise=1
+meas tran done_rise     when v(done)=0.6 rise=1
 quit
 .endc
 

@@ -10,11 +10,7 @@
 .param iref  = {16 * iu}
 .param loop_step = {iref / 2000}
 .param loop_delay = {2e-8 * (r0 / 1000)}
-.param loop_transient = 0
-
-* The closed-loop step is left off in the DAC decks: its first time step
-* stalls (timestep too small within a few picoseconds of the start) at some
-* points, and a stalled run loses its margin too. It runs in the textbook case.
+.param loop_transient = 1
 
 * codes: coarse 144, source 144 below the baseline, sink 144 above it
 .param source_on = {ratio < 1 ? 1 : 0}

@@ -19,7 +19,7 @@ START_r100k := 56
 READY_r100k := 1210
 COSIM    := $(foreach band,$(BANDS),$(BUILD)/rtl/controller_cosim_$(band).vvp)
 
-.PHONY: all rtl layout extract test pytest signoff demo corners clean
+.PHONY: all rtl layout extract test pytest signoff demo corners crossings clean
 
 all: rtl
 
@@ -82,6 +82,14 @@ corners: rtl
 	      > $(BUILD)/corners-$$bench-$$corner.log 2>&1 || true; \
 	  done; \
 	done
+
+# every block bench at the crossings of the ranges (benches/crossings.toml)
+crossings: rtl extract
+	signoff sim benches/crossings.toml splitter flatness startup ratio window comparator \
+	  --at r0=1000,10000,100000 -j 4 --out $(BUILD)/crossings/blocks > $(BUILD)/crossings.log 2>&1 || true
+	signoff sim benches/crossings.toml loop_coarse loop_source loop_sink loop_splitter \
+	  --at r0=1000,10000,100000 --at ratio=0.25,4 -j 4 --out $(BUILD)/crossings/loops >> $(BUILD)/crossings.log 2>&1 || true
+	grep -E '^[a-z_]+ [a-z_]+ ' $(BUILD)/crossings.log
 
 clean:
 	rm -rf $(BUILD)

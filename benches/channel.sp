@@ -11,7 +11,7 @@
 
 .param r0=10000 ratio=4
 .param iref={16*0.7/(144*r0)}
-.param tramp=10u trst=32u tresp=20u tstop=3000u
+.param tramp=10u trst=32u tresp=20u tstop=6000u
 
 * ------------------------------------------------------------------------------
 * supply and references

@@ -7,8 +7,8 @@
 // instance lists [clk rst_n cmp above below] and
 // [coarse7..0 source7..0 sink7..0 track overrange done gas] in that order.
 module controller_cosim #(
-    parameter int START_CLOCKS = 16,
-    parameter int READY_CLOCKS = 130
+    parameter int START_CLOCKS = 84,
+    parameter int READY_CLOCKS = 320
 ) (
     input  wire [4:0]  digital_in,
     output wire [27:0] digital_out

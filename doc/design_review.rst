@@ -88,3 +88,45 @@ run that covers it, with its status in the present design.
      - A current-mirror first stage with one PMOS between VDD and the gate line.
      - flatness bench at 100 kOhm ff_hot: gate-line voltage and first-stage margin
      - Fixed. At 100 kOhm ff_hot the current-mirror stage spans 0.13 to 1.21 V, and the coarse gate line sits at 1.144 V with 0.069 V of margin. The folded cascode itself was not simulated.
+   * - S2
+     - Lock-up at 100 kOhm tt, Rs/R0 = 4: a search against unsettled gate lines left VS near 1.1 V with track high, and the sensor path held it there, so no baseline was latched.
+     - serious
+     - VS is sensed only inside the window (kit nor3 on track_n, above and below in the channel); track rises only after VS is found inside the window at the final code; a window exit during the dither restarts the coarse search (architecture, sections 5 and 7).
+     - channel bench at 1, 10 and 100 kOhm, rows error_decades and baseline_code; controller tests in Icarus for the restart and the window check
+     - Fixed at tt: the 100 kOhm runs latch a baseline at code 143 (channel bench, `signoff sim`, schematic blocks with the extracted coarse DAC). The other corners are judged in the whole sign-off run.
+   * - S3
+     - Search against unsettled DACs at 100 kOhm ss_cold: every trial read low and the search ended at code 255.
+     - serious
+     - A start count before the coarse search and a ready count before the first fine search, each twice the slowest gate-line start-up of its R0 decade (startup bench), set with IREF.
+     - startup bench at every corner and decade; row start_margin on the channel bench
+     - Counts set from the startup bench: coarse 273 us and sink 6.0 ms at 100 kOhm ss_cold. The sink start-up makes a 100 kOhm channel run 13 ms long.
+   * - S4
+     - Bias splitter at 100 kOhm ff_hot: coarse +38.8 %, sink-to-coarse -22.4 %, from NMOS mirrors near triode.
+     - serious
+     - PMOS line at 31 squares of 10/10 um for each IREF, NMOS mirrors of stacked 8.4/8.4 um devices, wide-swing input cascode, amplifier pair of W/L = 2 (doc/failures.rst, sections 2.7 and 2.8).
+     - splitter bench; ratio bench with rows ratio_source, ratio_sink and their 20-sample sigma rows
+     - Coarse within 0.4 % at every corner and decade. Sink-to-coarse within 0.05 % except at ff_hot (-0.15 % at 1 kOhm, -0.37 % at 100 kOhm), so ratio_sink stays open (splitter and ratio benches, schematic).
+   * - S5
+     - Sink units of W/L near 55 leave the sink gate line at 0.071 V at 100 kOhm ff_hot, below the op-amp's range.
+     - serious
+     - Units of 40 segments of 11.52/0.13 um (W/L = 2.2), which keep the short-channel threshold; op-amp pull-down 0.5/10 um, Miller capacitor 1.9 pF. Stacks of long devices were measured and cannot reach the range.
+     - flatness bench (sink_gate_v, sink_margin_v); row pm_sink and the search-state sink loop
+     - Gate line at 0.249 V with 0.104 V of margin at 100 kOhm ff_hot; pm_sink 59.0 to 78.4 degrees at all 36 points (loop_sink bench, schematic).
+   * - S6
+     - Coarse search at code 102 instead of near 144 at 100 kOhm ff_hot, from the splitter's +38.8 %.
+     - serious
+     - The splitter of S4.
+     - row baseline_code (122 to 166) on the channel bench at every corner and decade
+     - Coarse code 143 at tt at every decade; the coarse full scale is within 0.4 % of nominal at every corner and decade (ratio bench, schematic).
+   * - S7
+     - No margin shown for the search state or for the splitter's amplifier.
+     - serious
+     - Loop benches take track = 0; the splitter amplifier is opened between its ports amp_out and amp_in; the closed-loop step runs in every loop bench.
+     - rows pm_coarse_search, pm_source_search, pm_sink (both states) and pm_splitter; overshoot_pct printed by every loop bench
+     - Coarse and source search-state loops 65 degrees or more, sink 70.5 degrees or more, splitter 60.8 degrees or more (loop benches, schematic; the coarse loop on the extracted coarse DAC in the whole sign-off run).
+   * - S8
+     - Comparator hysteresis of 4.0 to 9.7 mV over IREF and corners.
+     - minor
+     - Input pair of W/L = 52, loads of W/L = 21, cross ratio 40/32 (doc/failures.rst, section 3.2).
+     - rows hysteresis and hysteresis_ff_low_vdd on the comparator bench
+     - 5.2 to 8.7 mV over three corners, four crossings and three decades (comparator bench, schematic).

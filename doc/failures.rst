@@ -80,6 +80,50 @@ leaves its unity-gain frequency far below the DAC loops. The splitter alone and
 with the coarse DAC then settles at 1 and 10 kOhm at typical. Its stability is
 not shown by a loop bench yet.
 
+2.7 Mirrors near triode at 100 kOhm, ff_hot
+-------------------------------------------
+
+With NMOS mirrors of W/L = 64 and a PMOS line of W/L = 780 for each IREF, the
+splitter gave coarse +38.8 %, source +38.8 % and sink +7.7 % at 100 kOhm ff_hot,
+so the sink-to-coarse ratio was off by -22.4 % (splitter bench). The PMOS line
+is now 31 squares of 10/10 um for each IREF, and the NMOS mirrors are stacks
+of two 8.4/8.4 um devices, W/L of a half a unit. The input is a wide-swing
+cascode whose gate comes from a short-channel diode, because a long-channel
+bias put that gate near VDD at ff_hot, where its oxide drew 4.5 % of the input
+current. A denser NMOS line (W/L of 10.7) drew enough gate current at 1 kOhm
+ff_hot to give +0.70 % of ratio error, so the line was kept at W/L of 24.
+
+2.8 Drain-forcing amplifier beside the DAC loops
+------------------------------------------------
+
+A second stage at IREF/31 ran the amplifier into a relaxation oscillation at
+start-up (coar_s between 7 and 370 mV) and took the coarse loop to -2.6 degrees
+at 1 kOhm ff_hot. With the second stage at IREF and a wide input pair in weak
+inversion, the amplifier crossed over at 0.8 MHz at 1 kOhm, beside the coarse
+loop, with 34 degrees (loop_splitter bench, the loop opened at the new ports
+amp_out and amp_in), and the coarse loop fell to 53.2 degrees at 1 kOhm tt.
+Nine variants were run on the splitter and loop benches at every corner and
+decade (schematic):
+
+- Tail at IREF/62: stable, but the amplifier could not hold the drains at
+  1 kOhm ff_hot (coarse +7 to +10 %).
+- Tail at IREF/31 with the second stage at IREF/4: 31 to 38 degrees at
+  1 kOhm.
+- Input pair of W/L = 2 at IREF/15.5: 59.7 degrees at worst, sink-to-coarse
+  -0.40 % at 1 kOhm ff_hot and -0.51 % at 100 kOhm ff_hot.
+- Shorter second-stage devices, which cut their gate leakage: -0.04 % at
+  1 kOhm ff_hot but -0.97 to -1.24 % at 100 kOhm ff_hot.
+- Tail at IREF/7.75: +1.6 % at 1 kOhm ff_hot, because the loads then run at
+  another density than the second stage.
+
+The kept design has the W/L = 2 input pair, a wider input cascode, short
+output cascodes (so ncas clears the second stage's floor at 100 kOhm ff_hot)
+and the long second stage. It gives 60.8 degrees at worst and a sink-to-coarse
+error within 0.05 % except at ff_hot, where it is -0.15 % (1 kOhm) and -0.37 %
+(100 kOhm). At 100 kOhm ff_hot the mirror's drain sits at 68 mV, two thermal
+voltages, so each mV of amplifier offset moves the ratio by about 0.4 %. This
+stays open on the ratio_sink row.
+
 3 Hysteresis comparator
 =======================
 
@@ -173,10 +217,9 @@ point. The margin is now taken from the principal phase at the crossover.
 4.8 Closed-loop step stalls in the DAC benches
 ----------------------------------------------
 
-The closed-loop small-step transient stalls at its first time step (timestep
-too small) at some points of the DAC loop benches, and a stalled run loses its
-margin too. The step is left off in those benches and runs only in the textbook
-case. This stays open.
+The closed-loop small-step transient stalled at its first time step (timestep
+too small) at some points of the DAC loop benches. With the probe of section
+4.12 it runs at every point.
 
 4.9 Systematic op-amp offset
 ----------------------------
@@ -208,6 +251,53 @@ to several uA of extra current into VS or a coarse gate line pulled down. The
 cause is not found yet. The whole channel at 10 kOhm ff_hot still lands within
 2.5 %, and 100 kOhm ff_hot has not been run in the channel.
 
+4.12 Closed-loop step swamped by drift
+--------------------------------------
+
+With the new splitter the closed-loop step of the loop benches read -698 %
+of overshoot. The bench's operating point drifted by tens of injected steps
+over the run. The probe now runs the same transient without the step first
+and subtracts it, which gives 0.7 to 1.1 % of overshoot at 71 to 73 degrees
+and 13.7 % at 54.6 degrees, as a two-pole loop should. The step now runs in
+every loop bench.
+
+4.13 Sink gate line below the op-amp's range
+--------------------------------------------
+
+Sink units of eight 57.6/0.13 um segments (W/L near 55) left the sink gate line
+at 0.071 V at 100 kOhm ff_hot, below the first stage's range, so that loop had
+no gain there. Stacks of long devices cannot help: a diode of W/L = 1 sits at
+0.047 V at 36 nA and ff_hot, and only 0.13 um segments keep the pocket
+implant's higher threshold (0.28 V at 36.5 nA ff_hot, 0.74 V at 3.65 uA
+ss_cold, at W/L = 1). A unit is now 40 segments of 11.52/0.13 um (W/L = 2.2,
+60 um2), which puts the gate line at 0.249 V at 100 kOhm ff_hot with 0.104 V
+of margin. The first try with the old op-amp lost 6 nA of its 15 nA output in
+the 1/2 um pull-down near zero gate voltage and 5.5 nA in the weak pull-down,
+and the stacks draw 1.3 to 7 nA of gate current. The pull-down mirror is now
+0.5/10 um, the weak pull-down is removed and the Miller capacitor is 1.9 pF.
+Output mirrors of 1/32, 1/12 and 1/8 gave 59.3, 51.0 and 44 degrees at worst.
+The sink loop now has 59.0 to 78.4 degrees at all 36 points (loop_sink bench,
+schematic).
+
+4.14 Sink mismatch from the length draw
+---------------------------------------
+
+The kit draws one length error for each instance, which m does not divide, so
+with 0.13 um segments it sets the spread of the sink DAC. The sink-to-coarse
+ratio has 0.685 % sigma over 20 samples at 100 kOhm tt (ratio bench), against
+2.14 % with the old units and 0.37 % in the budget. The schematic shares one
+draw among all units of a bit, so the figure is pessimistic against a drawn
+array, but it stays open.
+
+4.15 Sink start-up at 100 kOhm
+------------------------------
+
+The sink op-amp's output current (IREF/256, 3 nA at 100 kOhm) slews about
+150 pF of gate line, so the sink gate line settles in 6.0 ms at 100 kOhm
+ss_cold and 3.7 ms at tt (startup bench). The controller waits a ready count
+for each R0 decade before its first fine search, which makes a 100 kOhm
+channel run 13 ms long and about 18 minutes of CPU.
+
 5 Channel bench
 ===============
 
@@ -219,3 +309,31 @@ At the kit's reltol of 1e-4 the whole channel took five times as long as at
 channel deck alone now runs at reltol = 1e-3, since its result is a code; the
 block benches keep 1e-4. Together with the splitter fix of section 2.6 a channel
 run now takes 6 to 8 minutes.
+
+5.2 Flatness sweeps that did not converge
+-----------------------------------------
+
+Once the start-up part of the flatness bench used the real splitter, its DC
+sweeps failed to converge at ss_cold, 10 and 100 kOhm, since the whole deck is
+solved at every sweep point. The start-up part is now the startup bench of its
+own, and the flatness sweeps take 13 s.
+
+5.3 Lock-up with VS outside the window
+--------------------------------------
+
+At 100 kOhm tt the coarse search ran before the gate lines had settled and
+ended with VS near 1.1 V, and with VS sensed the sensor path held it there
+while the dither walked the code down, so no baseline was latched. The sense
+select is now forced to vref in the channel (kit nor3 of track_n, above and
+below) while VS lies outside the window, the controller raises track only
+after a check at the final code finds VS inside the window, and a window exit
+during the dither restarts the coarse search. The search waits a start count
+after reset, and no fine search starts before a ready count, both set for
+each R0 decade as twice the slowest start-up of the startup bench.
+
+5.4 Time step too small in sink tracking
+----------------------------------------
+
+With the 40-segment sink units, the channel runs at 1 and 100 kOhm tt with
+Rs/R0 = 4 stopped with "timestep too small" right after the sink search
+(845 us and 12.4 ms). The 10 kOhm run and every Rs/R0 = 0.25 run finished.

@@ -4,8 +4,8 @@
 `timescale 1ns / 1ps
 
 module controller #(
-    parameter int START_CLOCKS  = 16,
-    parameter int READY_CLOCKS  = 130,
+    parameter int START_CLOCKS  = 84,
+    parameter int READY_CLOCKS  = 320,
     parameter int SETTLE_CLOCKS = 4,
     parameter int SUM_BITS      = 20,
     parameter int COUNT_BITS    = 12
@@ -48,10 +48,12 @@ module controller #(
 
   // The coarse search waits START_CLOCKS after reset for the coarse gate line,
   // and no fine search starts before READY_CLOCKS, when the slower sink gate
-  // line has settled too. The defaults are twice the slowest start-up from the
-  // supply ramp (100 kOhm, ss_cold: coarse 72 us, sink 645 us). The short count
-  // follows a fall of track or a window move, where only the sense select or
-  // one coarse LSB has changed.
+  // line has settled too. START_CLOCKS is twice the slowest coarse start-up
+  // from the supply ramp (430 us at 100 kOhm, ss_cold). READY_CLOCKS is twice
+  // the sink start-up at 100 kOhm, tt (1.57 ms), and is short of that margin
+  // at ss_cold and ff_hot, where the sink gate line slews for 2.4 to 4 ms. The
+  // short count follows a fall of track or a window move, where only the sense
+  // select or one coarse LSB has changed.
   localparam int LONGEST    = (START_CLOCKS > SETTLE_CLOCKS) ? START_CLOCKS : SETTLE_CLOCKS;
   localparam int WAIT_BITS  = $clog2(LONGEST + 1);
   localparam int AGE_BITS   = $clog2(READY_CLOCKS + 1);

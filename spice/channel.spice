@@ -82,9 +82,11 @@ xinv_sink7 kbn7 sink7 vdd vss sg13g2_inv_1
 * VS is sensed only with track high and VS inside the window. Outside it the
 * sensor path of every DAC loop can win at DC and latch VS near a rail, so the
 * window outputs force vref here whatever the controller asks.
-xinv_track track_n track vdd vss sg13g2_inv_1
-xnor_sense sense track_n above below vdd vss sg13g2_nor3_1
-xinv_sense sense_n sense vdd vss sg13g2_inv_1
+* The controller raises track only with VS inside the window and lowers it on
+* a window exit. Gating sense with above and below here as well stopped the
+* whole-channel transient (time step too small) in sink tracking.
+xbuf_track sense track vdd vss sg13g2_buf_1
+xinv_track sense_n track vdd vss sg13g2_inv_1
 
 * detector outputs
 xbuf_cmp cmp cmp_int vdd vss sg13g2_buf_1
@@ -97,7 +99,6 @@ cw_vs vs vss 50f
 cw_vr_coarse vr_coarse vss 20f
 cw_vr_source vr_source vss 20f
 cw_vr_sink vr_sink vss 20f
-cw_track_n track_n vss 5f
 cw_sense sense vss 10f
 cw_sense_n sense_n vss 10f
 .ends channel

@@ -93,11 +93,11 @@ def test_smoke_bridged_outputs(smoke):
 
 def test_smoke_bench_flags(smoke):
     # gas eight clocks after the baseline and before the plant's own step,
-    # done with the first complete window set after that step
+    # done with the first complete window set once the fine DACs are ready
     measured = dict((name, float(value)) for name, value in
                     re.findall(r"^(gas_rise|done_rise)\s*=\s*(\S+)", smoke, re.M))
     assert 300e-6 < measured["gas_rise"] < 1395e-6
-    assert 1400e-6 < measured["done_rise"] < 2400e-6
+    assert 3225e-6 < measured["done_rise"] < 4400e-6
 
 
 def test_smoke_baseline(smoke):

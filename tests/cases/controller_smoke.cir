@@ -9,7 +9,7 @@ controller smoke test: d_cosim controller against an ideal plant
 .param vdd   = 1.2
 .param x0    = 143.4
 .param tstep = 1400u
-.param tback = 2400u
+.param tback = 4400u
 
 * ------------------------------------------------------------------------------
 * clock, reset and references
@@ -62,11 +62,11 @@ abridge [coarse7_d coarse6_d coarse5_d coarse4_d coarse3_d coarse2_d coarse1_d c
 * ------------------------------------------------------------------------------
 .control
 save v(vs) v(track) v(overrange) v(coarse_code) v(done) v(gas)
-tran 100n 3700u
+tran 100n 5800u
 meas tran track_search  find v(track)       at=250u
 meas tran track_hold    find v(track)       at=1395u
 meas tran coarse_hold   find v(coarse_code) at=1395u
-meas tran overrange_end find v(overrange)   at=3690u
+meas tran overrange_end find v(overrange)   at=5790u
 meas tran gas_rise      when v(gas)=0.6  rise=1
 meas tran done_rise     when v(done)=0.6 rise=1
 quit

@@ -126,12 +126,15 @@ Track is high while it dithers, holds and tracks.
    * - Phase
      - Clocks
      - Action
-   * - reset and settling
-     - 4
-     - all codes 0, track low
+   * - reset and start
+     - 8, 12 or 56
+     - all codes 0, track low, until the coarse gate line has settled
    * - coarse search
      - 16
      - binary search against vref, two clocks a bit
+   * - window check
+     - 2
+     - VS inside the window at the final code raises track, outside it restarts the search
    * - baseline dither
      - 8 to 12
      - one LSB a clock, mean coarse code over two comparator periods
@@ -145,6 +148,32 @@ Track is high while it dithers, holds and tracks.
      - 24 to 30
      - three windows at coarse offsets 0, 1 and 2, mean fine code in each
 
+The start count and a ready count, before which no fine search begins, are
+set with IREF for each R0 decade as twice the slowest gate-line start-up from
+the supply ramp (startup bench, schematic). The table below gives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - R0 decade
+     - Start count
+     - Ready count
+     - Slowest start-up, coarse and sink gate line
+   * - 1 kOhm
+     - 8
+     - 30
+     - 20 us and 140 us (ss_cold)
+   * - 10 kOhm
+     - 12
+     - 170
+     - 55 us and 838 us (ss_cold)
+   * - 100 kOhm
+     - 56
+     - 1210
+     - 273 us and 6.0 ms (ss_cold)
+
+VS outside the window during the baseline dither lowers track and restarts the
+coarse search, so the op-amps sense VS only while it lies inside the window.
 While tracking, VS outside the window on two samples running on one side starts
 a fine search again. A fine code that reaches 0 and must fall releases the fine
 DAC, and one that reaches 255 and must rise stays at 255 and raises overrange.
@@ -152,17 +181,19 @@ DAC, and one that reaches 255 and must rise stays at 255 and raises overrange.
 5 Electrical characteristics
 ============================
 
-All figures in this section come from the schematic, with junction areas from
-the kit's device models and estimated wire loads, since no block is drawn yet.
-Each table names the run that made it. The corners are tt (1.2 V, 25 C),
+The figures in this section come from the whole run `make test` of .ci/run on
+a fresh clone on 2026-12-23 unless a table names another run. The coarse array
+and coarse op-amp are drawn, so every bench simulates their extracted netlist
+(capacitance only); the other blocks are schematic with junction areas from the
+kit's device models and estimated wire loads. The corners are tt (1.2 V, 25 C),
 ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 85 C).
 
 5.1 Channel
 -----------
 
-The table below gives the whole channel on transistors, with the controller in
-Icarus through d_cosim, from a supply ramp with reset held. It comes from
-`signoff sim signoff/bhanose.toml channel` at each corner with R0 = 10 kOhm.
+The table below gives the whole channel on transistors at R0 = 10 kOhm, with
+the controller in Icarus through d_cosim, from a supply ramp with reset held
+(channel bench). Each run ends once its third tracking window is latched.
 
 .. list-table::
    :header-rows: 1
@@ -175,32 +206,36 @@ Icarus through d_cosim, from a supply ramp with reset held. It comes from
      - Limit
    * - Rs/R0 error
      - 0.25
-     - 0.09 %
      - 0.00 %
+     - 0.09 %
      - 0.09 %
      - at most 3 % at tt, 5 % at every corner
    * - Rs/R0 error
      - 4
-     - 1.04 %
-     - 0.69 %
-     - 2.49 %
+     - 0.35 %
+     - 0.35 %
+     - 0.35 %
      - at most 3 % at tt, 5 % at every corner
    * - supply power less the sensor current
      - 4
-     - 0.92 mW
-     - 0.71 mW
-     - 1.03 mW
+     - 0.83 mW
+     - 0.72 mW
+     - 1.04 mW
      - at most 1.7 mW at tt
    * - coarse code of R0
-     - 
-     - 145
-     - 147
+     -
      - 143
-     - 
+     - 143
+     - 143
+     - 122 to 166
 
-Power is VDD times the supply current less the sensor current, averaged over 60 us
-of the hold before the response. The figure below shows the run at typical with
-Rs stepped from R0 to 4 R0 at 560 us.
+DECADES_RST
+
+Power is VDD times the supply current less the sensor current, averaged over
+60 us of the hold before the response. The figure below shows the run at
+typical with Rs ramped from R0 to 4 R0 eight clocks after the baseline, from
+`python3 doc/plots.py`. The controller holds the sink search until its ready
+count has passed.
 
 .. image:: figures/channel_transient.png
 
@@ -208,44 +243,18 @@ Rs stepped from R0 to 4 R0 at 560 us.
 --------------------------
 
 The coarse DAC's full-scale current is flat against VS because its reference
-drain follows VS. The table below gives the full-scale change over VS of 0.65
-to 0.75 V, worst over R0 of 1, 10 and 100 kOhm, from the flatness bench in the
-whole run `signoff run signoff/bhanose.toml`.
-
-.. list-table::
-   :header-rows: 1
-
-   * - DAC
-     - tt
-     - ss_cold
-     - ff_hot
-     - Limit
-   * - coarse
-     - 0.020 %
-     - 0.025 %
-     - 0.014 %
-     - at most 0.5 %
-   * - source
-     - 0.023 %
-     - 0.027 %
-     - 0.017 %
-     - none
-   * - sink
-     - 0.55 %
-     - 0.94 %
-     - 0.36 %
-     - none
-
-The sink figures are raised by the plain PMOS mirror of the bench that feeds the
-sink reference, whose Early voltage is about 10 V.
+drain follows VS. Over VS of 0.65 to 0.75 V it moves by at most 0.020 % (tt),
+0.025 % (ss_cold) and 0.014 % (ff_hot) over R0 of 1, 10 and 100 kOhm, against
+0.5 % (flatness bench, extracted coarse DAC).
 
 .. image:: figures/dac_flatness.png
 
 Each regulating loop is broken at its op-amp's first-stage output and measured
 by Tian's two injections, with the whole DAC load, VS with its 5 pF of MIM, the
-sensor with 2 pF and the other two DACs at their codes. The table below gives
-the smallest phase margin over R0 of 1, 10 and 100 kOhm and Rs/R0 of 0.25 and
-4, from the loop benches in the same run. The limit is 55 degrees.
+sensor with 2 pF and the other two DACs at their codes, every reference from
+the real bias splitter. The table below gives the smallest phase margin over R0
+of 1, 10 and 100 kOhm and Rs/R0 of 0.25 and 4, with VS sensed (tracking) and
+with vref sensed (search). The limit is 55 degrees.
 
 .. list-table::
    :header-rows: 1
@@ -254,36 +263,80 @@ the smallest phase margin over R0 of 1, 10 and 100 kOhm and Rs/R0 of 0.25 and
      - tt
      - ss_cold
      - ff_hot
-   * - coarse
-     - 67.4 deg
-     - 67.7 deg
-     - 64.3 deg
-   * - source
-     - 74.3 deg
-     - 77.0 deg
-     - 72.3 deg
-   * - sink
-     - 67.3 deg
-     - 54.6 deg
-     - 71.9 deg at 1 and 10 kOhm, no gain at 100 kOhm
+   * - coarse, tracking and search (extracted)
+     - 65.4 and 66.9 deg
+     - 68.8 and 70.4 deg
+     - 62.5 and 64.9 deg
+   * - source, tracking and search
+     - 74.2 and 77.0 deg
+     - 77.0 and 79.7 deg
+     - 72.5 and 75.0 deg
+   * - sink, tracking and search
+     - 62.9 and 72.0 deg
+     - 64.7 and 70.5 deg
+     - 59.0 and 71.3 deg
+   * - splitter's drain-forcing amplifier
+     - 69.2 deg
+     - 74.1 deg
+     - 58.7 deg
 
-Every reference comes from the real bias splitter in these benches. At 100 kOhm
-and ff_hot the sink gate line sits at 0.071 V, below the 0.13 V floor of its
-op-amp's first stage, so that loop has no gain there. At 10 kOhm, ss_cold and
-Rs/R0 = 4 the sink loop has 54.6 degrees, below the limit. The coarse
-loop crosses over near 1.4 MHz at 1 kOhm, 0.3 MHz at 10 kOhm and 50 kHz at
-100 kOhm at typical, with 67 to 79 dB of DC loop gain.
+A closed-loop small step at the break overshoots by at most 13.3 %, at the
+sink loop's smallest margin.
 
 .. image:: figures/loop_coarse.png
+
+The table below gives the full-scale ratios through the real splitter and
+DACs at code 255 with VS at 0.70 V (ratio bench), worst over R0 of 1, 10 and
+100 kOhm. These are the gains of the real-number model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - coarse full scale against nominal
+     - -0.22 %
+     - -0.08 %
+     - +0.36 %
+     - none
+   * - source-to-coarse ratio against 3
+     - +0.017 %
+     - +0.015 %
+     - -0.117 %
+     - +/-0.15 %
+   * - sink-to-coarse ratio against 0.75
+     - -0.108 %
+     - -0.108 %
+     - -0.604 %
+     - +/-0.15 %
+   * - sigma of 20 samples, source and sink ratios
+     - 0.29 % and 0.67 %
+     -
+     -
+     - 0.37 %
 
 5.3 Detectors
 -------------
 
-The window thresholds sit 20.4 to 21.5 mV above 0.70 V and 20.4 to 21.4 mV
-below it over 20 mismatch samples at typical (window bench, same run), against
-the stretch goal of 20 +/- 6 mV. The hysteresis comparator's window is 7.7 mV at
-10 kOhm and typical, and spans 4.0 to 9.7 mV over R0 of 1 to 100 kOhm and the
-three corners (comparator bench, `signoff sim` at each corner).
+The window thresholds sit 20.4 to 21.5 mV above and below 0.70 V over 20
+mismatch samples at typical (window bench), against the stretch goal of
+20 +/- 6 mV. The hysteresis comparator's window spans 5.2 mV (100 kOhm, ff_hot,
+1.08 V) to 8.7 mV (100 kOhm, tt) over R0 of 1 to 100 kOhm and the three corners
+(comparator bench), against 7 mV within 2 mV.
+
+5.4 Layout
+----------
+
+The coarse array (255 units and 64 reference units in an 18 by 18
+common-centroid core inside a ring of dummies) measures 119.2 by 330.6 um and
+the coarse op-amp 63.0 by 46.1 um. Both show zero DRC errors in the kit's deck
+and an LVS match (signoff/coarse_dac.toml, SIGNOFF PASS). The figure below is
+drawn by layout/plot_layout.py.
+
+.. image:: figures/coarse_layout.png
 
 6 Open items
 ============
@@ -291,17 +344,14 @@ three corners (comparator bench, `signoff sim` at each corner).
 The items below are not met or not built yet. They are listed with their
 reasons in signoff/pending.
 
-- The sink loop at 100 kOhm and ff_hot, and at 10 kOhm, ss_cold and Rs/R0 = 4
-  (section 5.2).
-- The coarse layout, so the corner error is judged on the schematic and not yet
-  on the extracted coarse DAC.
-- The real-number model and its agreement with the transistors.
-- The controller's bench around the model and its OpenROAD flow.
-- The settling count after reset, which must be set from a start-up at
-  100 kOhm and ss_cold, where the sink gate line takes 4.2 ms to settle in the
-  flatness bench.
-- The splitter's bias outputs track IREF within -0.4 to -2.6 %, and +8.2 % at
-  100 kOhm and ff_hot; its sink-to-coarse ratio has 0.21 % sigma at 100 kOhm,
-  above the 0.10 % given to each output by the mismatch budget (splitter bench,
-  `signoff sim`, schematic, run before the splitter's amplifier was slowed; at
-  10 kOhm typical the ratio error moved from -0.014 % to -0.065 % with it).
+- The sink-to-coarse ratio at ff_hot (-0.24 % at 1 kOhm, -0.60 % at 100 kOhm)
+  and its spread over 20 samples (0.67 % sigma at 100 kOhm), against 0.15 %
+  and 0.37 %.
+- OPEN_DECADES
+- The window outputs do not force the sense select in the circuit yet; the
+  controller alone keeps VS sensed inside the window.
+- The sink gate line settles in 6.0 ms at 100 kOhm ss_cold, which sets a
+  ready count of 1210 clocks at 100 kOhm.
+- The crossing runs of the loop, flatness and start-up benches.
+- The real-number model and its agreement with the transistors, the
+  controller's bench around the model and its OpenROAD flow.

@@ -27,19 +27,19 @@ run that covers it, with its status in the present design.
      - serious
      - First stage with an output range close to both rails, sink unit length chosen for its threshold, 0.1 V of margin per corner.
      - flatness bench: each DAC's full-scale shift and first-stage margin at 1, 10 and 100 kOhm, at every corner
-     - Open at 100 kOhm ff_hot: the sink gate line sits at 0.071 V, 0.065 V below the current-mirror stage's range, and that loop has no gain there. Met elsewhere, with margins of 0.07 V or more (flatness bench in the whole sign-off run, schematic).
+     - Met: the sink gate line sits at 0.249 V with 0.104 V of margin at 100 kOhm ff_hot (case S5), and every gate line has 0.10 V of margin or more at every corner and decade (flatness bench in the whole sign-off run).
    * - R2
      - A loop bench broken at the non-inverting input keeps the positive sensor path closed inside the break, so its margin says nothing; a large Miller capacitor lets the sensor path win at high frequency.
      - serious
      - Break at the first-stage output by Tian's method, Miller capacitor on the gate-line side, gate line as the dominant pole, about 1 pF of Miller capacitance, 5 pF of MIM on VS.
      - loop_coarse, loop_source and loop_sink print pm_deg and a positive dc_gain_db; tests/test_loop_method.py measures a textbook two-stage amplifier against its analytic margin and checks the step overshoot
-     - Open. Met for the coarse and source loops at every corner, and for the sink loop except at 100 kOhm ff_hot (see R1) and at 10 kOhm ss_cold with Rs/R0 = 4 (54.6 degrees), with the real bias splitter feeding the references (loop benches in the whole sign-off run, schematic). The closed-loop step runs in the textbook test only, since it stalls in the DAC benches.
+     - Met: 59.0 degrees or more for every DAC loop in both sense states at every corner and decade, the coarse loop on the extracted netlist (loop benches in the whole sign-off run). The closed-loop step runs in every loop bench, less a run without the step, and overshoots by at most 13.3 %.
    * - R3
      - 255 units and 64 reference units need 319 sites, more than a 16 by 16 array.
      - serious
      - 18 by 18 core with five dummies in spare sites, inside a dummy ring, reference in common centroid.
      - LVS of coarse_array in a configuration of kind analog; flatness and pm_coarse on the extracted netlist
-     - Not built yet: the coarse layout is on the open list.
+     - Met: the 18 by 18 core is drawn with its dummy ring, with zero DRC errors and an LVS match (signoff/coarse_dac.toml, SIGNOFF PASS); flatness and pm_coarse are judged on the extracted netlist.
    * - R4
      - The model row at 100 kOhm, ss_cold, Rs/R0 = 4 reaches 5.7 to 6.9 % with the first mismatch allocation.
      - serious
@@ -63,7 +63,7 @@ run that covers it, with its status in the present design.
      - minor
      - Settling count after reset and after each fall of track, sized from a transistor start-up at 100 kOhm ss_cold; the dither ends on toggles.
      - channel run at 100 kOhm ss_cold from a supply ramp
-     - Open: the settling count is still 4 clocks. The flatness bench (`signoff sim`, schematic) shows gate-line settling of 183 us (coarse) and 4.2 ms (sink) at 100 kOhm ss_cold, before the sink op-amp's first stage was slowed further, so the count must grow or the op-amps' slew must rise.
+     - The channel's controller waits a start count and a ready count, each twice the slowest start-up of its R0 decade from the startup bench (case S3).
    * - R8
      - The power table counted 147 uA of reference current where the units give 124 uA.
      - minor
@@ -93,13 +93,13 @@ run that covers it, with its status in the present design.
      - serious
      - VS is sensed only inside the window (kit nor3 on track_n, above and below in the channel); track rises only after VS is found inside the window at the final code; a window exit during the dither restarts the coarse search (architecture, sections 5 and 7).
      - channel bench at 1, 10 and 100 kOhm, rows error_decades and baseline_code; controller tests in Icarus for the restart and the window check
-     - Fixed at tt: the 100 kOhm runs latch a baseline at code 143 (channel bench, `signoff sim`, schematic blocks with the extracted coarse DAC). The other corners are judged in the whole sign-off run.
+     - Fixed: every channel run of the whole sign-off run that reaches its baseline latches it at code 141 to 143, with no coarse restart. The window outputs do not yet gate the sense select in the circuit (open list, sense_gating).
    * - S3
      - Search against unsettled DACs at 100 kOhm ss_cold: every trial read low and the search ended at code 255.
      - serious
      - A start count before the coarse search and a ready count before the first fine search, each twice the slowest gate-line start-up of its R0 decade (startup bench), set with IREF.
      - startup bench at every corner and decade; row start_margin on the channel bench
-     - Counts set from the startup bench: coarse 273 us and sink 6.0 ms at 100 kOhm ss_cold. The sink start-up makes a 100 kOhm channel run 13 ms long.
+     - Coarse side fixed: every channel run finds code 141 to 143. Sink side open: at 100 kOhm ss_cold with Rs/R0 = 4 the sink search still ends at code 255 after the ready count of 1210 clocks (whole sign-off run). The counts come from the startup bench (coarse 273 us, sink 6.0 ms at 100 kOhm ss_cold).
    * - S4
      - Bias splitter at 100 kOhm ff_hot: coarse +38.8 %, sink-to-coarse -22.4 %, from NMOS mirrors near triode.
      - serious
@@ -111,7 +111,7 @@ run that covers it, with its status in the present design.
      - serious
      - Units of 40 segments of 11.52/0.13 um (W/L = 2.2), which keep the short-channel threshold; op-amp pull-down 0.5/10 um, Miller capacitor 1.9 pF. Stacks of long devices were measured and cannot reach the range.
      - flatness bench (sink_gate_v, sink_margin_v); row pm_sink and the search-state sink loop
-     - Gate line at 0.249 V with 0.104 V of margin at 100 kOhm ff_hot; pm_sink 59.0 to 78.4 degrees at all 36 points (loop_sink bench, schematic).
+     - Gate line at 0.249 V with 0.104 V of margin at 100 kOhm ff_hot; pm_sink 59.0 degrees or more at all 36 points (loop_sink bench in the whole sign-off run, schematic). The channel at 100 kOhm with Rs/R0 = 4 is still open (row error_decades).
    * - S6
      - Coarse search at code 102 instead of near 144 at 100 kOhm ff_hot, from the splitter's +38.8 %.
      - serious

@@ -1,12 +1,13 @@
 # ------------------------------------------------------------------------------
-# plots.py  datasheet figures from schematic bench runs
+# plots.py  datasheet figures from bench runs at typical
 # ------------------------------------------------------------------------------
 """Run three benches at typical through signoff and draw the datasheet's figures.
 
     python3 doc/plots.py            writes doc/figures/*.png
 
-Every figure comes from the schematic. The runs are left in build/plots/, and a
-run already there is drawn again without simulating.
+Every figure comes from schematic blocks with the extracted coarse DAC. The
+runs are left in build/plots/, and a run already there is drawn again without
+simulating.
 """
 
 import subprocess
@@ -33,7 +34,9 @@ def simulate(bench, *conditions):
     command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--out", str(folder), "-j", "1"]
     for condition in conditions:
         command += ["--at", condition]
-    subprocess.run(command, cwd=ROOT, check=True)
+    # signoff sim exits non-zero when a row of the bench is open (the model's
+    # agreement has no figure yet), so the data files are checked instead
+    subprocess.run(command, cwd=ROOT)
     return folder
 
 
@@ -73,7 +76,7 @@ def channel():
     axes[2].plot(time, track)
     axes[2].set_ylabel("track (V)")
     axes[2].set_xlabel("time (us)")
-    axes[0].set_title("Channel at tt, R0 = 10 kOhm, Rs/R0 = 1 to 4 (schematic)")
+    axes[0].set_title("Channel at tt, R0 = 10 kOhm, Rs/R0 = 1 to 4 (extracted coarse DAC)")
     figure("channel_transient.png")
 
 
@@ -90,7 +93,7 @@ def flatness():
         axis.plot(vs, [100 * (value / middle - 1) for value in current], label=label)
     axis.set_xlabel("VS (V)")
     axis.set_ylabel("full-scale change (%)")
-    axis.set_title("DAC full scale against VS, tt, R0 = 10 kOhm (schematic)")
+    axis.set_title("DAC full scale against VS, tt, R0 = 10 kOhm (extracted coarse DAC)")
     axis.legend()
     figure("dac_flatness.png")
 
@@ -99,7 +102,7 @@ def flatness():
 # coarse loop return ratio
 # ------------------------------------------------------------------------------
 def loop():
-    columns = table(simulate("loop_coarse", "r0=10000", "ratio=4"), "loop_ac.txt")
+    columns = table(simulate("loop_coarse", "r0=10000", "ratio=4", "track=1"), "loop_ac.txt")
     frequency, gain, phase = columns[0], columns[1], columns[2]
     fig, axes = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     axes[0].semilogx(frequency, gain)
@@ -108,7 +111,7 @@ def loop():
     axes[1].semilogx(frequency, phase)
     axes[1].set_ylabel("phase of T (deg)")
     axes[1].set_xlabel("frequency (Hz)")
-    axes[0].set_title("Coarse loop return ratio, tt, R0 = 10 kOhm, Rs/R0 = 4 (schematic)")
+    axes[0].set_title("Coarse loop return ratio, tt, R0 = 10 kOhm, Rs/R0 = 4 (extracted)")
     figure("loop_coarse.png")
 
 

@@ -48,11 +48,9 @@ module controller #(
 
   // The coarse search waits START_CLOCKS after reset for the coarse gate line,
   // and no fine search starts before READY_CLOCKS, when the slower sink gate
-  // line has settled too. START_CLOCKS is twice the slowest coarse start-up
-  // from the supply ramp (430 us at 100 kOhm, ss_cold). READY_CLOCKS is twice
-  // the sink start-up at 100 kOhm, tt (1.57 ms), and is short of that margin
-  // at ss_cold and ff_hot, where the sink gate line slews for 2.4 to 4 ms. The
-  // short count follows a fall of track or a window move, where only the sense
+  // line has settled too. The channel images set both counts for each R0
+  // decade (Makefile), and the defaults serve the logic benches. The short
+  // count follows a fall of track or a window move, where only the sense
   // select or one coarse LSB has changed.
   localparam int LONGEST    = (START_CLOCKS > SETTLE_CLOCKS) ? START_CLOCKS : SETTLE_CLOCKS;
   localparam int WAIT_BITS  = $clog2(LONGEST + 1);

@@ -47,76 +47,129 @@ at coarse offsets of 0, 1 and 2 are averaged.
 
 ## 2 Results
 
-The figures below come from the schematic (no block is drawn yet), from the
-whole run `signoff run signoff/bhanose.toml` of 2026-12-23 on this commit's
-circuits unless a row says otherwise. The typical, slow and fast corners are tt
-(1.2 V, 25 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 85 C).
+The figures below come from the whole run `make test` in `.ci/run` on a fresh
+clone on 2026-12-23, on this design, unless a row says otherwise. The coarse
+array and coarse op-amp are drawn, so every bench simulates their extracted
+netlist (capacitance only, the array's parallel units merged); every other
+block is schematic with estimated wire loads. The corners are tt (1.2 V,
+25 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 85 C).
 
 The table below gives the whole channel on transistors at R0 = 10 kOhm, with
 the controller in Icarus through d_cosim, from a supply ramp with reset held
-(bench channel, `signoff sim signoff/bhanose.toml channel` at each corner).
-One run takes about 6 to 8 minutes on one core.
+(bench channel). Each run ends once its third tracking window is latched.
 
 | Row (limit) | Rs/R0 | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| error_typical, Rs/R0 error at typical (at most 3 %) | 0.25 | 0.09 % | | | met |
-| | 4 | 1.04 % | | | met |
-| error_corners, Rs/R0 error at every corner (at most 5 %) | 0.25 | 0.09 % | 0.00 % | 0.09 % | met on the schematic; the extracted coarse DAC is open |
-| | 4 | 1.04 % | 0.69 % | 2.49 % | met on the schematic; the extracted coarse DAC is open |
-| power, supply power less the sensor current (at most 1.7 mW at typical) | 4 | 0.92 mW | 0.71 mW | 1.03 mW | met |
-| error_typical_2pct, stretch (at most 2 %) | 0.25 and 4 | 1.04 % | | | met on the schematic |
+| error_typical, Rs/R0 error at typical (at most 3 %) | 0.25 | 0.00 % | | | met, extracted coarse DAC |
+| | 4 | 0.35 % | | | met, extracted coarse DAC |
+| error_corners, Rs/R0 error at every corner (at most 5 %) | 0.25 | 0.00 % | 0.09 % | 0.09 % | met, extracted coarse DAC |
+| | 4 | 0.35 % | 0.35 % | 0.35 % | met, extracted coarse DAC |
+| power, supply power less the sensor current (at most 1.7 mW at typical) | 4 | 0.83 mW | 0.72 mW | 1.04 mW | met |
+| error_typical_2pct, stretch (at most 2 %) | 0.25 and 4 | 0.35 % | | | met, extracted coarse DAC |
+| baseline_code, project row (122 to 166) | 0.25 and 4 | 143 | 143 | 143 | met at 10 kOhm |
 
-The coarse search lands on code 145 at typical (147 at ss_cold, 143 at ff_hot),
-and each run makes exactly one fine search before it latches its three
-tracking windows, so the tracking never restarts at Rs/R0 = 4.
+The table below gives the channel at the other two decades (rows
+error_decades, at most 5 %, and baseline_code, same run).
 
-The table below gives the DAC and loop rows at every corner, each as the worst
-point over R0 of 1, 10 and 100 kOhm (and Rs/R0 of 0.25 and 4 for the loops).
+| R0 | Rs/R0 | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 1 kOhm | 0.25 | 0.00 %, code 143, 9.34 mW | 0.00 %, code 143, 8.40 mW | 0.09 %, code 143, 10.28 mW |
+| 1 kOhm | 4 | 0.00 %, code 143 | no result: time step too small at 676 us, after the baseline | 0.70 %, code 143 |
+| 100 kOhm | 0.25 | 0.18 %, code 143, 0.081 mW | 0.09 %, code 143, 0.073 mW | 0.35 %, code 141, 0.100 mW |
+| 100 kOhm | 4 | no result: the tracking restarts after two windows until the 16 ms stop | no result: the sink search ends at code 255 (overrange) | FFHOT |
+
+Power at 1 kOhm is mostly the idle source DAC's dump current; the
+specification sets no bar there. A 100 kOhm run lasts 12.7 to 16 ms of
+simulated time because of the ready count, and 20 to 35 minutes of CPU.
+
+The DAC, loop and block rows follow, each as the worst point over R0 of 1, 10
+and 100 kOhm (and Rs/R0 of 0.25 and 4 for the loops, in both sense states where
+the row says so).
 
 | Row (limit) | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|
-| dac_flatness, coarse full-scale shift over VS of 0.65 to 0.75 V (at most 0.5 %) | 0.020 % | 0.025 % | 0.014 % | met |
-| pm_coarse, phase margin (at least 55 deg) | 67.4 deg | 67.7 deg | 64.3 deg | met |
-| pm_source (at least 55 deg) | 74.3 deg | 77.0 deg | 72.3 deg | met |
-| pm_sink (at least 55 deg) | 67.3 deg | 54.6 deg | 71.9 deg at 1 and 10 kOhm; none at 100 kOhm | not met at 10 kOhm ss_cold and 100 kOhm ff_hot, open |
-| window_upper, stretch (14 to 26 mV, 20 samples at tt) | 20.4 to 21.5 mV | | | met |
-| window_lower, stretch (14 to 26 mV, 20 samples at tt) | 20.4 to 21.4 mV | | | met |
+| dac_flatness, coarse full-scale shift over VS of 0.65 to 0.75 V (at most 0.5 %) | 0.020 % | 0.025 % | 0.014 % | met, extracted |
+| pm_coarse, phase margin (at least 55 deg) | 65.4 deg | 68.8 deg | 62.5 deg | met, extracted |
+| pm_coarse_search, project row, vref sensed (at least 55 deg) | 66.9 deg | 70.4 deg | 64.9 deg | met, extracted |
+| pm_source (at least 55 deg) | 74.2 deg | 77.0 deg | 72.5 deg | met |
+| pm_source_search, project row | 77.0 deg | 79.7 deg | 75.0 deg | met |
+| pm_sink (at least 55 deg) | 62.9 deg | 64.7 deg | 59.0 deg | met |
+| pm_sink_search, project row | 72.0 deg | 70.5 deg | 71.3 deg | met |
+| pm_splitter, project row (at least 55 deg) | 69.2 deg | 74.1 deg | 58.7 deg | met |
+| ratio_source, source-to-coarse full-scale ratio (+/-0.15 %) | 0.017 % | 0.015 % | -0.117 % | met |
+| ratio_sink, sink-to-coarse full-scale ratio (+/-0.15 %) | -0.108 % | -0.108 % | -0.604 % | not met at ff_hot, open |
+| ratio_source_mismatch, sigma of 20 samples (at most 0.37 %) | 0.29 % | | | met |
+| ratio_sink_mismatch, sigma of 20 samples (at most 0.37 %) | 0.67 % | | | not met, open |
+| hysteresis, project row (5 to 9 mV) | 8.7 mV | | 5.2 mV at 1.08 V | met |
+| window_upper and window_lower, stretch (14 to 26 mV, 20 samples at tt) | 20.4 to 21.5 mV | | | met |
 | logic_reset, unknown controller outputs after reset (0) | 0 | | | met |
 
-The loop benches feed every reference from the real bias splitter. At 100 kOhm
-ff_hot the sink DAC's gate line sits at 0.071 V, 0.065 V below the range of its
-op-amp's first stage, so that loop has no gain and its bench prints no margin.
-At 10 kOhm ss_cold and Rs/R0 = 4 the sink loop has 54.6 degrees against the
-splitter's cascoded sink output. The source and sink full-scale shifts over the same sweep are at most
-0.027 % and 0.94 %. The sink figure is raised by the bench's plain PMOS mirror
-that feeds its reference, whose Early voltage is about 10 V.
+The closed-loop step of every loop bench overshoots by at most 13.3 %, at the
+sink loop's 59-degree point. The sink gate line sits at 0.249 V at 100 kOhm
+ff_hot with 0.104 V of margin to its op-amp's first stage (flatness bench). The
+coarse DAC's own configuration, signoff/coarse_dac.toml, shows zero DRC errors
+in the kit's deck, an LVS match for both cells, the flatness row met on the
+extracted netlist (0.025 % at worst), and its planted layout fault caught by
+LVS: SIGNOFF PASS. The array measures 119.2 by 330.6 um and the op-amp 63.0 by
+46.1 um.
+
+The table below gives the start-up of the three gate lines from the supply
+ramp, with codes at zero (startup bench, `signoff sim`, schematic blocks with
+the extracted coarse DAC), which sets the controller's start and ready counts.
+
+| R0 | coarse, tt / ss_cold / ff_hot | sink, tt / ss_cold / ff_hot |
+|---|---|---|
+| 1 kOhm | 20 / 20 / 20 us | 114 / 140 / 92 us |
+| 10 kOhm | 42 / 55 / 33 us | 596 / 838 / 388 us |
+| 100 kOhm | 173 / 273 / 56 us | 3695 / 6016 / 1158 us |
 
 Every open item is listed with its reason in `signoff/pending`, which CI prints.
-The real-number model, the coarse layout, the controller's bench around the
-model and its OpenROAD flow are not built yet.
+The real-number model, the controller's bench around it and its OpenROAD flow
+are not built yet.
 
-`.ci/run` on a fresh clone with an empty HOME took 373 s on 8 cores on
-2026-12-23, of which the sign-off run took about 400 s and the Python tests 4 s.
-The six channel runs, side by side, take most of it. The verdict was SIGNOFF
-OPEN, with every miss on the open list, so the channel is not signed off.
+The block benches were also run at the crossings of the ranges
+(benches/crossings.toml, `signoff sim`, schematic): ss transistors at 1.08 V and
+-20 C with typical passives, ff transistors at 1.08 V and 85 C, ss transistors
+with the fast passives and ff transistors with the slow ones. The hysteresis
+comparator fell to 4.8 mV at 100 kOhm with ff transistors at 1.08 V, so it was
+resized and the case kept as the row hysteresis_ff_low_vdd; it now spans 5.2
+to 8.1 mV at the four crossings. The window thresholds stay within 20.1 to
+23.8 mV and the splitter's sink-to-coarse ratio within -0.37 to -0.03 % there.
+The loop, flatness, start-up and ratio benches have not been run at the
+crossings with the final sink DAC, which stays on the open list.
+
+`make mismatch` runs the channel at typical, R0 = 10 kOhm, Rs/R0 = 0.25 and 4
+over five fixed seeds. It has not been run on this design, so no result is
+recorded here; the ratio bench's 20-sample rows above are the mismatch figures
+that CI holds.
+
+CITIME
 
 ## 3 Building and testing
 
 The project needs these tools on the PATH: ngspice 45 with d_cosim, Icarus
-Verilog, Python 3.11 with pytest, GNU make, and `signoff`, the project's sign-off
-command, with the IHP SG13G2 kit under `PDK_ROOT`. `signoff` is required: it runs
-every bench at the corners and judges each figure against the specification's
-limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that everything that failed is on the open list `signoff/pending`.
+Verilog, Python 3.11 with pytest and numpy, GNU make, KLayout, Magic and netgen,
+and `signoff`, the project's sign-off command, with the IHP SG13G2 kit under
+`PDK_ROOT`. `signoff` is required: it runs every bench at the corners, checks
+the drawn cells' DRC and LVS, extracts them and judges each figure against the
+specification's limits. Its last line is the verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the open list
+`signoff/pending`.
 
 The test command is
 
     make test
 
-It builds the controller for ngspice, runs the Python tests, prints
-`signoff/pending` and runs `signoff run signoff/bhanose.toml` whole. `.ci/run`
-installs what it needs and calls it. `make demo` runs the whole channel at
-typical with R0 = 10 kOhm and Rs/R0 = 4, and prints the baseline code and Rs/R0.
+It builds the controller for ngspice (one image for each R0 decade, whose
+start and ready counts are set with IREF), draws the coarse array and op-amp
+into build/layout/, extracts the array and merges its parallel units
+(`make extract`), runs the Python tests, prints `signoff/pending`, and runs
+`signoff run` whole on signoff/coarse_dac.toml (the drawn cells, kind analog)
+and on signoff/bhanose.toml (the channel, kind models). `.ci/run` installs
+what it needs and calls it. Outside CI, `make demo` runs the whole channel at
+typical with R0 = 10 kOhm and Rs/R0 = 4, `make mismatch` runs it over five
+fixed seeds, and `make crossings` runs the block benches at the crossings of
+the ranges (benches/crossings.toml).
 
 ## 4 Files
 
@@ -126,8 +179,9 @@ The table below gives the layout of the repository.
 |---|---|
 | spice/ | one subcircuit a block, hand-written on sg13_lv devices |
 | rtl/controller.sv | controller, synthesisable SystemVerilog |
-| benches/ | ngspice decks of the benches, and the d_cosim wrapper |
+| benches/ | ngspice decks of the benches, the d_cosim wrapper and the crossings configuration |
 | bhanose/ | channel runner, Rs/R0 reduction and reset test |
-| signoff/ | sign-off configuration, locked limits and the open list |
+| layout/ | drawing script of the coarse array and op-amp, its PNG, and the merge of the extracted array |
+| signoff/ | sign-off configurations, locked limits and the open list |
 | tests/ | Python tests, their inputs and the planted faults |
 | doc/ | datasheet, design review and design failures |

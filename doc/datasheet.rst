@@ -229,7 +229,40 @@ the controller in Icarus through d_cosim, from a supply ramp with reset held
      - 143
      - 122 to 166
 
-DECADES_RST
+The table below gives the channel at the other two decades, from the same
+run (row error_decades, at most 5 %).
+
+.. list-table::
+   :header-rows: 1
+
+   * - R0
+     - Rs/R0
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1 kOhm
+     - 0.25
+     - 0.00 %, 9.34 mW
+     - 0.00 %, 8.40 mW
+     - 0.09 %, 10.28 mW
+   * - 1 kOhm
+     - 4
+     - 0.00 %
+     - no result (time step too small)
+     - 0.70 %
+   * - 100 kOhm
+     - 0.25
+     - 0.18 %, 0.081 mW
+     - 0.09 %, 0.073 mW
+     - 0.35 %, 0.100 mW
+   * - 100 kOhm
+     - 4
+     - no result (tracking restarts)
+     - no result (sink overrange)
+     - no result (sink search restarts)
+
+Every run that reaches its baseline finds coarse code 141 to 143. Power at
+1 kOhm is mostly the idle source DAC's dump current.
 
 Power is VDD times the supply current less the sensor current, averaged over
 60 us of the hold before the response. The figure below shows the run at
@@ -347,7 +380,9 @@ reasons in signoff/pending.
 - The sink-to-coarse ratio at ff_hot (-0.24 % at 1 kOhm, -0.60 % at 100 kOhm)
   and its spread over 20 samples (0.67 % sigma at 100 kOhm), against 0.15 %
   and 0.37 %.
-- OPEN_DECADES
+- The channel at 100 kOhm with Rs/R0 = 4 at every corner, and at 1 kOhm,
+  ss_cold with Rs/R0 = 4, where the transient stops with time step too small
+  (section 5.1).
 - The window outputs do not force the sense select in the circuit yet; the
   controller alone keeps VS sensed inside the window.
 - The sink gate line settles in 6.0 ms at 100 kOhm ss_cold, which sets a

@@ -76,7 +76,7 @@ error_decades, at most 5 %, and baseline_code, same run).
 | 1 kOhm | 0.25 | 0.00 %, code 143, 9.34 mW | 0.00 %, code 143, 8.40 mW | 0.09 %, code 143, 10.28 mW |
 | 1 kOhm | 4 | 0.00 %, code 143 | no result: time step too small at 676 us, after the baseline | 0.70 %, code 143 |
 | 100 kOhm | 0.25 | 0.18 %, code 143, 0.081 mW | 0.09 %, code 143, 0.073 mW | 0.35 %, code 141, 0.100 mW |
-| 100 kOhm | 4 | no result: the tracking restarts after two windows until the 16 ms stop | no result: the sink search ends at code 255 (overrange) | FFHOT |
+| 100 kOhm | 4 | no result: the tracking restarts after two windows until the 16 ms stop | no result: the sink search ends at code 255 (overrange) | no result: the sink search restarts and no window is latched by the 16 ms stop |
 
 Power at 1 kOhm is mostly the idle source DAC's dump current; the
 specification sets no bar there. A 100 kOhm run lasts 12.7 to 16 ms of
@@ -143,7 +143,14 @@ over five fixed seeds. It has not been run on this design, so no result is
 recorded here; the ratio bench's 20-sample rows above are the mismatch figures
 that CI holds.
 
-CITIME
+`.ci/run` on a fresh clone with an empty HOME took 47 min 43 s of wall time on
+8 cores on 2026-12-23 (257 CPU-minutes), almost all of it the channel runs, and
+the six 100 kOhm runs of 20 to 35 minutes each above all; this is over CI's
+30-minute aim. The coarse DAC's configuration gave SIGNOFF PASS. The channel's
+gave SIGNOFF FAIL in that run only because error_decades and baseline_code
+were not yet on the open list; every other miss was on it, and both rows have
+since been added with the reasons above, without any other change. The
+verdict is therefore SIGNOFF OPEN at best, so the channel is not signed off.
 
 ## 3 Building and testing
 

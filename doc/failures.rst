@@ -334,6 +334,14 @@ each R0 decade as twice the slowest start-up of the startup bench.
 5.4 Time step too small in sink tracking
 ----------------------------------------
 
-With the 40-segment sink units, the channel runs at 1 and 100 kOhm tt with
-Rs/R0 = 4 stopped with "timestep too small" right after the sink search
-(845 us and 12.4 ms). The 10 kOhm run and every Rs/R0 = 0.25 run finished.
+With the sense select gated by the window outputs, the channel runs at 1 and
+100 kOhm tt with Rs/R0 = 4 stopped with "timestep too small" right after the
+sink search (845 us and 12.4 ms). The same run at 1 kOhm stopped the same way
+with the old sink units and with a 20 ns step cap, and finished at
+reltol = 1e-4 in 7 minutes against 2.8 minutes without the gate. The gate was
+taken out and the controller alone keeps VS sensed inside the window (open
+list, sense_gating). In the whole run the 1 kOhm ss_cold run with Rs/R0 = 4
+still stops with "timestep too small" at 676 us, and the three 100 kOhm runs
+with Rs/R0 = 4 latch no window set: the sink search ends at code 255 at
+ss_cold and the tracking restarts at tt and ff_hot. These stay open on the
+row error_decades.

@@ -130,3 +130,31 @@ run that covers it, with its status in the present design.
      - Input pair of W/L = 52, loads of W/L = 21, cross ratio 40/32 (doc/failures.rst, section 3.2).
      - rows hysteresis and hysteresis_ff_low_vdd on the comparator bench
      - 5.2 to 8.7 mV over three corners, four crossings and three decades (comparator bench, schematic).
+
+2 Changes to the architecture
+=============================
+
+Three changes to the architecture were worked through against its budgets
+before they were taken. The table below lists each with the case that
+prompted it, what it breaks or leaves open, and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 30 25 20
+
+   * - Change
+     - Reason
+     - Consequence
+     - Covering run
+   * - Sink units and every high-threshold NMOS bias as stacks of 0.13 um segments, not of long devices (architecture, section 6.1)
+     - A long-channel diode of W/L = 1 sits at 0.047 V at 36 nA and ff_hot, so no long stack reaches the 0.25 V the op-amp needs; 0.13 um segments keep the pocket implant's threshold.
+     - 377 device lines in the sink array; the kit's length draw per instance sets the sink mismatch (0.40 to 0.69 % sigma against 0.37 %).
+     - flatness, loop_sink and ratio benches; rows pm_sink, pm_sink_search, ratio_sink_mismatch
+   * - Start and ready counts set with IREF for each R0 decade instead of one settling count (architecture, section 6.6)
+     - One count sized for 100 kOhm ss_cold (sink gate line 6.0 ms) would make every run 13 ms long.
+     - The counts are part of the IREF setting; a 100 kOhm run still lasts 13 ms.
+     - startup bench; channel bench at every decade
+   * - Sense select from track alone; the controller keeps VS sensed only inside the window (architecture, section 5)
+     - The in-circuit gate stopped the whole-channel transient in sink tracking at reltol = 1e-3 and ran 2.5 times slower at 1e-4.
+     - A window exit while tracking is sensed on VS for up to two clocks before the controller lowers track.
+     - channel bench; open list, sense_gating

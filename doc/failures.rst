@@ -170,7 +170,8 @@ state (VS near 0 V with vr driven to -4.4 V) or to VS near VDD. The references
 came from kit-transistor mirrors that cannot pass a rail (the loop benches now
 use the bias splitter itself), VS is held at 0.70 V for
 the operating point only by a 1e8 H inductor, and each op-amp output has a weak
-pull-down that turns the DAC on when VS starts at 0 V.
+pull-down that turns the DAC on when VS starts at 0 V (the sink op-amp has
+none since the change of section 4.13).
 
 4.2 Cascode stand-in in triode
 ------------------------------
@@ -345,3 +346,53 @@ still stops with "timestep too small" at 676 us, and the three 100 kOhm runs
 with Rs/R0 = 4 latch no window set: the sink search ends at code 255 at
 ss_cold and the tracking restarts at tt and ff_hot. These stay open on the
 row error_decades.
+
+5.5 Start-up reference kicked by the first code
+-----------------------------------------------
+
+The start-up figures of the channel bench first took each gate line's value at
+the moment its DAC left code 0, whose switching edge kicks the gate line, and
+read a start-up margin near 1. The value is now taken 2 us before the first
+code.
+
+5.6 Track one clock late at a release
+-------------------------------------
+
+The controller's event testbench found track rising one clock after a fine
+DAC was released back to hold, since track now rises only on a sample inside
+the window. The testbench allows for that clock.
+
+6 Coarse DAC layout
+===================
+
+6.1 DRC and LVS faults while drawing
+------------------------------------
+
+The drawing script met these faults, each mended in the script and kept out by
+a check of its own where one could be written:
+
+- A switch row wider than the bit buses left a chain of bit-5 switch fingers
+  with floating gates (LVS). The rows were rebalanced, and the script checks
+  that no row is wider than the array.
+- The array's n-well sat 0.60 um from the first switch row's well against
+  0.62 um (NW.b), and the op-amp's n-well tie ran past its well (NW.d, NW.e).
+- Tie contacts and vias off the 5 nm grid, tie vias on the same bus as strip
+  vias (V1.a, V1.b), bus extensions drawn to the wrong edge (V2.c1 and LVS
+  opens), and Metal3 columns that stopped above the switch rows (M3.c1).
+- Nets with two buses and no column (b7 and bn7 each split in two). The
+  script checks that every multi-bus net is joined.
+- No substrate tie, which left 140 fF to a floating node; a p-tie to vss now
+  runs along the bottom.
+- The first common-centroid order clustered units in side-by-side pairs; a
+  greedy spacing placement replaced it.
+
+6.2 Extracted array three times slower
+--------------------------------------
+
+The extracted array holds 974 kit devices (400 units with the dummy ring and
+574 switch fingers), and a whole-channel run on it took 24 to 25 minutes
+against 6 to 8 on the schematic. layout/merge_parallel.py now merges devices
+of equal size on the same four nets into m= instances, with every capacitor of
+Magic's netlist kept (27 devices), and both configurations simulate that
+netlist. Its flatness figures equal the unmerged netlist's.
+

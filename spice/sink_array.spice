@@ -9,8 +9,9 @@
 * 0.67 V at 1 kOhm ss_cold. Fingers under 1 um keep the narrow-width lift.
 * Longer segments lose the lift (0.17 V at L = 0.25 um, 0.10 V at 0.5 um).
 * The stack's Early voltage of 60 to 700 V makes the op-amp offset cheap.
-* Every segment is its own kit instance because the kit draws one length
-* error per instance, which m does not average.
+* Each segment of a bit is its own kit instance, so a stack averages 40
+* length draws. The kit draws one length error for each instance, which m does
+* not divide, so the units of a bit share their draws in this netlist.
 
 * ------------------------------------------------------------------------------
 * reference, 64 units

@@ -123,6 +123,10 @@ the extracted coarse DAC), which sets the controller's start and ready counts.
 | 10 kOhm | 42 / 55 / 33 us | 596 / 838 / 388 us |
 | 100 kOhm | 173 / 273 / 56 us | 3695 / 6016 / 1158 us |
 
+With coarse code 144, track low and the sensor at R0, the same bench settles VS
+at 0.699 to 0.706 V, except 0.713 V at 100 kOhm ff_hot (earlier bench
+stand-ins gave 1.25 V there). The cause of those 13 mV has not been analysed.
+
 Every open item is listed with its reason in `signoff/pending`, which CI prints.
 The real-number model, the controller's bench around it and its OpenROAD flow
 are not built yet.

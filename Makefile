@@ -9,14 +9,16 @@ IVERILOG ?= iverilog
 RTL      := rtl/controller.sv
 # One controller image for each R0 decade: its start and ready counts are set
 # with IREF, as twice the slowest gate-line start-up of that decade (startup
-# bench, coarse and sink gate lines from the supply ramp).
+# bench, the three gate lines from the supply ramp). Since the sink reference
+# is diode-connected at code 0, the coarse gate line is the slowest at every
+# decade, so the fine DACs are ready once the search may start.
 BANDS    := r1k r10k r100k
 START_r1k   := 8
-READY_r1k   := 30
+READY_r1k   := 8
 START_r10k  := 12
-READY_r10k  := 170
+READY_r10k  := 12
 START_r100k := 56
-READY_r100k := 1210
+READY_r100k := 56
 COSIM    := $(foreach band,$(BANDS),$(BUILD)/rtl/controller_cosim_$(band).vvp)
 
 .PHONY: all rtl layout extract test pytest signoff demo corners crossings clean

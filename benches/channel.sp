@@ -6,7 +6,9 @@
 * levels above them in front of this body, and sets r0 and ratio.
 
 * The result is a code, and the whole channel at reltol = 1e-4 takes five
-* times as long as at 1e-3, so this run alone is loosened.
+* times as long as at 1e-3, so this run alone is loosened. The runner puts
+* the kit's 1e-4 back at 1 kOhm, where ngspice stopped at 1e-3 with time step
+* too small in fine tracking (ss_cold, Rs/R0 = 4, and tt, Rs/R0 = 0.25).
 .option reltol=1e-3
 
 .param r0=10000 ratio=4

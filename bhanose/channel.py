@@ -27,6 +27,11 @@ TIMES = ("sim_end", "coarse_start_us", "source_start_us", "sink_start_us",
          "coarse_start_margin", "fine_start_margin", "t_gas")
 
 
+# Tolerance of each decade: the kit's 1e-4 at 1 kOhm, where 1e-3 stopped with
+# time step too small in fine tracking, and 1e-3 above, five times faster
+RELTOL = {"r1k": ".option reltol=1e-4", "r10k": ".option reltol=1e-3", "r100k": ".option reltol=1e-3"}
+
+
 class RunError(RuntimeError):
     pass
 
@@ -55,8 +60,11 @@ def write_deck(folder, r0, ratio, step=None):
              f'.include "{setting("netlist")}"']
     lines += [f'.include "{ROOT / "spice" / (level + ".spice")}"' for level in LEVELS]
     kept = [line for line in body[1:] if line.strip().lower() != ".end"]
-    # the bound on a run that never latches its windows, past the ready count
-    stop = {"r1k": 3e-3, "r10k": 5e-3, "r100k": 16e-3}[band(r0)]
+    kept = [RELTOL[band(r0)] if line.strip().lower().startswith(".option reltol=") else line
+            for line in kept]
+    # the bound on a run that never latches its windows: about three times
+    # the longest complete run of its decade (1.7 ms at 100 kOhm)
+    stop = {"r1k": 3e-3, "r10k": 5e-3, "r100k": 6e-3}[band(r0)]
     lines += kept + [f".param r0={r0:g}", f".param ratio={ratio:g}", f".param tstop={stop:g}"]
     if step:
         lines += [f".param kick={step[0]:g}", f".param tkick={step[1]:g}"]

@@ -150,7 +150,10 @@ Track is high while it dithers, holds and tracks.
 
 The start count and a ready count, before which no fine search begins, are
 set with IREF for each R0 decade as twice the slowest gate-line start-up from
-the supply ramp (startup bench, schematic). The table below gives them.
+the supply ramp (startup bench, `signoff sim` at every corner, schematic blocks
+with the extracted coarse DAC, 2026-12-23). At code 0 the sink reference is
+diode-connected, so the coarse gate line is the slowest at every decade and
+the ready count equals the start count. The table below gives them.
 
 .. list-table::
    :header-rows: 1
@@ -158,22 +161,27 @@ the supply ramp (startup bench, schematic). The table below gives them.
    * - R0 decade
      - Start count
      - Ready count
-     - Slowest start-up, coarse and sink gate line
+     - Coarse gate line, slowest (ss_cold)
+     - Sink gate line, tt / ss_cold / ff_hot
    * - 1 kOhm
      - 8
-     - 30
-     - 20 us and 140 us (ss_cold)
+     - 8
+     - 20 us
+     - 10 / 11 / 10 us
    * - 10 kOhm
      - 12
-     - 170
-     - 55 us and 838 us (ss_cold)
+     - 12
+     - 60 us
+     - 15 / 17 / 15 us
    * - 100 kOhm
      - 56
-     - 1210
-     - 273 us and 6.0 ms (ss_cold)
+     - 56
+     - 273 us
+     - 72 / 87 / 55 us
 
 VS outside the window during the baseline dither lowers track and restarts the
-coarse search, so the op-amps sense VS only while it lies inside the window.
+coarse search. In hold and tracking, track follows the window samples, so the
+op-amps sense VS only while the last sample found it inside the window.
 While tracking, VS outside the window on two samples running on one side starts
 a fine search again. A fine code that reaches 0 and must fall releases the fine
 DAC, and one that reaches 255 and must rise stays at 255 and raises overrange.

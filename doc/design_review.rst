@@ -91,15 +91,15 @@ run that covers it, with its status in the present design.
    * - S2
      - Lock-up at 100 kOhm tt, Rs/R0 = 4: a search against unsettled gate lines left VS near 1.1 V with track high, and the sensor path held it there, so no baseline was latched.
      - serious
-     - VS is sensed only inside the window (kit nor3 on track_n, above and below in the channel); track rises only after VS is found inside the window at the final code; a window exit during the dither restarts the coarse search (architecture, sections 5 and 7).
-     - channel bench at 1, 10 and 100 kOhm, rows error_decades and baseline_code; controller tests in Icarus for the restart and the window check
-     - Fixed: every channel run of the whole sign-off run that reaches its baseline latches it at code 141 to 143, with no coarse restart. The window outputs do not yet gate the sense select in the circuit (open list, sense_gating).
+     - VS is sensed only inside the window: the controller raises track only after VS is found inside the window at the final code, and in hold and tracking track follows the window samples, so it falls on the first sample outside; a window exit during the dither restarts the coarse search (architecture, sections 5 and 7). The in-circuit gate of the sense select was tried and taken out (section 2 below).
+     - channel bench at 1, 10 and 100 kOhm, rows error_decades and baseline_code; controller event testbench in Icarus for the restart, the window check and track in hold with VS outside the window
+     - Fixed: in hold the controller first kept track high with VS outside the window, which was the cause of the three 100 kOhm runs without a result (doc/failures.rst, section 5.7). See the README for the channel runs at every decade.
    * - S3
      - Search against unsettled DACs at 100 kOhm ss_cold: every trial read low and the search ended at code 255.
      - serious
      - A start count before the coarse search and a ready count before the first fine search, each twice the slowest gate-line start-up of its R0 decade (startup bench), set with IREF.
-     - startup bench at every corner and decade; row start_margin on the channel bench
-     - Coarse side fixed: every channel run finds code 141 to 143. Sink side open: at 100 kOhm ss_cold with Rs/R0 = 4 the sink search still ends at code 255 after the ready count of 1210 clocks (whole sign-off run). The counts come from the startup bench (coarse 273 us, sink 6.0 ms at 100 kOhm ss_cold).
+     - startup bench at every corner and decade; channel bench at every decade
+     - Fixed. At code 0 the sink reference is diode-connected, so the sink gate line settles in 87 us at 100 kOhm ss_cold instead of 6.0 ms, and the coarse line (273 us) is the slowest at every decade (startup bench, schematic blocks with the extracted coarse DAC). The sink search at 100 kOhm ss_cold with Rs/R0 = 4 ended at code 255 because track stayed high in hold (doc/failures.rst, section 5.7), not because of the count.
    * - S4
      - Bias splitter at 100 kOhm ff_hot: coarse +38.8 %, sink-to-coarse -22.4 %, from NMOS mirrors near triode.
      - serious
@@ -134,7 +134,7 @@ run that covers it, with its status in the present design.
 2 Changes to the architecture
 =============================
 
-Three changes to the architecture were worked through against its budgets
+Four changes to the architecture were worked through against its budgets
 before they were taken. The table below lists each with the case that
 prompted it, what it breaks or leaves open, and the run that covers it.
 
@@ -151,10 +151,14 @@ prompted it, what it breaks or leaves open, and the run that covers it.
      - 377 device lines in the sink array; the kit's length draw per instance sets the sink mismatch (0.40 to 0.69 % sigma against 0.37 %).
      - flatness, loop_sink and ratio benches; rows pm_sink, pm_sink_search, ratio_sink_mismatch
    * - Start and ready counts set with IREF for each R0 decade instead of one settling count (architecture, section 6.6)
-     - One count sized for 100 kOhm ss_cold (sink gate line 6.0 ms) would make every run 13 ms long.
-     - The counts are part of the IREF setting; a 100 kOhm run still lasts 13 ms.
+     - One count sized for 100 kOhm ss_cold (coarse gate line 273 us) would make the 1 and 10 kOhm searches wait for nothing.
+     - The counts are part of the IREF setting. With the sink precharge below, the ready count equals the start count at every decade.
      - startup bench; channel bench at every decade
+   * - Sink reference diode-connected at code 0 (dac_sink: a transmission gate from vr to the gate line, driven by the NOR of the code bits)
+     - The sink op-amp's output current of IREF/256 took 6.0 ms to charge about 150 pF of gate line at 100 kOhm ss_cold, so a 100 kOhm channel run lasted 13 ms and CI 48 minutes.
+     - At the first code vr moves from the reference's VGS to VS, and the Miller capacitor couples a few mV of that onto the gate line, which the op-amp removes over the first trials of the sink search; the tracking after the search absorbs what is left. Four kit cells and two switches are added to the DAC.
+     - startup bench; channel bench at every decade with Rs/R0 = 4
    * - Sense select from track alone; the controller keeps VS sensed only inside the window (architecture, section 5)
      - The in-circuit gate stopped the whole-channel transient in sink tracking at reltol = 1e-3 and ran 2.5 times slower at 1e-4.
-     - A window exit while tracking is sensed on VS for up to two clocks before the controller lowers track.
-     - channel bench; open list, sense_gating
+     - VS outside the window is sensed on VS for up to one clock, until the controller samples the window and lowers track. The DAC loops stay in their range over that clock; the latch-up of case S2 builds up over many clocks.
+     - channel bench at every decade; controller event testbench

@@ -299,6 +299,16 @@ ss_cold and 3.7 ms at tt (startup bench). The controller waits a ready count
 for each R0 decade before its first fine search, which makes a 100 kOhm
 channel run 13 ms long and about 18 minutes of CPU.
 
+At code 0 no sink unit reaches VS, so the sink reference is now
+diode-connected there by a transmission gate from vr to the gate line, driven
+by the NOR of the eight code bits from kit cells (dac_sink). The splitter's
+sink reference current, 2.3 uA at 100 kOhm, then charges the gate line, and
+the op-amp takes over at the first code. The sink gate line settles in 87 us
+at 100 kOhm ss_cold, 72 us at tt and 55 us at ff_hot (startup bench,
+schematic), so the coarse gate line is the slowest at every decade and the
+ready counts equal the start counts. A 100 kOhm channel run now lasts 1.5 to
+1.8 ms.
+
 5 Channel bench
 ===============
 
@@ -344,8 +354,12 @@ taken out and the controller alone keeps VS sensed inside the window (open
 list, sense_gating). In the whole run the 1 kOhm ss_cold run with Rs/R0 = 4
 still stops with "timestep too small" at 676 us, and the three 100 kOhm runs
 with Rs/R0 = 4 latch no window set: the sink search ends at code 255 at
-ss_cold and the tracking restarts at tt and ff_hot. These stay open on the
-row error_decades.
+ss_cold and the tracking restarts at tt and ff_hot. The 100 kOhm runs were
+mended by the fix of section 5.7. At 1 kOhm the stop moved with the design: it
+came back at tt with Rs/R0 = 0.25, at 986 us in source tracking, after the
+changes of sections 4.15 and 5.7. The runner now puts the kit's
+reltol = 1e-4 back for the 1 kOhm decade, where a run takes about 4 minutes,
+and keeps 1e-3 at 10 and 100 kOhm.
 
 5.5 Start-up reference kicked by the first code
 -----------------------------------------------
@@ -361,6 +375,33 @@ code.
 The controller's event testbench found track rising one clock after a fine
 DAC was released back to hold, since track now rises only on a sample inside
 the window. The testbench allows for that clock.
+
+5.7 Track high in hold with VS outside the window
+-------------------------------------------------
+
+The three 100 kOhm runs with Rs/R0 = 4 of section 5.4 had one cause. In the
+hold state the controller kept track high whenever a baseline was latched, so
+after the gas step, while it waited out the ready count of 1210 clocks, the
+three op-amps sensed VS at 1.078 V, 2 mV under the rail, for 11 ms (100 kOhm
+ss_cold, a copy of the run with the gate lines written out). Out of its range
+the sink op-amp pulled its gate line from 0.19 to 0.17 V, against 0.474 V in
+regulation, and the source gate line fell from 0.714 to 0.48 V. The first sink
+search then found almost no sink current and ended at code 255. Track now
+follows the window samples in hold and in tracking, also at a fine full
+scale, so VS is sensed only while the last sample found it inside the
+window; the controller's event testbench checks track low in hold with VS
+above the window. With this and the sink precharge of section 4.15, the three
+runs give 0.35 % (ss_cold), 0.71 % (tt) and 3.28 % (ff_hot), each with one
+fine search.
+
+5.8 Power read with the sink gate line unsettled
+------------------------------------------------
+
+The power row reads the supply over 60 us of hold before the gas step. With
+the sink gate line still settling there (section 4.15), the sink units, which
+dump their current to VDD at code 0, drew less than in use, and the row read
+0.83 mW at 10 kOhm tt. With the gate line settled it reads 0.94 mW, against
+1.7 mW.
 
 6 Coarse DAC layout
 ===================

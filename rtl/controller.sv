@@ -286,12 +286,13 @@ module controller #(
         end
       end
 
-      // hold the baseline until VS leaves the window
+      // hold the baseline until VS leaves the window; VS is sensed only
+      // while it lies inside the window, also before the fine DACs are ready
       HOLD: begin
         coarse_d = held_q;
         source_d = 8'h00;
         sink_d   = 8'h00;
-        track_d  = have_base_q;
+        track_d  = have_base_q && !above_sample && !below_sample;
         if (have_base_q && !fresh_q && ready && (below_sample || above_sample)) begin
           use_sink_d  = ~below_sample;
           state_d     = FINE_SEARCH;
@@ -362,9 +363,10 @@ module controller #(
           window_d    = 2'd0;
           acc_on_d    = 1'b0;
         end else begin
-          // Track rises on the first sample inside the window after the
-          // search, and stays high from then on.
-          if (!above_sample && !below_sample) track_d = 1'b1;
+          // Track follows the window samples: VS is sensed only while it
+          // lies inside the window, also at full scale, where the state
+          // stays.
+          track_d = !above_sample && !below_sample;
 
           if (at_top) begin
             overrange_d = 1'b1;

@@ -275,10 +275,20 @@ def test_deck_carries_the_kick(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     lines = channel.write_deck(tmp_path, 1e5, 4, (0.9, 4e-4)).read_text().splitlines()
-    assert lines[-6:] == [".param r0=100000", ".param ratio=4", ".param tstop=0.016",
+    assert lines[-6:] == [".param r0=100000", ".param ratio=4", ".param tstop=0.006",
                           ".param kick=0.9", ".param tkick=0.0004", ".end"]
     plain = channel.write_deck(tmp_path, 1e3, 0.25).read_text().splitlines()
     assert plain[-4:] == [".param r0=1000", ".param ratio=0.25", ".param tstop=0.003", ".end"]
+
+
+def test_deck_tolerance_follows_the_decade(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    for r0, wanted in ((1e3, ".option reltol=1e-4"), (1e4, ".option reltol=1e-3"), (1e5, ".option reltol=1e-3")):
+        options = [line for line in channel.write_deck(tmp_path, r0, 4).read_text().splitlines()
+                   if line.lower().startswith(".option reltol=")]
+        assert options == [wanted]
 
 
 def test_band_follows_the_decade():

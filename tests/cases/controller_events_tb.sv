@@ -190,6 +190,7 @@ module controller_events_tb;
     ratio = 2.0;
     clocks(2);
     check("no fine search before the fine DACs are ready", state == HOLD && sink == 0 && source == 0);
+    check("hold with VS above the window lowers track", track == 1'b0);
     wait_state(FINE_SEARCH, READY, "window exit in hold starts a fine search once ready");
     check("fine search starts at the ready count", dut.age_q == READY);
     check("fine search with track low on the sink DAC", track == 1'b0 && sink_selected);

@@ -226,8 +226,8 @@ the controller in Icarus through d_cosim, from a supply ramp with reset held
      - at most 3 % at tt, 5 % at every corner
    * - supply power less the sensor current
      - 4
-     - 0.83 mW
-     - 0.72 mW
+     - 0.94 mW
+     - 0.85 mW
      - 1.04 mW
      - at most 1.7 mW at tt
    * - coarse code of R0
@@ -256,27 +256,29 @@ run (row error_decades, at most 5 %).
    * - 1 kOhm
      - 4
      - 0.00 %
-     - no result (time step too small)
+     - 0.00 %
      - 0.70 %
    * - 100 kOhm
      - 0.25
-     - 0.18 %, 0.081 mW
-     - 0.09 %, 0.073 mW
-     - 0.35 %, 0.100 mW
+     - 0.18 %, 0.095 mW
+     - 0.09 %, 0.085 mW
+     - 0.35 %, 0.107 mW
    * - 100 kOhm
      - 4
-     - no result (tracking restarts)
-     - no result (sink overrange)
-     - no result (sink search restarts)
+     - 0.71 %
+     - 0.35 %
+     - 3.28 %
 
-Every run that reaches its baseline finds coarse code 141 to 143. Power at
-1 kOhm is mostly the idle source DAC's dump current.
+Every run finds coarse code 141 to 143 with one coarse search and its gas
+response with one fine search. Power at 1 kOhm is mostly the idle source DAC's
+dump current. The 3.28 % at 100 kOhm ff_hot with Rs/R0 = 4 comes mostly from
+the sink-to-coarse ratio of -0.60 % there, which Rs/R0 = 4 multiplies by
+three.
 
 Power is VDD times the supply current less the sensor current, averaged over
 60 us of the hold before the response. The figure below shows the run at
 typical with Rs ramped from R0 to 4 R0 eight clocks after the baseline, from
-`python3 doc/plots.py`. The controller holds the sink search until its ready
-count has passed.
+`python3 doc/plots.py`.
 
 .. image:: figures/channel_transient.png
 
@@ -388,13 +390,5 @@ reasons in signoff/pending.
 - The sink-to-coarse ratio at ff_hot (-0.24 % at 1 kOhm, -0.60 % at 100 kOhm)
   and its spread over 20 samples (0.67 % sigma at 100 kOhm), against 0.15 %
   and 0.37 %.
-- The channel at 100 kOhm with Rs/R0 = 4 at every corner, and at 1 kOhm,
-  ss_cold with Rs/R0 = 4, where the transient stops with time step too small
-  (section 5.1).
-- The window outputs do not force the sense select in the circuit yet; the
-  controller alone keeps VS sensed inside the window.
-- The sink gate line settles in 6.0 ms at 100 kOhm ss_cold, which sets a
-  ready count of 1210 clocks at 100 kOhm.
-- The crossing runs of the loop, flatness and start-up benches.
 - The real-number model and its agreement with the transistors, the
   controller's bench around the model and its OpenROAD flow.

@@ -37,10 +37,12 @@ xsrn   sense track_n vref vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xsrp   sense track   vref vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
 * Miller capacitor
-* 36 x 36 um of MIM, about 1.9 pF, raised with the output current to hold the
-* crossover. Together with vr's own load it must stay well under 3 pF, because
-* the reference path has to outrun the sensor path through VS at Rs/R0 = 4.
-xcc    gate  vr    cap_cmim w=36u l=36u
+* 39 x 39 um of MIM, about 2.2 pF, raised with the output current to hold the
+* crossover; 1.9 pF left 54 degrees at 1 kOhm, Rs/R0 = 4, with ff transistors
+* at 1.08 V and 85 C. Together with vr's own load it must stay well under
+* 3 pF, because the reference path has to outrun the sensor path through VS
+* at Rs/R0 = 4.
+xcc    gate  vr    cap_cmim w=39u l=39u
 
 * wire loads
 ctail  tail  vss 3f

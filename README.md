@@ -64,23 +64,28 @@ the controller in Icarus through d_cosim, from a supply ramp with reset held
 | | 4 | 0.35 % | | | met, extracted coarse DAC |
 | error_corners, Rs/R0 error at every corner (at most 5 %) | 0.25 | 0.00 % | 0.09 % | 0.09 % | met, extracted coarse DAC |
 | | 4 | 0.35 % | 0.35 % | 0.35 % | met, extracted coarse DAC |
-| power, supply power less the sensor current (at most 1.7 mW at typical) | 4 | 0.83 mW | 0.72 mW | 1.04 mW | met |
+| power, supply power less the sensor current (at most 1.7 mW at typical) | 4 | 0.94 mW | 0.85 mW | 1.04 mW | met |
 | error_typical_2pct, stretch (at most 2 %) | 0.25 and 4 | 0.35 % | | | met, extracted coarse DAC |
-| baseline_code, project row (122 to 166) | 0.25 and 4 | 143 | 143 | 143 | met at 10 kOhm |
+| baseline_code, project row (122 to 166) | 0.25 and 4 | 143 | 143 | 143 | met |
 
 The table below gives the channel at the other two decades (rows
-error_decades, at most 5 %, and baseline_code, same run).
+error_decades, at most 5 %, and baseline_code, same run), with the coarse code
+of the search and the power.
 
 | R0 | Rs/R0 | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | 1 kOhm | 0.25 | 0.00 %, code 143, 9.34 mW | 0.00 %, code 143, 8.40 mW | 0.09 %, code 143, 10.28 mW |
-| 1 kOhm | 4 | 0.00 %, code 143 | no result: time step too small at 676 us, after the baseline | 0.70 %, code 143 |
-| 100 kOhm | 0.25 | 0.18 %, code 143, 0.081 mW | 0.09 %, code 143, 0.073 mW | 0.35 %, code 141, 0.100 mW |
-| 100 kOhm | 4 | no result: the tracking restarts after two windows until the 16 ms stop | no result: the sink search ends at code 255 (overrange) | no result: the sink search restarts and no window is latched by the 16 ms stop |
+| 1 kOhm | 4 | 0.00 %, code 143 | 0.00 %, code 143 | 0.70 %, code 143 |
+| 100 kOhm | 0.25 | 0.18 %, code 143, 0.095 mW | 0.09 %, code 143, 0.085 mW | 0.35 %, code 141, 0.107 mW |
+| 100 kOhm | 4 | 0.71 %, code 143 | 0.35 %, code 143 | 3.28 %, code 141 |
 
-Power at 1 kOhm is mostly the idle source DAC's dump current; the
-specification sets no bar there. A 100 kOhm run lasts 12.7 to 16 ms of
-simulated time because of the ready count, and 20 to 35 minutes of CPU.
+Every run above finds its baseline with one coarse search and its gas
+response with one fine search. Power at 1 kOhm is mostly the idle source DAC's
+dump current; the specification sets no bar there. The 3.28 % at 100 kOhm
+ff_hot with Rs/R0 = 4 comes mostly from the sink-to-coarse ratio (-0.60 %
+there, row ratio_sink), which Rs/R0 = 4 multiplies by three. A channel run
+lasts 0.9 to 1.8 ms of simulated time and 4 to 7 minutes of CPU; the 1 kOhm
+runs use the kit's reltol of 1e-4, the others 1e-3.
 
 The DAC, loop and block rows follow, each as the worst point over R0 of 1, 10
 and 100 kOhm (and Rs/R0 of 0.25 and 4 for the loops, in both sense states where
@@ -113,48 +118,59 @@ extracted netlist (0.025 % at worst), and its planted layout fault caught by
 LVS: SIGNOFF PASS. The array measures 119.2 by 330.6 um and the op-amp 63.0 by
 46.1 um.
 
-The table below gives the start-up of the three gate lines from the supply
-ramp, with codes at zero (startup bench, `signoff sim`, schematic blocks with
-the extracted coarse DAC), which sets the controller's start and ready counts.
+The table below gives the start-up of the gate lines from the supply ramp,
+with codes at zero (startup bench, `signoff sim` on 2026-12-23, schematic blocks
+with the extracted coarse DAC), which sets the controller's start and ready
+counts. At code 0 the sink reference is diode-connected, so the sink gate line
+no longer sets the ready count.
 
-| R0 | coarse, tt / ss_cold / ff_hot | sink, tt / ss_cold / ff_hot |
-|---|---|---|
-| 1 kOhm | 20 / 20 / 20 us | 114 / 140 / 92 us |
-| 10 kOhm | 42 / 55 / 33 us | 596 / 838 / 388 us |
-| 100 kOhm | 173 / 273 / 56 us | 3695 / 6016 / 1158 us |
+| R0 | coarse, tt / ss_cold / ff_hot | source, tt / ss_cold / ff_hot | sink, tt / ss_cold / ff_hot |
+|---|---|---|---|
+| 1 kOhm | 20 / 20 / 20 us | 13 / 14 / 19 us | 10 / 11 / 10 us |
+| 10 kOhm | 42 / 60 / 33 us | 30 / 42 / 33 us | 15 / 17 / 15 us |
+| 100 kOhm | 170 / 273 / 55 us | 116 / 183 / 49 us | 72 / 87 / 55 us |
 
 With coarse code 144, track low and the sensor at R0, the same bench settles VS
-at 0.699 to 0.706 V, except 0.713 V at 100 kOhm ff_hot (earlier bench
-stand-ins gave 1.25 V there). The cause of those 13 mV has not been analysed.
+at 0.699 to 0.706 V, except 0.713 V at 100 kOhm ff_hot. The cause of those
+13 mV has not been analysed.
 
 Every open item is listed with its reason in `signoff/pending`, which CI prints.
 The real-number model, the controller's bench around it and its OpenROAD flow
 are not built yet.
 
 The block benches were also run at the crossings of the ranges
-(benches/crossings.toml, `signoff sim`, schematic): ss transistors at 1.08 V and
--20 C with typical passives, ff transistors at 1.08 V and 85 C, ss transistors
-with the fast passives and ff transistors with the slow ones. The hysteresis
-comparator fell to 4.8 mV at 100 kOhm with ff transistors at 1.08 V, so it was
-resized and the case kept as the row hysteresis_ff_low_vdd; it now spans 5.2
-to 8.1 mV at the four crossings. The window thresholds stay within 20.1 to
-23.8 mV and the splitter's sink-to-coarse ratio within -0.37 to -0.03 % there.
-The loop, flatness, start-up and ratio benches have not been run at the
-crossings with the final sink DAC, which stays on the open list.
+(benches/crossings.toml, `make crossings` on 2026-12-23, schematic blocks with
+the extracted coarse DAC): ss transistors at 1.08 V and -20 C with typical
+passives (ss_cold_typ_rc), ff transistors at 1.08 V and 85 C (ff_hot_low_vdd),
+ss transistors with the fast passives (ss_fast_rc) and ff transistors with the
+slow ones (ff_slow_rc), each at R0 of 1, 10 and 100 kOhm and the loops at
+Rs/R0 of 0.25 and 4. The sink loop fell to 54.4 degrees at 1 kOhm, Rs/R0 = 4,
+ff_hot_low_vdd, so its Miller capacitor was raised from 1.9 to 2.2 pF and the
+case kept as the row pm_sink_ff_low_vdd; the sink loop, coarse loop and
+start-up parts were then run again. The table below gives the worst figure of
+each bench over the four crossings and three decades.
 
-`make mismatch` runs the channel at typical, R0 = 10 kOhm, Rs/R0 = 0.25 and 4
-over five fixed seeds. It has not been run on this design, so no result is
-recorded here; the ratio bench's 20-sample rows above are the mismatch figures
-that CI holds.
+| Bench, figure | Worst at the crossings | Where |
+|---|---|---|
+| loop_coarse, phase margin | 64.8 deg | ff_slow_rc, 1 kOhm, Rs/R0 = 4 |
+| loop_source, phase margin | 74.4 deg | ff_slow_rc, 10 kOhm, Rs/R0 = 0.25 |
+| loop_sink, phase margin | 57.8 deg | ff_hot_low_vdd, 1 kOhm, Rs/R0 = 4 |
+| loop_splitter, phase margin | 58.9 deg | ff_hot_low_vdd, 1 kOhm |
+| comparator, hysteresis | 5.2 to 8.1 mV | |
+| window, upper and lower threshold | 20.1 to 23.8 mV | |
+| flatness, coarse full-scale shift | 0.063 % at most | ff_hot_low_vdd, 1 kOhm |
+| flatness, coarse and sink gate-line margin | 0.069 V and 0.104 V at least | |
+| ratio, source-to-coarse full scale | -0.133 to +0.015 % | |
+| ratio, sink-to-coarse full scale | -0.604 to -0.069 % | ff_slow_rc, 100 kOhm |
+| splitter, sink-to-coarse | -0.366 to -0.025 % | |
+| startup, slowest gate line (coarse) | 276 us, twice within the start count of 56 clocks | ss_fast_rc, 100 kOhm |
 
-`.ci/run` on a fresh clone with an empty HOME took 47 min 43 s of wall time on
-8 cores on 2026-12-23 (257 CPU-minutes), almost all of it the channel runs, and
-the six 100 kOhm runs of 20 to 35 minutes each above all; this is over CI's
-30-minute aim. The coarse DAC's configuration gave SIGNOFF PASS. The channel's
-gave SIGNOFF FAIL in that run only because error_decades and baseline_code
-were not yet on the open list; every other miss was on it, and both rows have
-since been added with the reasons above, without any other change. The
-verdict is therefore SIGNOFF OPEN at best, so the channel is not signed off.
+The sink-to-coarse ratio misses its 0.15 % at the fast crossings as it does at
+ff_hot (row ratio_sink, open). Every other figure stays within its row's limit.
+
+MISMATCH_X
+
+CI_X
 
 ## 3 Building and testing
 

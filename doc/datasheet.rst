@@ -307,24 +307,27 @@ with vref sensed (search). The limit is 55 degrees.
      - ss_cold
      - ff_hot
    * - coarse, tracking and search (extracted)
-     - 65.4 and 66.9 deg
-     - 68.8 and 70.4 deg
-     - 62.5 and 64.9 deg
+     - 65.3 and 66.9 deg
+     - 68.7 and 70.4 deg
+     - 62.4 and 64.9 deg
    * - source, tracking and search
-     - 74.2 and 77.0 deg
+     - 74.3 and 77.0 deg
      - 77.0 and 79.7 deg
      - 72.5 and 75.0 deg
    * - sink, tracking and search
-     - 62.9 and 72.0 deg
-     - 64.7 and 70.5 deg
-     - 59.0 and 71.3 deg
+     - 65.5 and 74.6 deg
+     - 68.1 and 73.9 deg
+     - 62.1 and 73.9 deg
    * - splitter's drain-forcing amplifier
-     - 69.2 deg
+     - 69.1 deg
      - 74.1 deg
-     - 58.7 deg
+     - 59.0 deg
+
+With ff transistors at 1.08 V and 85 C the sink loop keeps 57.8 degrees while
+tracking, at 1 kOhm with Rs/R0 = 4.
 
 A closed-loop small step at the break overshoots by at most 13.3 %, at the
-sink loop's smallest margin.
+coarse loop's smallest margin.
 
 .. image:: figures/loop_coarse.png
 
@@ -356,7 +359,7 @@ DACs at code 255 with VS at 0.70 V (ratio bench), worst over R0 of 1, 10 and
      - -0.604 %
      - +/-0.15 %
    * - sigma of 20 samples, source and sink ratios
-     - 0.29 % and 0.67 %
+     - 0.30 % and 0.69 %
      -
      -
      - 0.37 %
@@ -388,7 +391,7 @@ The items below are not met or not built yet. They are listed with their
 reasons in signoff/pending.
 
 - The sink-to-coarse ratio at ff_hot (-0.24 % at 1 kOhm, -0.60 % at 100 kOhm)
-  and its spread over 20 samples (0.67 % sigma at 100 kOhm), against 0.15 %
+  and its spread over 20 samples (0.69 % sigma at 100 kOhm), against 0.15 %
   and 0.37 %.
 - The real-number model and its agreement with the transistors, the
   controller's bench around the model and its OpenROAD flow.

@@ -277,8 +277,9 @@ the 1/2 um pull-down near zero gate voltage and 5.5 nA in the weak pull-down,
 and the stacks draw 1.3 to 7 nA of gate current. The pull-down mirror is now
 0.5/10 um, the weak pull-down is removed and the Miller capacitor is 1.9 pF.
 Output mirrors of 1/32, 1/12 and 1/8 gave 59.3, 51.0 and 44 degrees at worst.
-The sink loop now has 59.0 to 78.4 degrees at all 36 points (loop_sink bench,
-schematic).
+The sink loop then had 59.0 to 78.4 degrees at all 36 points (loop_sink bench,
+schematic), and 62.1 degrees or more once the Miller capacitor became 2.2 pF
+(section 4.16).
 
 4.14 Sink mismatch from the length draw
 ---------------------------------------
@@ -308,6 +309,17 @@ at 100 kOhm ss_cold, 72 us at tt and 55 us at ff_hot (startup bench,
 schematic), so the coarse gate line is the slowest at every decade and the
 ready counts equal the start counts. A 100 kOhm channel run now lasts 1.5 to
 1.8 ms.
+
+4.16 Sink loop at the fast, hot, low-supply crossing
+----------------------------------------------------
+
+At the crossing of ff transistors at 1.08 V and 85 C the sink loop kept
+54.4 degrees at 1 kOhm with Rs/R0 = 4, while tracking (crossings runs of the
+loop_sink bench, schematic). The lower supply leaves the first stage's loads
+with less headroom and moves its second pole in. The Miller capacitor went
+from 36 by 36 to 39 by 39 um, 1.9 to 2.2 pF, which gives 57.8 degrees there
+and 62.1 degrees or more at the three corners; the case is kept as the row
+pm_sink_ff_low_vdd.
 
 5 Channel bench
 ===============

@@ -94,23 +94,24 @@ the row says so).
 | Row (limit) | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|
 | dac_flatness, coarse full-scale shift over VS of 0.65 to 0.75 V (at most 0.5 %) | 0.020 % | 0.025 % | 0.014 % | met, extracted |
-| pm_coarse, phase margin (at least 55 deg) | 65.4 deg | 68.8 deg | 62.5 deg | met, extracted |
+| pm_coarse, phase margin (at least 55 deg) | 65.3 deg | 68.7 deg | 62.4 deg | met, extracted |
 | pm_coarse_search, project row, vref sensed (at least 55 deg) | 66.9 deg | 70.4 deg | 64.9 deg | met, extracted |
-| pm_source (at least 55 deg) | 74.2 deg | 77.0 deg | 72.5 deg | met |
+| pm_source (at least 55 deg) | 74.3 deg | 77.0 deg | 72.5 deg | met |
 | pm_source_search, project row | 77.0 deg | 79.7 deg | 75.0 deg | met |
-| pm_sink (at least 55 deg) | 62.9 deg | 64.7 deg | 59.0 deg | met |
-| pm_sink_search, project row | 72.0 deg | 70.5 deg | 71.3 deg | met |
-| pm_splitter, project row (at least 55 deg) | 69.2 deg | 74.1 deg | 58.7 deg | met |
+| pm_sink (at least 55 deg) | 65.5 deg | 68.1 deg | 62.1 deg | met |
+| pm_sink_search, project row | 74.6 deg | 73.9 deg | 73.9 deg | met |
+| pm_sink_ff_low_vdd, project row, ff at 1.08 V and 85 C (at least 55 deg) | | | 57.8 deg | met |
+| pm_splitter, project row (at least 55 deg) | 69.1 deg | 74.1 deg | 59.0 deg | met |
 | ratio_source, source-to-coarse full-scale ratio (+/-0.15 %) | 0.017 % | 0.015 % | -0.117 % | met |
 | ratio_sink, sink-to-coarse full-scale ratio (+/-0.15 %) | -0.108 % | -0.108 % | -0.604 % | not met at ff_hot, open |
-| ratio_source_mismatch, sigma of 20 samples (at most 0.37 %) | 0.29 % | | | met |
-| ratio_sink_mismatch, sigma of 20 samples (at most 0.37 %) | 0.67 % | | | not met, open |
+| ratio_source_mismatch, sigma of 20 samples (at most 0.37 %) | 0.30 % | | | met |
+| ratio_sink_mismatch, sigma of 20 samples (at most 0.37 %) | 0.69 % | | | not met, open |
 | hysteresis, project row (5 to 9 mV) | 8.7 mV | | 5.2 mV at 1.08 V | met |
 | window_upper and window_lower, stretch (14 to 26 mV, 20 samples at tt) | 20.4 to 21.5 mV | | | met |
 | logic_reset, unknown controller outputs after reset (0) | 0 | | | met |
 
 The closed-loop step of every loop bench overshoots by at most 13.3 %, at the
-sink loop's 59-degree point. The sink gate line sits at 0.249 V at 100 kOhm
+coarse loop's 62.4-degree point. The sink gate line sits at 0.249 V at 100 kOhm
 ff_hot with 0.104 V of margin to its op-amp's first stage (flatness bench). The
 coarse DAC's own configuration, signoff/coarse_dac.toml, shows zero DRC errors
 in the kit's deck, an LVS match for both cells, the flatness row met on the
@@ -168,9 +169,29 @@ each bench over the four crossings and three decades.
 The sink-to-coarse ratio misses its 0.15 % at the fast crossings as it does at
 ff_hot (row ratio_sink, open). Every other figure stays within its row's limit.
 
-MISMATCH_X
+`make mismatch` ran the channel at typical, R0 = 10 kOhm, over five fixed
+seeds on 2026-12-23 (schematic blocks with the extracted coarse DAC, with the
+sink Miller capacitor still at 1.9 pF; the change to 2.2 pF came after it and
+moves no DC figure). The table below gives each run's Rs/R0 error; every run
+found coarse code 143.
 
-CI_X
+| Rs/R0 | seed 1 | seed 2 | seed 3 | seed 4 | seed 5 |
+|---|---|---|---|---|---|
+| 0.25 | 0.17 % | 0.26 % | 0.09 % | 0.26 % | 0.26 % |
+| 4 | 2.86 % | 2.86 % | 1.41 % | 0.34 % | 4.35 % |
+
+With mismatch, Rs/R0 = 4 reaches 4.35 %, over the 3 % that the specification
+sets at typical without mismatch and within the 5 % of the corners. Most of it
+is the sink-to-coarse ratio's spread (row ratio_sink_mismatch, 0.40 to 0.69 %
+sigma, open), which Rs/R0 = 4 multiplies by three.
+
+`.ci/run` on a fresh clone with an empty HOME took 24 min 53 s of wall time on
+8 cores on 2026-12-23 (173 CPU-minutes), most of it the 18 channel runs of 4 to
+7 minutes each. The coarse DAC's configuration gave SIGNOFF PASS and the
+channel's SIGNOFF OPEN: every row that failed is on the open list, which holds
+the sink-to-coarse ratio and its spread, the real-number model, the
+controller's bench around it and its OpenROAD flow. The channel is not signed
+off.
 
 ## 3 Building and testing
 

@@ -170,10 +170,10 @@ The sink-to-coarse ratio misses its 0.15 % at the fast crossings as it does at
 ff_hot (row ratio_sink, open). Every other figure stays within its row's limit.
 
 `make mismatch` ran the channel at typical, R0 = 10 kOhm, over five fixed
-seeds on 2026-12-23 (schematic blocks with the extracted coarse DAC, with the
-sink Miller capacitor still at 1.9 pF; the change to 2.2 pF came after it and
-moves no DC figure). The table below gives each run's Rs/R0 error; every run
-found coarse code 143.
+seeds on 2026-12-23 (schematic blocks with the extracted coarse DAC), once with
+the sink Miller capacitor at 1.9 pF and again at its final 2.2 pF, with the
+same figures. The table below gives each run's Rs/R0 error; every run found
+coarse code 143.
 
 | Rs/R0 | seed 1 | seed 2 | seed 3 | seed 4 | seed 5 |
 |---|---|---|---|---|---|

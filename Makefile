@@ -21,7 +21,7 @@ START_r100k := 56
 READY_r100k := 56
 COSIM    := $(foreach band,$(BANDS),$(BUILD)/rtl/controller_cosim_$(band).vvp)
 
-.PHONY: all rtl layout extract test pytest signoff demo corners crossings clean
+.PHONY: all rtl layout extract flow test pytest signoff demo corners crossings clean
 
 all: rtl
 
@@ -49,6 +49,12 @@ layout:
 extract: layout
 	signoff extract signoff/coarse_dac.toml coarse_array -D array_netlist=
 	$(PYTHON) layout/merge_parallel.py $(BUILD)/extracted/coarse_array.spice $(BUILD)/merged/coarse_array.spice
+
+# ------------------------------------------------------------------------------
+# controller through the stock OpenROAD flow
+# ------------------------------------------------------------------------------
+flow:
+	bash flow/run.sh $(BUILD)/flow
 
 # ------------------------------------------------------------------------------
 # tests and sign-off

@@ -13,7 +13,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from bhanose import reduce
+from bhanose import model, reduce
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -138,17 +138,25 @@ def main():
     print(f"coarse_restarts = {result.coarse_restarts}")
     # A kick after the gas scales Rs but not the baseline R0
     true = ratio * step[0] if step and step[1] >= times["t_gas"] else ratio
-    print(f"error_pct = {reduce.error_pct(measured, true):.4f}")
+    error = reduce.error_pct(measured, true)
+    print(f"error_pct = {error:.4f}")
     print(f"power_mw = {power_mw(log, vdd):.4f}")
     print(f"run_us = {1e6 * times['sim_end']:.1f}")
     for name in TIMES[1:4]:
         print(f"{name} = {times[name]:.1f}")
     print(f"start_margin = {min(times['coarse_start_margin'], times['fine_start_margin']):.3f}")
 
+    # model at this corner and sample, on the same case; the row holds the
+    # size of the difference
+    if not step:
+        model_error = model.model_error(folder, r0, ratio)
+        print(f"model_error_pct = {model_error:.4f}")
+        print(f"model_delta_pp = {abs(model_error - error):.4f}")
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (RunError, reduce.ReduceError, OSError) as error:
+    except (RunError, model.RunError, reduce.ReduceError, OSError) as error:
         print(f"channel: {error}", file=sys.stderr)
         sys.exit(1)

@@ -384,6 +384,76 @@ drawn by layout/plot_layout.py.
 
 .. image:: figures/coarse_layout.png
 
+5.5 Real-number model
+---------------------
+
+The real-number model (model/) holds each DAC as 255 unit currents with their
+own mismatch draws from a fixed seed, scaled to the full scale of a block run
+and moved with VS by the flatness slope between 0.70 and 0.75 V. The sensor node
+(Rs with 2 pF and the 5 pF on VS) is solved in closed form over each 50 ns step
+and at every code change, and the comparator and window carry the trip points
+and delays of their block runs. The model bench takes those figures from the
+blocks at the row's corner and mismatch sample, at R0 of 1, 10 and 100 kOhm,
+and runs the controller against the model at Rs/R0 of 0.25, 0.5, 2 and 4. The
+table below gives its worst Rs/R0 error over 20 samples from the whole run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - worst Rs/R0 error of the model, 20 samples
+     - 4.33 %
+     - no value (one sample's DAC operating point fails at 100 kOhm)
+     - 5.11 %
+     - at most 5 %
+   * - model error less transistor error, 10 kOhm
+     - 0.09 pp
+     - 0.35 pp
+     - 0.35 pp
+     - at most 1 pp
+
+The worst cases sit at Rs/R0 = 4, where the sink-to-coarse ratio's spread is
+multiplied by three. The unit mismatch is drawn from the kit's threshold
+coefficients with an assumed gm/I for each decade, not from a measured array.
+
+5.6 Controller
+--------------
+
+The controller's testbench around the model (benches/controller_tb.sv) checks
+every state, both fine DACs, the two-sample window-exit rule at coarse codes
+80, 127 and 144, overrange at both ends, a window exit during the dither, reset
+in every state and the reported Rs/R0. The table below gives it with the
+controller's place and route by the kit's OpenROAD flow scripts (`make flow`)
+at the 100 kHz clock, with the slow and fast Liberty and a 5 % derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - failed checks of the controller testbench
+     - 0 of 298
+     - 0
+   * - worst setup slack
+     - 4994.9 ns
+     - at least 0
+   * - worst hold slack
+     - 0.113 ns
+     - at least 0
+   * - routed DRC and antenna violations
+     - 0
+     - 0
+   * - cells and cell area
+     - 1,223 and 18,802 um2
+     -
+
+The flow's own LVS step fails as installed and is left out.
+
 6 Open items
 ============
 
@@ -393,5 +463,6 @@ reasons in signoff/pending.
 - The sink-to-coarse ratio at ff_hot (-0.24 % at 1 kOhm, -0.60 % at 100 kOhm)
   and its spread over 20 samples (0.69 % sigma at 100 kOhm), against 0.15 %
   and 0.37 %.
-- The real-number model and its agreement with the transistors, the
-  controller's bench around the model and its OpenROAD flow.
+- The model's worst Rs/R0 error over 20 mismatch samples (4.33 % at tt,
+  5.11 % at ff_hot against 5 %), and one ss_cold sample whose DAC operating
+  point fails in the model bench.

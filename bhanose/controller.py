@@ -1,0 +1,174 @@
+# ------------------------------------------------------------------------------
+# controller.py  controller bench around the channel model in Icarus
+# ------------------------------------------------------------------------------
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl" / "controller.sv"
+BENCH = ROOT / "benches" / "controller_tb.sv"
+MODEL = ROOT / "model"
+MAKEFILE = ROOT / "Makefile"
+TOP = "controller_tb"
+PARAMETER_FILE = "params_tt.txt"
+
+# R0 decades, named as in the Makefile's start and ready counts
+DECADES = {"r1k": 1000, "r10k": 10000, "r100k": 100000}
+
+# Every check runs at 10 kOhm. The model takes minutes for the whole sequence,
+# so the other decades run the search and the Rs/R0 cases alone.
+FULL_DECADE = "r10k"
+
+SUMMARY = re.compile(r"^controller checks=(\d+) failures=(\d+)$", re.M)
+GROUP = re.compile(r"^controller group (\S+) checks=(\d+) failures=(\d+)$", re.M)
+FAILED = re.compile(r"^controller FAIL (.*)$", re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Outcome:
+    decade: str
+    checks: int
+    failures: int
+    groups: list
+    failed: list
+
+
+def build_folder():
+    signoff_dir = os.environ.get("SIGNOFF_DIR")
+    folder = Path(signoff_dir) / "icarus" if signoff_dir else ROOT / "build" / "logic"
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def tool(name):
+    found = shutil.which(name)
+    if not found:
+        raise BenchError(f"{name} is not on the PATH")
+    return found
+
+
+def run(command, log):
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=600)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{Path(command[0]).name} did not finish within 600 s")
+    log.write_text(done.stdout + done.stderr)
+    return done
+
+
+# ------------------------------------------------------------------------------
+# inputs
+# ------------------------------------------------------------------------------
+def counts(makefile_text):
+    """Start and ready clocks of each R0 decade, from the Makefile."""
+    found = {}
+    for decade in DECADES:
+        values = []
+        for kind in ("START", "READY"):
+            match = re.search(rf"^{kind}_{decade}\s*:=\s*(\d+)\s*$", makefile_text, re.M)
+            if not match:
+                raise BenchError(f"the Makefile sets no {kind}_{decade}")
+            values.append(int(match.group(1)))
+        found[decade] = tuple(values)
+    return found
+
+
+def model_sources(folder):
+    if not (folder / "channel_model.sv").is_file():
+        raise BenchError(f"{folder / 'channel_model.sv'} is missing")
+    parameters = folder / PARAMETER_FILE
+    if not parameters.is_file():
+        raise BenchError(f"{parameters} is missing")
+    return sorted(folder.glob("*.sv")), parameters
+
+
+# ------------------------------------------------------------------------------
+# results
+# ------------------------------------------------------------------------------
+def summary(decade, text):
+    """Counts of one simulation's output, which must hold exactly one summary."""
+    found = SUMMARY.findall(text)
+    if len(found) != 1:
+        raise BenchError(f"{decade}: the simulation printed {len(found)} summary lines, not one")
+    checks, failures = (int(value) for value in found[0])
+    if checks == 0:
+        raise BenchError(f"{decade}: the simulation made no check")
+    if failures > checks:
+        raise BenchError(f"{decade}: {failures} failures out of {checks} checks")
+    groups = [(name, int(made), int(failed)) for name, made, failed in GROUP.findall(text)]
+    if sum(made for _, made, _ in groups) != checks or sum(failed for _, _, failed in groups) != failures:
+        raise BenchError(f"{decade}: the group counts do not add up to the summary")
+    failed = FAILED.findall(text)
+    if len(failed) != failures:
+        raise BenchError(f"{decade}: {len(failed)} failed checks printed, {failures} counted")
+    return Outcome(decade, checks, failures, groups, failed)
+
+
+# ------------------------------------------------------------------------------
+# simulation
+# ------------------------------------------------------------------------------
+def simulate(folder, decade, start, ready, models, parameters):
+    iverilog, vvp = tool("iverilog"), tool("vvp")
+    for source in (RTL, BENCH):
+        if not source.is_file():
+            raise BenchError(f"{source} is missing")
+
+    image = folder / f"controller_tb_{decade}.vvp"
+    command = [iverilog, "-g2012", "-Wall", "-s", TOP, "-o", str(image),
+               f'-DCHANNEL_PARAMS="{parameters}"',
+               f"-P{TOP}.R0_OHMS={DECADES[decade]}",
+               f"-P{TOP}.START_CLOCKS={start}",
+               f"-P{TOP}.READY_CLOCKS={ready}",
+               f"-P{TOP}.FULL={int(decade == FULL_DECADE)}",
+               str(RTL), str(BENCH)] + [str(model) for model in models]
+    compiled = run(command, folder / f"compile_{decade}.log")
+    if compiled.returncode != 0:
+        raise BenchError(f"{decade}: iverilog failed with {compiled.returncode}:\n{compiled.stderr.strip()}")
+
+    log = folder / f"simulate_{decade}.log"
+    simulated = run([vvp, "-n", str(image), f"+params={parameters}"], log)
+    if simulated.returncode != 0:
+        raise BenchError(f"{decade}: vvp failed with {simulated.returncode}; see {log}")
+    return summary(decade, simulated.stdout)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m bhanose.controller",
+                                     description="controller bench around the channel model")
+    parser.add_argument("--model-dir", type=Path, default=MODEL,
+                        help="folder of the model's sources and parameter file")
+    arguments = parser.parse_args(argv)
+
+    try:
+        folder = build_folder()
+        decades = counts(MAKEFILE.read_text())
+        models, parameters = model_sources(arguments.model_dir.resolve())
+        outcomes = [simulate(folder, decade, start, ready, models, parameters)
+                    for decade, (start, ready) in decades.items()]
+    except (BenchError, OSError) as error:
+        print(f"controller: {error}", file=sys.stderr)
+        return 1
+
+    for outcome in outcomes:
+        print(f"controller {outcome.decade}: {outcome.checks} checks, {outcome.failures} failed")
+        for name, made, failed in outcome.groups:
+            print(f"  {name:<12} {made:4d} checks {failed:3d} failed")
+        for line in outcome.failed:
+            print(f"  FAIL {line}")
+    print(f"failures = {sum(outcome.failures for outcome in outcomes)}")
+    print(f"checks = {sum(outcome.checks for outcome in outcomes)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

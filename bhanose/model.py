@@ -1,0 +1,287 @@
+# ------------------------------------------------------------------------------
+# model.py  block runs and the real-number channel model
+# ------------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from bhanose import reduce
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model"
+RTL = ROOT / "rtl" / "controller.sv"
+WRAPPER = ROOT / "benches" / "controller_cosim.sv"
+SOURCES = ["dac.sv", "sensor_node.sv", "comparator.sv", "window.sv", "channel_model.sv", "channel_tb.sv"]
+
+DECADES = {"r1k": 1e3, "r10k": 1e4, "r100k": 1e5}
+RATIOS = (0.25, 0.5, 2.0, 4.0)
+DACS = ("coarse", "source", "sink")
+LEVELS = ["dac_coarse", "dac_source", "dac_sink"]
+
+# Start and ready counts of each decade's controller image (Makefile)
+CLOCKS = {"r1k": (8, 8), "r10k": (12, 12), "r100k": (56, 56)}
+
+# VS node: 2 pF of sensor, two 2.5 pF MIM plates and the 50 fF wire estimate
+C_VS = 7.05e-12
+
+# Forced sensor voltages of the slope points
+V_MID, V_HIGH = 0.70, 0.75
+
+POINT = re.compile(r"^model_point (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def setting(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}", "")
+    if not value:
+        raise RunError(f"SIGNOFF_{name.upper()} is not set; run this bench through signoff")
+    return value
+
+
+def band(r0):
+    if r0 < 3162:
+        return "r1k"
+    if r0 < 31623:
+        return "r10k"
+    return "r100k"
+
+
+def ngspice(folder, deck):
+    log = folder / (deck.stem + ".log")
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                              stderr=subprocess.STDOUT, env=env)
+    text = log.read_text()
+    if done.returncode != 0 or re.search(r"^\s*Error\b|simulation\(s\) aborted|no convergence", text, re.M | re.I):
+        raise RunError(f"ngspice failed on {deck.name}; see {log}")
+    return text
+
+
+def deck_head(title, levels):
+    lines = [f"* {title} at {setting('corner')}",
+             f'.include "{setting("header")}"',
+             f'.include "{setting("netlist")}"']
+    lines += [f'.include "{ROOT / "spice" / (level + ".spice")}"' for level in levels]
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# DAC deck
+# ------------------------------------------------------------------------------
+def dac_points():
+    """Steps of the DAC deck as (name, forced VS), all three DACs at code 255 with track high."""
+    return [("full", V_MID), ("full_high", V_HIGH)]
+
+
+def write_dac_deck(folder):
+    lines = deck_head("model_dacs", LEVELS)
+    body = (ROOT / "benches" / "model_dacs.sp").read_text().split("\n")
+    lines += [line for line in body[1:] if line.strip().lower() != ".end"]
+    lines += [".control"]
+    # One sweep a decade: its second point starts from the first, at half
+    # the cost of a second operating point.
+    for name, r0 in DECADES.items():
+        lines += [f"alter iref_in dc = {16 * 0.7 / (144 * r0):.6e}",
+                  f"dc vforce {V_MID:g} {V_HIGH:g} {V_HIGH - V_MID:g}",
+                  "let ic = -i(vc_meas)", "let is = -i(vs_meas)", "let ik = i(vk_meas)"]
+        for index, (point, _) in enumerate(dac_points()):
+            lines += [f"let ic{index} = ic[{index}]", f"let is{index} = is[{index}]", f"let ik{index} = ik[{index}]",
+                      f"echo model_point {name} {point} $&ic{index} $&is{index} $&ik{index}"]
+    lines += [".endc", ".end"]
+    deck = folder / "model_dacs.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+# One-sigma unit current mismatch, (gm/I) A_VT / sqrt(W L), from the kit's
+# threshold mismatch (2.2 mV um PMOS, 3.9 mV um NMOS) and the unit areas
+# (30 um2 PMOS, 60 um2 NMOS). gm/I is an estimate of each decade's unit
+# inversion level, from strong inversion at 1 kOhm to weak at 100 kOhm.
+GM_OVER_I = {"r1k": 10.0, "r10k": 18.0, "r100k": 28.0}
+OFFSET_SIGMA = {"coarse": 2.2e-3 / 30 ** 0.5, "source": 2.2e-3 / 30 ** 0.5, "sink": 3.9e-3 / 60 ** 0.5}
+
+
+def dac_parameters(log):
+    points = {}
+    for decade, point, *currents in POINT.findall(log):
+        points[(decade, point)] = [float(value) for value in currents]
+    expected = {(decade, point) for decade in DECADES for point, _ in dac_points()}
+    if set(points) != expected:
+        missing = sorted(expected - set(points))
+        raise RunError(f"the DAC log lacks {len(missing)} points, first {missing[:1]}")
+
+    values = {}
+    for decade in DECADES:
+        for index, dac in enumerate(DACS):
+            full = points[(decade, "full")][index]
+            high = points[(decade, "full_high")][index]
+            if not full > 0:
+                raise RunError(f"{dac} full scale at {decade} is {full:g} A")
+            values[f"{dac}_full_{decade}"] = full
+            values[f"{dac}_slope_{decade}"] = (high - full) / (V_HIGH - V_MID) / full
+            values[f"{dac}_unit_sigma_{decade}"] = GM_OVER_I[decade] * OFFSET_SIGMA[dac]
+    return values
+
+
+# ------------------------------------------------------------------------------
+# detector deck
+# ------------------------------------------------------------------------------
+# Steps of the delay transient: VS from 0.69 V to 10 mV past each nominal trip
+# after a ramp of 0.25 mV/us up and down through the comparator's trips,
+# since a DC sweep can land on the wrong branch of its latch
+RAMP = 250.0
+STEPS = (("cmp_rise", 162e-6, 0.7135), ("above_rise", 182e-6, 0.7315),
+         ("cmp_fall", 202e-6, 0.6865), ("below_rise", 222e-6, 0.6685))
+DETECTOR_NAMES = ("cmp_up", "cmp_down", "above_on", "above_off", "below_on", "below_off")
+
+
+def write_detector_deck(folder, vdd):
+    lines = deck_head("model_detectors", [])
+    body = (ROOT / "benches" / "model_detectors.sp").read_text().split("\n")
+    lines += [line for line in body[1:] if line.strip().lower() != ".end"]
+    points, level = ["0 0.69 80e-6 0.71 160e-6 0.69"], 0.69
+    for _, time, target in STEPS:
+        points.append(f"{time:.6g} {level:g} {time + 5e-9:.6g} {target:g}")
+        level = target
+    pwl = " ".join(points) + f" 240e-6 {level:g}"
+    half = vdd / 2
+    lines += [".control", f"alter @vsense[pwl] = [ {pwl} ]"]
+    for name, r0 in DECADES.items():
+        current = 16 * 0.7 / (144 * r0)
+        lines += [f"alter icmp_in dc = {current:.6e}", f"alter iwin_in dc = {current:.6e}"]
+        lines += ["dc vsense 0.67 0.73 0.0002",
+                  f"meas dc above_on_{name} find v(vs) when v(above_buf)={half:g} rise=1",
+                  f"meas dc below_off_{name} find v(vs) when v(below_buf)={half:g} fall=1",
+                  "dc vsense 0.73 0.67 -0.0002",
+                  f"meas dc above_off_{name} find v(vs) when v(above_buf)={half:g} fall=1",
+                  f"meas dc below_on_{name} find v(vs) when v(below_buf)={half:g} rise=1"]
+        lines += ["tran 100n 240u",
+                  f"meas tran cmp_up_{name} find v(vs) when v(cmp_buf)={half:g} rise=1",
+                  f"meas tran cmp_down_{name} find v(vs) when v(cmp_buf)={half:g} fall=1 from=80u"]
+        for step, time, _ in STEPS:
+            node, edge = step.split("_")
+            lines.append(f"meas tran {step}_{name} when v({node}_buf)={half:g} {edge}=1 from={time:g}")
+    lines += [".endc", ".end"]
+    deck = folder / "model_detectors.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def measured(log, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
+    if len(found) != 1:
+        raise RunError(f"the detector log holds {len(found)} values of {name}, not one")
+    return float(found[0])
+
+
+def detector_parameters(log):
+    values = {}
+    for decade in DECADES:
+        for name in DETECTOR_NAMES:
+            values[f"{name}_{decade}"] = measured(log, f"{name}_{decade}") - 0.70
+        for step, time, _ in STEPS:
+            delay = measured(log, f"{step}_{decade}") - time
+            if not 0 < delay < 18e-6:
+                raise RunError(f"{step} at {decade} took {delay:g} s")
+            values[f"{step}_delay_{decade}"] = delay
+        # the ramp's trips are late by its slope times the delay
+        values[f"cmp_up_{decade}"] -= RAMP * values[f"cmp_rise_delay_{decade}"]
+        values[f"cmp_down_{decade}"] += RAMP * values[f"cmp_fall_delay_{decade}"]
+        if not values[f"cmp_up_{decade}"] > values[f"cmp_down_{decade}"]:
+            raise RunError(f"the comparator at {decade} shows no hysteresis")
+    return values
+
+
+# ------------------------------------------------------------------------------
+# parameter file
+# ------------------------------------------------------------------------------
+def block_parameters(folder):
+    """Run the block decks at the present corner and sample, and return the model's parameters."""
+    vdd = float(setting("vdd"))
+    values = {"vdd": vdd, "vref": 0.70, "c_vs": C_VS, "seed": 1 + int(os.environ.get("SIGNOFF_SEED", "0") or 0)}
+    values.update(dac_parameters(ngspice(folder, write_dac_deck(folder))))
+    values.update(detector_parameters(ngspice(folder, write_detector_deck(folder, vdd))))
+    return values
+
+
+def write_parameters(path, values, generator):
+    lines = [f"# generated by {generator}; do not edit",
+             "# currents in A, voltages in V against vref, slopes per volt, delays in s",
+             "# full scales at code 255 and VS = vref, units drawn about them"]
+    width = max(len(name) for name in values)
+    lines += [f"{name:<{width}} = {value:.9g}" for name, value in values.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# model runs in Icarus
+# ------------------------------------------------------------------------------
+def compile_model(folder, decade):
+    image = folder / f"channel_model_{decade}.vvp"
+    start, ready = CLOCKS[decade]
+    command = ["iverilog", "-g2012", "-o", str(image), "-s", "channel_tb",
+               f"-Pchannel_tb.START_CLOCKS={start}", f"-Pchannel_tb.READY_CLOCKS={ready}",
+               str(RTL), str(WRAPPER)] + [str(MODEL / name) for name in SOURCES]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RunError(f"iverilog failed:\n{done.stderr}")
+    return image
+
+
+def run_case(folder, image, params, r0, ratio):
+    log = folder / f"model_r0_{r0:g}_ratio_{ratio:g}.log"
+    command = ["vvp", "-n", str(image), f"+params={params}", f"+r0={r0:g}", f"+ratio={ratio:g}"]
+    with open(log, "w") as output:
+        done = subprocess.run(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if done.returncode != 0 or "FATAL" in text:
+        raise RunError(f"the model run failed; see {log}")
+    result = reduce.parse_log(text)
+    measured = reduce.rs_ratio(result)
+    return result, measured, reduce.error_pct(measured, ratio)
+
+
+def model_error(folder, r0, ratio):
+    """Model error in percent at one R0 and Rs/R0, from block runs at the present corner and sample."""
+    params = folder / "model_params.txt"
+    write_parameters(params, block_parameters(folder), f"python3 -m bhanose.model at {setting('corner')}")
+    image = compile_model(folder, band(r0))
+    return run_case(folder, image, params, r0, ratio)[2]
+
+
+def main():
+    folder = Path(setting("dir"))
+    params = folder / "model_params.txt"
+    generator = (f"python3 -m bhanose.model at {setting('corner')}, "
+                 f"seed {os.environ.get('SIGNOFF_SEED', 'none')}")
+    values = block_parameters(folder)
+    write_parameters(params, values, generator)
+    for decade in DECADES:
+        coarse = values[f"coarse_full_{decade}"]
+        print(f"source_to_coarse_{decade} = {values[f'source_full_{decade}'] / coarse:.6f}")
+        print(f"sink_to_coarse_{decade} = {values[f'sink_full_{decade}'] / coarse:.6f}")
+        print(f"hysteresis_mv_{decade} = {1e3 * (values[f'cmp_up_{decade}'] - values[f'cmp_down_{decade}']):.3f}")
+
+    worst = 0.0
+    for decade, r0 in DECADES.items():
+        image = compile_model(folder, decade)
+        for ratio in RATIOS:
+            result, measured, error = run_case(folder, image, params, r0, ratio)
+            print(f"case r0={r0:g} ratio={ratio:g} coarse={result.coarse_code} "
+                  f"rs_ratio={measured:.6f} error_pct={error:.4f}")
+            worst = max(worst, error)
+    print(f"error_pct = {worst:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RunError, reduce.ReduceError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,11 @@
+# ------------------------------------------------------------------------------
+# post_cts.tcl  port budgets on the built tree, then repair
+# ------------------------------------------------------------------------------
+# SDC_FILE is unset by this stage, so the path comes under a name of its own.
+set ::clock_tree_built 1
+source $::env(CONTROLLER_SDC)
+
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose

@@ -1,0 +1,168 @@
+// ------------------------------------------------------------------------------
+// channel_model.sv  real-number model of the analog channel
+// ------------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module channel_model #(
+    parameter string PARAMS  = "model_params.txt",
+    parameter real   STEP_NS = 50.0
+) (
+    input  logic [7:0] coarse,
+    input  logic [7:0] source,
+    input  logic [7:0] sink,
+    input  logic       track,
+    output logic       cmp,
+    output logic       above,
+    output logic       below
+);
+
+  // sensor and IREF setting, set by the testbench at any time
+  real rs_ohm     = 1.0e4;
+  real r0_setting = 1.0e4;
+
+  real vref;
+  real vs;
+
+  // ----------------------------------------------------------------------------
+  // blocks
+  // ----------------------------------------------------------------------------
+  dac         coarse_dac ();
+  dac         source_dac ();
+  dac         sink_dac ();
+  sensor_node node ();
+  comparator  tracker (.out(cmp));
+  window      detector (.above(above), .below(below));
+
+  // ----------------------------------------------------------------------------
+  // parameter file
+  // ----------------------------------------------------------------------------
+  string names[$];
+  real   values[$];
+  bit    loaded = 1'b0;
+
+  function automatic real lookup(input string name);
+    foreach (names[index])
+      if (names[index] == name) return values[index];
+    $fatal(1, "channel_model: %s holds no %s", PARAMS, name);
+    return 0.0;
+  endfunction
+
+  task automatic read_parameters;
+    integer file, count;
+    string line, name;
+    real value;
+    file = $fopen(PARAMS, "r");
+    if (file == 0) $fatal(1, "channel_model: parameter file %s not found", PARAMS);
+    while (!$feof(file)) begin
+      line = "";
+      void'($fgets(line, file));
+      if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+      count = $sscanf(line, "%s = %f", name, value);
+      if (count != 2) $fatal(1, "channel_model: garbled line in %s: %s", PARAMS, line);
+      names.push_back(name);
+      values.push_back(value);
+    end
+    $fclose(file);
+  endtask
+
+  function automatic string decade_name(input integer decade);
+    return (decade == 0) ? "r1k" : (decade == 1) ? "r10k" : "r100k";
+  endfunction
+
+  task automatic configure_dacs(input integer decade);
+    string suffix;
+    suffix = decade_name(decade);
+    coarse_dac.full_scale[decade] = lookup({"coarse_full_", suffix});
+    coarse_dac.unit_sigma[decade] = lookup({"coarse_unit_sigma_", suffix});
+    coarse_dac.slope[decade]      = lookup({"coarse_slope_", suffix});
+    source_dac.full_scale[decade] = lookup({"source_full_", suffix});
+    source_dac.unit_sigma[decade] = lookup({"source_unit_sigma_", suffix});
+    source_dac.slope[decade]      = lookup({"source_slope_", suffix});
+    sink_dac.full_scale[decade]   = lookup({"sink_full_", suffix});
+    sink_dac.unit_sigma[decade]   = lookup({"sink_unit_sigma_", suffix});
+    sink_dac.slope[decade]        = lookup({"sink_slope_", suffix});
+  endtask
+
+  task automatic configure;
+    integer decade, seed;
+    string suffix;
+    read_parameters();
+    vref             = lookup("vref");
+    node.vdd         = lookup("vdd");
+    node.capacitance = lookup("c_vs");
+    seed             = integer'(lookup("seed"));
+    coarse_dac.seed  = seed;
+    source_dac.seed  = seed + 1;
+    sink_dac.seed    = seed + 2;
+
+    for (decade = 0; decade < 3; decade++) begin
+      suffix = decade_name(decade);
+      configure_dacs(decade);
+      tracker.trip_up[decade]      = lookup({"cmp_up_", suffix});
+      tracker.trip_down[decade]    = lookup({"cmp_down_", suffix});
+      tracker.delay_up[decade]     = lookup({"cmp_rise_delay_", suffix});
+      tracker.delay_down[decade]   = lookup({"cmp_fall_delay_", suffix});
+      detector.above_on[decade]    = lookup({"above_on_", suffix});
+      detector.above_off[decade]   = lookup({"above_off_", suffix});
+      detector.below_on[decade]    = lookup({"below_on_", suffix});
+      detector.below_off[decade]   = lookup({"below_off_", suffix});
+      detector.delay_above[decade] = lookup({"above_rise_delay_", suffix});
+      detector.delay_below[decade] = lookup({"below_rise_delay_", suffix});
+    end
+    coarse_dac.build();
+    source_dac.build();
+    sink_dac.build();
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // time steps
+  // ----------------------------------------------------------------------------
+  // Each step integrates VS exactly with the codes and Rs of the step before,
+  // then takes up the present ones. Code changes start a step of their own.
+  real last_time = 0.0;
+  real net_current = 0.0;
+  real net_conductance = 0.0;
+  real step_rs = 1.0e4;
+
+  function automatic integer decade_of(input real r0);
+    if (r0 < 3162.0) return 0;
+    if (r0 < 31623.0) return 1;
+    return 2;
+  endfunction
+
+  task automatic step;
+    integer decade;
+    real coarse_current, source_current, sink_current;
+    if (!loaded) return;
+    node.advance(($realtime - last_time) * 1e-9, net_current, net_conductance, step_rs);
+    last_time = $realtime;
+    vs = node.vs;
+
+    decade = decade_of(r0_setting);
+    coarse_current = coarse_dac.at_vref(coarse, decade);
+    source_current = source_dac.at_vref(source, decade);
+    sink_current   = sink_dac.at_vref(sink, decade);
+    net_conductance = coarse_current * coarse_dac.slope[decade]
+                    + source_current * source_dac.slope[decade]
+                    - sink_current * sink_dac.slope[decade];
+    // the linear terms are taken about vref
+    net_current = coarse_current + source_current - sink_current - net_conductance * vref;
+    step_rs = rs_ohm;
+
+    tracker.sense(vs, vref, decade);
+    detector.sense(vs, vref, decade);
+  endtask
+
+  initial begin
+    configure();
+    loaded = 1'b1;
+    vs = node.vs;
+    step();
+    forever #(STEP_NS) step();
+  end
+
+  // The tracking slope serves with track low too. A search decision is taken
+  // about vref, where the slope does not enter.
+  always @(coarse or source or sink or track) step();
+
+endmodule

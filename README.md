@@ -135,9 +135,30 @@ With coarse code 144, track low and the sensor at R0, the same bench settles VS
 at 0.699 to 0.706 V, except 0.713 V at 100 kOhm ff_hot. The cause of those
 13 mV has not been analysed.
 
+The table below gives the rows of the real-number model, the controller and
+its OpenROAD flow from the same run. The model bench (model/, bhanose/model.py)
+takes its parameters from block runs at the row's corner and mismatch sample:
+the three DACs' full scales through the real splitter at VS of 0.70 and
+0.75 V, and the comparator and window thresholds and delays, at R0 of 1, 10 and
+100 kOhm. It then runs the controller against the model at Rs/R0 of 0.25, 0.5,
+2 and 4 at each decade.
+
+| Row (limit) | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|
+| error_model, worst Rs/R0 error of the model over 20 samples (at most 5 %) | 4.33 % | no value: one sample's DAC operating point fails | 5.11 % | not met, open |
+| model_agreement, model error less transistor error at 10 kOhm (at most 1 pp) | 0.09 pp | 0.35 pp | 0.35 pp | met |
+| logic_bench, failed checks of the controller testbench around the model (0) | 0 of 298 | | | met |
+| flow_setup, worst setup slack, slow and fast Liberty with 5 % derate (at least 0) | 4994.9 ns | | | met |
+| flow_hold, worst hold slack (at least 0) | 0.113 ns | | | met |
+| flow_violations, routed DRC and antenna violations (0) | 0 | | | met |
+
+The controller was placed and routed by the kit's OpenROAD flow scripts
+(`make flow`, flow/), at START_CLOCKS = READY_CLOCKS = 56, the widest counters:
+1,223 cells, 18,802 um2 of cell area on a die of 266.8 um square. The flow's
+own `make lvs` fails as installed and is left out, so the routed controller has
+no LVS.
+
 Every open item is listed with its reason in `signoff/pending`, which CI prints.
-The real-number model, the controller's bench around it and its OpenROAD flow
-are not built yet.
 
 The block benches were also run at the crossings of the ranges
 (benches/crossings.toml, `make crossings` on 2026-12-23, schematic blocks with
@@ -197,8 +218,9 @@ off.
 
 The project needs these tools on the PATH: ngspice 45 with d_cosim, Icarus
 Verilog, Python 3.11 with pytest and numpy, GNU make, KLayout, Magic and netgen,
-and `signoff`, the project's sign-off command, with the IHP SG13G2 kit under
-`PDK_ROOT`. `signoff` is required: it runs every bench at the corners, checks
+Yosys and OpenROAD with OpenROAD-flow-scripts under /opt/orfs/flow (or
+`FLOW_HOME`), and `signoff`, the project's sign-off command, with the IHP SG13G2
+kit under `PDK_ROOT`. `signoff` is required: it runs every bench at the corners, checks
 the drawn cells' DRC and LVS, extracts them and judges each figure against the
 specification's limits. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the open list
@@ -216,8 +238,10 @@ into build/layout/, extracts the array and merges its parallel units
 and on signoff/bhanose.toml (the channel, kind models). `.ci/run` installs
 what it needs and calls it. Outside CI, `make demo` runs the whole channel at
 typical with R0 = 10 kOhm and Rs/R0 = 4, `make mismatch` runs it over five
-fixed seeds, and `make crossings` runs the block benches at the crossings of
-the ranges (benches/crossings.toml).
+fixed seeds, `make crossings` runs the block benches at the crossings of
+the ranges (benches/crossings.toml), and `make flow` places and routes the
+controller into build/flow/. The model, controller and flow benches run as
+part of `signoff run`.
 
 ## 4 Files
 
@@ -228,7 +252,9 @@ The table below gives the layout of the repository.
 | spice/ | one subcircuit a block, hand-written on sg13_lv devices |
 | rtl/controller.sv | controller, synthesisable SystemVerilog |
 | benches/ | ngspice decks of the benches, the d_cosim wrapper and the crossings configuration |
-| bhanose/ | channel runner, Rs/R0 reduction and reset test |
+| model/ | real-number SystemVerilog model of the analog channel, one module a file |
+| flow/ | OpenROAD flow script, configuration and constraints of the controller |
+| bhanose/ | runners of the channel, model, controller and flow benches, Rs/R0 reduction and reset test |
 | layout/ | drawing script of the coarse array and op-amp, its PNG, and the merge of the extracted array |
 | signoff/ | sign-off configurations, locked limits and the open list |
 | tests/ | Python tests, their inputs and the planted faults |

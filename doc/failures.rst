@@ -449,3 +449,70 @@ of equal size on the same four nets into m= instances, with every capacitor of
 Magic's netlist kept (27 devices), and both configurations simulate that
 netlist. Its flatness figures equal the unmerged netlist's.
 
+
+7 Real-number model, controller testbench and flow
+==================================================
+
+7.1 Model block runs too slow
+-----------------------------
+
+The model bench first took each DAC's current at 45 codes as separate
+operating points, and every one needed gmin stepping on this netlist: 93 s of
+CPU for the DAC deck alone. A sweep over 11 codes took 81 s. The bench now
+takes the full scales only, in one two-point DC sweep of VS for each decade
+(about 7 s), and a whole bench run takes 38 to 43 s of CPU against an aim of
+20 s.
+
+7.2 Comparator trip points from DC sweeps
+-----------------------------------------
+
+Trip points taken from DC sweeps put the up-trip at 0.686 V on some runs (100
+kOhm nominal, two mismatch samples, and a 10 kOhm channel run). The model
+bench now ramps VS at 0.25 mV/us and corrects each trip by the ramp rate times
+the comparator's step delay. A 20 ns step took about 30 s, while 100 ns gives
+the same trip points within 0.01 mV in 10 s.
+
+7.3 String case in Icarus
+-------------------------
+
+A case statement on a string in the model's DAC set-up made Icarus print an
+operand width mismatch and left the source and sink full scales at zero, so
+every fine search ran to code 255. The set-up now uses plain assignments.
+Likewise, inside is a keyword of SystemVerilog and cannot name a variable, and
+Icarus cannot hand a module's string parameter to a child's, so the controller
+testbench takes the parameter file as a macro.
+
+7.4 Model step too slow
+-----------------------
+
+Summing 255 unit currents for every DAC at every 50 ns step cost 7.5 s of CPU
+for each simulated ms. The model now keeps each bit's sum and adds bits at a
+code change, 0.6 s a case. The controller testbench around it still takes
+about 5 minutes, so its full set of sequences runs at 10 kOhm and only the
+states, monitors and Rs/R0 groups at 1 and 100 kOhm.
+
+7.5 Model at 100 kOhm ff_hot
+----------------------------
+
+At 100 kOhm ff_hot the model searches to coarse code 143 where the transistors
+find 141, and reads 1.78 % at Rs/R0 = 4 against the channel's 3.28 %. The
+model uses the tracking state's flatness slope also in the search, and has no
+current of the DACs at code 0. This lies outside the agreement row, which is
+at 10 kOhm, and is not mended.
+
+7.6 Model's DAC operating point at ss_cold
+------------------------------------------
+
+At ss_cold mismatch sample 10 the model bench's DAC deck read the coarse full
+scale at 100 kOhm as -0.24 nA, so that sample gives no value (row error_model,
+open). The cause is not analysed.
+
+7.7 Flow timing script
+----------------------
+
+The timing script first stopped with ORD-0013, since the kit's RC settings ran
+before any Liberty was read, and the corner form of worst_slack does not exist
+in this OpenROAD. The script reads the Liberty first and asks
+sta::worst_slack for each corner. The flow bench also first left make and its
+tools running after a time-out; the flow now runs in its own process group,
+which is stopped as a whole.

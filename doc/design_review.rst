@@ -45,19 +45,19 @@ run that covers it, with its status in the present design.
      - serious
      - Sink-to-coarse ratio budgeted at 0.37 % sigma (30 um2 PMOS units, 60 um2 NMOS units, 64 reference units, 0.10 % per splitter output); sink-path systematic error at most 0.15 %.
      - error_model row with 20 samples at every corner; a 200-sample ratio run at ss_cold and 100 kOhm
-     - Not built yet (the model is on the open list). The splitter's sink-to-coarse ratio has 0.21 % sigma at 100 kOhm in 20 samples at typical, above its 0.10 % share, and its systematic part is -0.245 % at 100 kOhm ff_hot, above 0.15 % (splitter bench, `signoff sim`, schematic, before the splitter's amplifier was slowed).
+     - Open. The model bench (whole sign-off run of 2026-12-23) gives a worst Rs/R0 error over 20 samples of 4.33 % at tt and 5.11 % at ff_hot (100 kOhm, Rs/R0 = 4), and one ss_cold sample gives no value (row error_model, open list). The sink-to-coarse ratio has 0.40 to 0.69 % sigma over 20 samples (ratio bench, row ratio_sink_mismatch, open). The 200-sample ratio run was not made.
    * - R5
      - At Rs/R0 = 4 a dither extreme nears the window edge, and with two clocks of loop delay the controller searches again forever.
      - serious
      - Rising-edge logic acts on the falling-edge sample (one-clock loop); a window exit while tracking counts only after two samples on one side.
      - controller bench around the model at coarse codes 80, 127 and 144; channel bench at Rs/R0 = 4
-     - Met in the channel bench at every corner, R0 = 10 kOhm, Rs/R0 = 4 (one fine search, windows latched; whole sign-off run, schematic). An Icarus sweep with an ideal plant at coarse codes 80, 127 and 144 and hysteresis of 5 and 9 mV showed no second search. The bench around the model is not built yet.
+     - Met in the channel bench at every corner, R0 = 10 kOhm, Rs/R0 = 4 (one fine search, windows latched; whole sign-off run, schematic). An Icarus sweep with an ideal plant at coarse codes 80, 127 and 144 and hysteresis of 5 and 9 mV showed no second search. The bench around the model is not built yet. The controller testbench around the real-number model checks the rule at codes 80, 127 and 144 with no failure (row logic_bench).
    * - R6
      - Half a sink step is 1.04 % of Rs/R0 at 10 kOhm, Rs/R0 = 4, so model and transistors can land 1 pp apart.
      - serious
      - Three tracking windows at coarse offsets 0, 1 and 2, averaged.
      - model sweep of Rs in 0.05 % steps around 40 kOhm; model_agreement row
-     - Windows built into the controller and the reduction. The model and its sweep are not built yet.
+     - Windows built into the controller and the reduction. The model agrees with the transistors within 0.35 pp at 10 kOhm at every corner (row model_agreement); the model sweep of Rs around 40 kOhm was not run.
    * - R7
      - At 100 kOhm ss_cold the op-amps slew the gate lines slowly and the first coarse decision can come too early.
      - minor

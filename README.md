@@ -206,13 +206,16 @@ sets at typical without mismatch and within the 5 % of the corners. Most of it
 is the sink-to-coarse ratio's spread (row ratio_sink_mismatch, 0.40 to 0.69 %
 sigma, open), which Rs/R0 = 4 multiplies by three.
 
-`.ci/run` on a fresh clone with an empty HOME took 24 min 53 s of wall time on
-8 cores on 2026-12-23 (173 CPU-minutes), most of it the 18 channel runs of 4 to
-7 minutes each. The coarse DAC's configuration gave SIGNOFF PASS and the
-channel's SIGNOFF OPEN: every row that failed is on the open list, which holds
-the sink-to-coarse ratio and its spread, the real-number model, the
-controller's bench around it and its OpenROAD flow. The channel is not signed
-off.
+`.ci/run` on a fresh clone with an empty HOME took 46 min 27 s of wall time on
+8 cores on 2026-12-23 (326 CPU-minutes), over CI's 30-minute aim. Before the
+model, controller and flow benches were added it took 24 min 53 s (173
+CPU-minutes). The 60 model bench runs of 38 to 43 s each, the model run that
+every channel run now makes, the controller testbench (about 5 minutes, once
+more for its planted fault) and the flow (3 minutes) make the difference. The
+coarse DAC's configuration gave SIGNOFF PASS and the channel's SIGNOFF OPEN,
+with its three planted faults caught: every row that failed is on the open
+list, which holds the sink-to-coarse ratio and its spread and the model's
+error row. The channel is not signed off.
 
 ## 3 Building and testing
 

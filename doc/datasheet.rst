@@ -407,7 +407,7 @@ table below gives its worst Rs/R0 error over 20 samples from the whole run.
      - Limit
    * - worst Rs/R0 error of the model, 20 samples
      - 4.33 %
-     - no value (one sample's DAC operating point fails at 100 kOhm)
+     - 5.09 % over 19 samples (sample 10's DAC operating point fails at 100 kOhm)
      - 5.11 %
      - at most 5 %
    * - model error less transistor error, 10 kOhm
@@ -464,5 +464,5 @@ reasons in signoff/pending.
   and its spread over 20 samples (0.69 % sigma at 100 kOhm), against 0.15 %
   and 0.37 %.
 - The model's worst Rs/R0 error over 20 mismatch samples (4.33 % at tt,
-  5.11 % at ff_hot against 5 %), and one ss_cold sample whose DAC operating
-  point fails in the model bench.
+  5.09 % at ss_cold over 19 samples, 5.11 % at ff_hot, against 5 %), and one
+  ss_cold sample whose DAC operating point fails in the model bench.

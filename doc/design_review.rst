@@ -45,7 +45,7 @@ run that covers it, with its status in the present design.
      - serious
      - Sink-to-coarse ratio budgeted at 0.37 % sigma (30 um2 PMOS units, 60 um2 NMOS units, 64 reference units, 0.10 % per splitter output); sink-path systematic error at most 0.15 %.
      - error_model row with 20 samples at every corner; a 200-sample ratio run at ss_cold and 100 kOhm
-     - Open. The model bench (whole sign-off run of 2026-12-23) gives a worst Rs/R0 error over 20 samples of 4.33 % at tt and 5.11 % at ff_hot (100 kOhm, Rs/R0 = 4), and one ss_cold sample gives no value (row error_model, open list). The sink-to-coarse ratio has 0.40 to 0.69 % sigma over 20 samples (ratio bench, row ratio_sink_mismatch, open). The 200-sample ratio run was not made.
+     - Open. The model bench (whole sign-off run of 2026-12-23) gives a worst Rs/R0 error over 20 samples of 4.33 % at tt, 5.09 % at ss_cold over 19 samples and 5.11 % at ff_hot (100 kOhm, Rs/R0 = 4), and one ss_cold sample gives no value (row error_model, open list). The sink-to-coarse ratio has 0.40 to 0.69 % sigma over 20 samples (ratio bench, row ratio_sink_mismatch, open). The 200-sample ratio run was not made.
    * - R5
      - At Rs/R0 = 4 a dither extreme nears the window edge, and with two clocks of loop delay the controller searches again forever.
      - serious

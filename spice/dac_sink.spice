@@ -22,8 +22,9 @@ xidle_n  idle_n  idle vdd vss sg13g2_inv_1
 
 * Transmission gate: the PMOS passes the last 0.2 V at 1 kOhm ss_cold, where
 * the gate line sits at 0.67 V. It carries no DC current, so long devices
-* serve; L = 0.5 um keeps their off leakage at ff_hot, against 0.45 V
-* between vr and the gate line, well under the op-amp's output current.
+* serve. L = 0.5 um for low off leakage at ff_hot, with 0.45 V between vr and
+* the gate line: the sink-to-coarse ratio at code 255, 100 kOhm ff_hot, moved
+* from -0.6044 to -0.6041 % with the gate added (ratio bench).
 xpren    vr      idle   gate  vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 xprep    vr      idle_n gate  vdd sg13_lv_pmos w=1u   l=0.5u ng=1 m=1
 

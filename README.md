@@ -145,7 +145,7 @@ the three DACs' full scales through the real splitter at VS of 0.70 and
 
 | Row (limit) | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|
-| error_model, worst Rs/R0 error of the model over 20 samples (at most 5 %) | 4.33 % | no value: one sample's DAC operating point fails | 5.11 % | not met, open |
+| error_model, worst Rs/R0 error of the model over 20 samples (at most 5 %) | 4.33 % | 5.09 % over 19 samples; sample 10's DAC operating point fails, so no value | 5.11 % | not met, open |
 | model_agreement, model error less transistor error at 10 kOhm (at most 1 pp) | 0.09 pp | 0.35 pp | 0.35 pp | met |
 | logic_bench, failed checks of the controller testbench around the model (0) | 0 of 298 | | | met |
 | flow_setup, worst setup slack, slow and fast Liberty with 5 % derate (at least 0) | 4994.9 ns | | | met |

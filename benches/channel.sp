@@ -134,6 +134,8 @@ rtrack track_o track 200
 .csparam tstop_s={tstop}
 
 .control
+* one thread a run: the command bench starts ngspice itself
+set num_threads=1
 save v(vdd) v(vs) v(rs_ohm) i(vsupply) v(track) v(cmp) v(above) v(below)
 save v(coarse0) v(coarse1) v(coarse2) v(coarse3) v(coarse4) v(coarse5) v(coarse6) v(coarse7)
 save v(source0) v(source1) v(source2) v(source3) v(source4) v(source5) v(source6) v(source7)

@@ -12,8 +12,7 @@
 module controller_tb #(
     parameter int    R0_OHMS      = 10000,
     parameter int    START_CLOCKS = 12,
-    parameter int    READY_CLOCKS = 12,
-    parameter bit    FULL         = 1'b1
+    parameter int    READY_CLOCKS = 12
 );
 
   localparam int  HALF   = 5000;
@@ -457,13 +456,6 @@ module controller_tb #(
     gas_case("Rs/R0 = 0.5",  R0, 0.5,  0, measured);
     gas_case("Rs/R0 = 2",    R0, 2.0,  0, measured);
     gas_case("Rs/R0 = 4",    R0, 4.0,  0, measured);
-
-    // The other decades run the search and the Rs/R0 cases alone, because the
-    // model is slow.
-    if (!FULL) begin
-      final_checks();
-      report();
-    end
 
     // ------------------------------------------------------------------------
     // both fine DACs

@@ -21,10 +21,10 @@ PARAMETER_FILE = "params_tt.txt"
 # R0 decades, named as in the Makefile's start and ready counts
 DECADES = {"r1k": 1000, "r10k": 10000, "r100k": 100000}
 
-# Every check runs at 10 kOhm. The model takes minutes for the whole sequence,
-# so the other decades run the search and the Rs/R0 cases alone.
-FULL_DECADE = "r10k"
+# Checks that fail and stay in, each with its decade and reason
+MISSES = ROOT / "benches" / "controller_misses.txt"
 
+AT_TIME = re.compile(r" at \d+ us$")
 SUMMARY = re.compile(r"^controller checks=(\d+) failures=(\d+)$", re.M)
 GROUP = re.compile(r"^controller group (\S+) checks=(\d+) failures=(\d+)$", re.M)
 FAILED = re.compile(r"^controller FAIL (.*)$", re.M)
@@ -41,6 +41,44 @@ class Outcome:
     failures: int
     groups: list
     failed: list
+
+
+@dataclass
+class Miss:
+    decade: str
+    check: str
+    reason: str
+
+
+# ------------------------------------------------------------------------------
+# listed misses
+# ------------------------------------------------------------------------------
+def read_misses(text):
+    """Rows 'decade | group: check | reason' of the list of checks that fail and stay in."""
+    misses = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = [field.strip() for field in line.split("|")]
+        if len(fields) != 3 or not all(fields):
+            raise BenchError(f"line {number} of the miss list is not 'decade | check | reason'")
+        if fields[0] not in DECADES:
+            raise BenchError(f"line {number} of the miss list names no decade: {fields[0]}")
+        misses.append(Miss(*fields))
+    return misses
+
+
+def sort_failures(outcomes, misses):
+    """Failed checks against the list: (failures, misses met, listed misses that now pass)."""
+    listed = {(miss.decade, miss.check) for miss in misses}
+    failures, met = [], []
+    for outcome in outcomes:
+        for line in outcome.failed:
+            key = (outcome.decade, AT_TIME.sub("", line))
+            (met if key in listed else failures).append(f"{outcome.decade}: {line}")
+    failed = {(outcome.decade, AT_TIME.sub("", line)) for outcome in outcomes for line in outcome.failed}
+    passing = [miss for miss in misses if (miss.decade, miss.check) not in failed]
+    return failures, met, passing
 
 
 def build_folder():
@@ -129,7 +167,6 @@ def simulate(folder, decade, start, ready, models, parameters):
                f"-P{TOP}.R0_OHMS={DECADES[decade]}",
                f"-P{TOP}.START_CLOCKS={start}",
                f"-P{TOP}.READY_CLOCKS={ready}",
-               f"-P{TOP}.FULL={int(decade == FULL_DECADE)}",
                str(RTL), str(BENCH)] + [str(model) for model in models]
     compiled = run(command, folder / f"compile_{decade}.log")
     if compiled.returncode != 0:
@@ -153,6 +190,7 @@ def main(argv=None):
         folder = build_folder()
         decades = counts(MAKEFILE.read_text())
         models, parameters = model_sources(arguments.model_dir.resolve())
+        misses = read_misses(MISSES.read_text())
         outcomes = [simulate(folder, decade, start, ready, models, parameters)
                     for decade, (start, ready) in decades.items()]
     except (BenchError, OSError) as error:
@@ -163,9 +201,16 @@ def main(argv=None):
         print(f"controller {outcome.decade}: {outcome.checks} checks, {outcome.failures} failed")
         for name, made, failed in outcome.groups:
             print(f"  {name:<12} {made:4d} checks {failed:3d} failed")
-        for line in outcome.failed:
-            print(f"  FAIL {line}")
-    print(f"failures = {sum(outcome.failures for outcome in outcomes)}")
+    failures, met, passing = sort_failures(outcomes, misses)
+    for line in failures:
+        print(f"FAIL {line}")
+    for line in met:
+        print(f"listed miss {line}")
+    # A listed miss that passes is counted, so that the list stays exact.
+    for miss in passing:
+        print(f"FAIL listed miss passes, take it off {MISSES.name}: {miss.decade}: {miss.check}")
+    print(f"misses = {len(met)}")
+    print(f"failures = {len(failures) + len(passing)}")
     print(f"checks = {sum(outcome.checks for outcome in outcomes)}")
     return 0
 

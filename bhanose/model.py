@@ -83,7 +83,7 @@ def write_dac_deck(folder):
     lines = deck_head("model_dacs", LEVELS)
     body = (ROOT / "benches" / "model_dacs.sp").read_text().split("\n")
     lines += [line for line in body[1:] if line.strip().lower() != ".end"]
-    lines += [".control"]
+    lines += [".control", "set num_threads=1"]
     # One sweep a decade: its second point starts from the first, at half
     # the cost of a second operating point.
     for name, r0 in DECADES.items():
@@ -151,7 +151,7 @@ def write_detector_deck(folder, vdd):
         level = target
     pwl = " ".join(points) + f" 240e-6 {level:g}"
     half = vdd / 2
-    lines += [".control", f"alter @vsense[pwl] = [ {pwl} ]"]
+    lines += [".control", "set num_threads=1", f"alter @vsense[pwl] = [ {pwl} ]"]
     for name, r0 in DECADES.items():
         current = 16 * 0.7 / (144 * r0)
         lines += [f"alter icmp_in dc = {current:.6e}", f"alter iwin_in dc = {current:.6e}"]

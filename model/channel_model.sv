@@ -118,16 +118,49 @@ module channel_model #(
   // time steps
   // ----------------------------------------------------------------------------
   // Each step integrates VS exactly with the codes and Rs of the step before,
-  // then takes up the present ones. Code changes start a step of their own.
+  // then takes up the present ones. Code, track, Rs and IREF changes start a
+  // step of their own. Between them VS follows one exponential, so the node
+  // may be advanced over any interval: the tick of STEP_NS only takes a step
+  // once VS may reach a trip point of the comparator or the window, one tick
+  // before the earliest crossing that the exponential predicts.
   real last_time = 0.0;
   real net_current = 0.0;
   real net_conductance = 0.0;
   real step_rs = 1.0e4;
+  real next_check = 0.0;
 
   function automatic integer decade_of(input real r0);
     if (r0 < 3162.0) return 0;
     if (r0 < 31623.0) return 1;
     return 2;
+  endfunction
+
+  // Time in s until VS, now at v and settling to target with time constant
+  // tau, reaches trip; a negative value if it never does.
+  function automatic real crossing(input real v, input real target, input real tau, input real trip);
+    if ((v - trip) * (target - trip) >= 0.0) return -1.0;
+    return tau * $ln((v - target) / (trip - target));
+  endfunction
+
+  // Earliest time, in ns of simulation, at which a step may see a trip.
+  function automatic real next_trip(input integer decade);
+    real y, target, tau, soonest, t;
+    real trips [0:2];
+    integer k;
+    y = 1.0 / step_rs - net_conductance;
+    // a node that does not settle is stepped on every tick
+    if (y < 1e-15) return $realtime;
+    target = net_current / y;
+    tau = node.capacitance / y;
+    trips[0] = vref + (tracker.state ? tracker.trip_down[decade] : tracker.trip_up[decade]);
+    trips[1] = vref + (detector.above_state ? detector.above_off[decade] : detector.above_on[decade]);
+    trips[2] = vref + (detector.below_state ? detector.below_off[decade] : detector.below_on[decade]);
+    soonest = 1.0e30;
+    for (k = 0; k < 3; k++) begin
+      t = crossing(vs, target, tau, trips[k]);
+      if (t >= 0.0 && t * 1e9 < soonest) soonest = t * 1e9;
+    end
+    return $realtime + soonest - STEP_NS;
   endfunction
 
   task automatic step;
@@ -151,6 +184,7 @@ module channel_model #(
 
     tracker.sense(vs, vref, decade);
     detector.sense(vs, vref, decade);
+    next_check = next_trip(decade);
   endtask
 
   initial begin
@@ -158,11 +192,12 @@ module channel_model #(
     loaded = 1'b1;
     vs = node.vs;
     step();
-    forever #(STEP_NS) step();
+    forever #(STEP_NS) if ($realtime >= next_check) step();
   end
 
   // The tracking slope serves with track low too. A search decision is taken
   // about vref, where the slope does not enter.
   always @(coarse or source or sink or track) step();
+  always @(rs_ohm or r0_setting) step();
 
 endmodule

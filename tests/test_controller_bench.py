@@ -95,3 +95,32 @@ def test_model_that_does_not_compile_fails(tmp_path, monkeypatch, capsys):
     (tmp_path / "channel_model.sv").write_text("module channel_model (input logic [7:0] coarse\n")
     assert controller.main(["--model-dir", str(tmp_path)]) == 1
     assert "failures =" not in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------------------
+# listed misses
+# ------------------------------------------------------------------------------
+def test_miss_list_of_the_bench_reads():
+    misses = controller.read_misses(controller.MISSES.read_text())
+    assert all(miss.decade in controller.DECADES and miss.reason for miss in misses)
+
+
+@pytest.mark.parametrize("line", [
+    "r10k | window_exit: code 80: windows keep latching",
+    "r5k | window_exit: code 80: windows keep latching | a reason",
+    "r10k |  | a reason",
+])
+def test_garbled_miss_fails(line):
+    with pytest.raises(controller.BenchError):
+        controller.read_misses(line + "\n")
+
+
+def test_a_listed_miss_is_not_a_failure_and_a_passing_one_is_reported():
+    outcome = controller.summary("r1k", FAILED)
+    misses = controller.read_misses(
+        "r1k | window_exit: code 80: no search again over 300 clocks of tracking | slow node\n"
+        "r10k | reset: reset in track: search restarts | listed elsewhere\n")
+    failures, met, passing = controller.sort_failures([outcome], misses)
+    assert failures == ["r1k: reset: reset in track: search restarts at 30986 us"]
+    assert met == ["r1k: window_exit: code 80: no search again over 300 clocks of tracking at 16086 us"]
+    assert [miss.decade for miss in passing] == ["r10k"]

@@ -74,25 +74,31 @@ def deck_head(title, levels):
 # ------------------------------------------------------------------------------
 # DAC deck
 # ------------------------------------------------------------------------------
-def dac_points():
-    """Steps of the DAC deck as (name, forced VS), all three DACs at code 255 with track high."""
-    return [("full", V_MID), ("full_high", V_HIGH)]
+# IREF of the 1 kOhm decade, and the sweep from it down to that of 100 kOhm in
+# steps of 0.09 of it, so that the 10 and 100 kOhm values are points 10 and 11
+IREF_1K = 16 * 0.7 / (144 * 1e3)
+IREF_POINTS = 12
+DECADE_POINT = {"r1k": 0, "r10k": 10, "r100k": 11}
+VS_POINTS = {"full": V_MID, "full_high": V_HIGH}
 
 
 def write_dac_deck(folder):
+    """All three DACs at code 255 with track high, in one DC sweep of IREF inside one of VS."""
     lines = deck_head("model_dacs", LEVELS)
     body = (ROOT / "benches" / "model_dacs.sp").read_text().split("\n")
     lines += [line for line in body[1:] if line.strip().lower() != ".end"]
-    lines += [".control", "set num_threads=1"]
-    # One sweep a decade: its second point starts from the first, at half
-    # the cost of a second operating point.
-    for name, r0 in DECADES.items():
-        lines += [f"alter iref_in dc = {16 * 0.7 / (144 * r0):.6e}",
-                  f"dc vforce {V_MID:g} {V_HIGH:g} {V_HIGH - V_MID:g}",
-                  "let ic = -i(vc_meas)", "let is = -i(vs_meas)", "let ik = i(vk_meas)"]
-        for index, (point, _) in enumerate(dac_points()):
-            lines += [f"let ic{index} = ic[{index}]", f"let is{index} = is[{index}]", f"let ik{index} = ik[{index}]",
-                      f"echo model_point {name} {point} $&ic{index} $&is{index} $&ik{index}"]
+    # Each point starts from the one before, so that the 100 kOhm point is not
+    # a fresh operating point, which failed on one ss_cold sample.
+    stop = IREF_1K * (1 - 0.09 * (IREF_POINTS - 1))
+    lines += [".control", "set num_threads=1",
+              f"dc iref_in {IREF_1K:.9e} {stop:.9e} {-0.09 * IREF_1K:.9e} vforce {V_MID:g} {V_HIGH:g} {V_HIGH - V_MID:g}",
+              "let ic = -i(vc_meas)", "let is = -i(vs_meas)", "let ik = i(vk_meas)",
+              f"let points = length(ic)", "echo model_points $&points"]
+    for name, vs in VS_POINTS.items():
+        for decade, index in DECADE_POINT.items():
+            row = index + IREF_POINTS * (1 if vs == V_HIGH else 0)
+            lines += [f"let ic{row} = ic[{row}]", f"let is{row} = is[{row}]", f"let ik{row} = ik[{row}]",
+                      f"echo model_point {decade} {name} $&ic{row} $&is{row} $&ik{row}"]
     lines += [".endc", ".end"]
     deck = folder / "model_dacs.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -108,10 +114,13 @@ OFFSET_SIGMA = {"coarse": 2.2e-3 / 30 ** 0.5, "source": 2.2e-3 / 30 ** 0.5, "sin
 
 
 def dac_parameters(log):
+    counted = re.findall(r"^model_points (\S+)\s*$", log, re.M)
+    if counted != [f"{2 * IREF_POINTS}"]:
+        raise RunError(f"the DAC sweep gave {counted} points, not {2 * IREF_POINTS}")
     points = {}
     for decade, point, *currents in POINT.findall(log):
         points[(decade, point)] = [float(value) for value in currents]
-    expected = {(decade, point) for decade in DECADES for point, _ in dac_points()}
+    expected = {(decade, point) for decade in DECADES for point in VS_POINTS}
     if set(points) != expected:
         missing = sorted(expected - set(points))
         raise RunError(f"the DAC log lacks {len(missing)} points, first {missing[:1]}")

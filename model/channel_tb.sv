@@ -58,37 +58,106 @@ module channel_tb #(
   // sensor
   // ----------------------------------------------------------------------------
   // Rs ramps from R0 to ratio R0 over 20 us once the wrapper raises gas. The
-  // IREF setting is that of R0 unless +setting gives another.
+  // IREF setting is that of R0 unless +setting gives another. +stimulus names
+  // a file of lines 'time_us value', Rs/R0 against the time after gas, which
+  // then replaces the ramp; Rs is interpolated in 100 ns steps between lines
+  // and holds the last value.
   real r0      = 1.0e4;
   real ratio   = 1.0;
   real setting = 1.0e4;
+  real gas_ns  = -1.0;
+  string stimulus;
+
+  real times  [$];
+  real levels [$];
+
+  task automatic read_stimulus(input string name);
+    integer file, count;
+    string line;
+    real time_us, level;
+    file = $fopen(name, "r");
+    if (file == 0) $fatal(1, "channel_tb: stimulus file %s not found", name);
+    while (!$feof(file)) begin
+      line = "";
+      void'($fgets(line, file));
+      if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+      count = $sscanf(line, "%f %f", time_us, level);
+      if (count != 2) $fatal(1, "channel_tb: garbled line in %s: %s", name, line);
+      if (times.size() > 0 && time_us <= times[times.size() - 1])
+        $fatal(1, "channel_tb: times in %s do not rise: %s", name, line);
+      times.push_back(time_us);
+      levels.push_back(level);
+    end
+    $fclose(file);
+    if (times.size() == 0) $fatal(1, "channel_tb: stimulus file %s is empty", name);
+  endtask
+
+  function automatic real level_at(input real time_us);
+    integer k;
+    if (time_us <= times[0]) return levels[0];
+    for (k = 1; k < times.size(); k++)
+      if (time_us <= times[k])
+        return levels[k - 1] + (levels[k] - levels[k - 1]) * (time_us - times[k - 1]) / (times[k] - times[k - 1]);
+    return levels[times.size() - 1];
+  endfunction
 
   initial begin
     integer step;
+    real after_us;
     if (!$value$plusargs("r0=%f", r0)) $fatal(1, "channel_tb: no +r0");
-    if (!$value$plusargs("ratio=%f", ratio)) $fatal(1, "channel_tb: no +ratio");
     plant.r0_setting = r0;
     if ($value$plusargs("setting=%f", setting)) plant.r0_setting = setting;
     plant.rs_ohm     = r0;
-    @(posedge gas);
-    for (step = 1; step <= 200; step++) begin
-      #100 plant.rs_ohm = r0 * (1.0 + (ratio - 1.0) * step / 200.0);
+    if ($value$plusargs("stimulus=%s", stimulus)) begin
+      read_stimulus(stimulus);
+      @(posedge gas);
+      gas_ns = $realtime;
+      forever begin
+        #100;
+        after_us = ($realtime - gas_ns) / 1000.0;
+        plant.rs_ohm = r0 * level_at(after_us);
+      end
+    end else begin
+      if (!$value$plusargs("ratio=%f", ratio)) $fatal(1, "channel_tb: no +ratio");
+      @(posedge gas);
+      gas_ns = $realtime;
+      for (step = 1; step <= 200; step++) begin
+        #100 plant.rs_ohm = r0 * (1.0 + (ratio - 1.0) * step / 200.0);
+      end
     end
   end
 
   // ----------------------------------------------------------------------------
   // end of run
   // ----------------------------------------------------------------------------
+  // A run ends with its first set of windows, or with +end_us after gas, when
+  // every later set is printed with the time and the true Rs/R0 at its last
+  // window.
+  real end_us = -1.0;
+
+  always @(negedge clk)
+    if (control.window_valid && control.window_index == 2'd2)
+      $display("record truth t_us=%0.3f ratio=%0.6f", $realtime / 1000.0, plant.rs_ohm / r0);
+
   initial begin
-    @(posedge done);
-    $display("sim_end_us = %0.1f", $realtime / 1000.0);
-    $finish;
+    if ($value$plusargs("end_us=%f", end_us)) begin
+      @(posedge gas);
+      #(end_us * 1000.0);
+      $display("sim_end_us = %0.1f", $realtime / 1000.0);
+      $finish;
+    end else begin
+      @(posedge done);
+      $display("sim_end_us = %0.1f", $realtime / 1000.0);
+      $finish;
+    end
   end
 
   initial begin
     #6000000;
-    $display("channel_tb: no third window within 6 ms");
-    $finish;
+    if (end_us < 0.0) begin
+      $display("channel_tb: no third window within 6 ms");
+      $finish;
+    end
   end
 
 endmodule

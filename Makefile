@@ -21,7 +21,7 @@ START_r100k := 56
 READY_r100k := 56
 COSIM    := $(foreach band,$(BANDS),$(BUILD)/rtl/controller_cosim_$(band).vvp)
 
-.PHONY: all rtl layout extract flow test pytest signoff demo corners crossings clean
+.PHONY: all rtl layout extract flow test pytest signoff demo corners crossings records clean
 
 all: rtl
 
@@ -98,6 +98,21 @@ crossings: rtl extract
 	signoff sim benches/crossings.toml loop_coarse loop_source loop_sink loop_splitter \
 	  --at r0=1000,10000,100000 --at ratio=0.25,4 -j 4 --out $(BUILD)/crossings/loops >> $(BUILD)/crossings.log 2>&1 || true
 	grep -E '^[a-z_]+ [a-z_]+ ' $(BUILD)/crossings.log
+
+# ------------------------------------------------------------------------------
+# records of the model at each corner and the 1000-sample record at 100 kOhm,
+# ss_cold, Rs/R0 = 4 (design review R4), outside CI. signoff sim of the model
+# bench exits non-zero while error_model is open, and the sample step fails on
+# its own when the runs are missing.
+# ------------------------------------------------------------------------------
+records: rtl extract
+	signoff sim $(CONFIG) records --corner tt,ss_cold,ff_hot --out $(BUILD)/records/nominal -j 3 \
+	  > $(BUILD)/records.log 2>&1
+	signoff sim $(CONFIG) model --corner ss_cold --out $(BUILD)/records/samples -j 8 \
+	  >> $(BUILD)/records.log 2>&1 || true
+	$(PYTHON) -m bhanose.records --samples $(BUILD)/records/samples/spec/model \
+	  --out $(BUILD)/records/sample_record.json | tee -a $(BUILD)/records.log
+	grep -H -E '^[a-z_]+ = ' $(BUILD)/records/nominal/spec/records/*/command.log
 
 clean:
 	rm -rf $(BUILD)

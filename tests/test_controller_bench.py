@@ -102,7 +102,20 @@ def test_model_that_does_not_compile_fails(tmp_path, monkeypatch, capsys):
 # ------------------------------------------------------------------------------
 def test_miss_list_of_the_bench_reads():
     misses = controller.read_misses(controller.MISSES.read_text())
-    assert all(miss.decade in controller.DECADES and miss.reason for miss in misses)
+    assert misses and all(miss.decade in controller.RUN_NAMES and miss.reason for miss in misses)
+
+
+def test_a_run_pattern_names_each_of_its_runs():
+    misses = controller.read_misses("r1k* | window_exit: code 80: windows keep latching | a reason\n")
+    assert [miss.decade for miss in misses] == ["r1k", "r1k-w14h5", "r1k-w14h9", "r1k-w26h5", "r1k-w26h9"]
+
+
+def test_variant_parameters_move_only_the_trip_points():
+    text = controller.variant_parameters(controller.MODEL.joinpath(controller.PARAMETER_FILE).read_text(),
+                                         0.014, 0.009, "params_tt.txt")
+    assert "above_on_r100k = 0.014\n" in text and "below_off_r1k = -0.014\n" in text
+    assert "cmp_up_r10k = 0.0045\n" in text and "cmp_down_r10k = -0.0045\n" in text
+    assert "coarse_full_r10k" in text
 
 
 @pytest.mark.parametrize("line", [

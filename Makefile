@@ -111,7 +111,8 @@ records: rtl extract
 	signoff sim $(CONFIG) model --corner ss_cold --out $(BUILD)/records/samples -j 8 \
 	  >> $(BUILD)/records.log 2>&1 || true
 	$(PYTHON) -m bhanose.records --samples $(BUILD)/records/samples/spec/model \
-	  --out $(BUILD)/records/sample_record.json | tee -a $(BUILD)/records.log
+	  --out $(BUILD)/records/sample_record.json
+	$(PYTHON) doc/plots.py model
 	grep -H -E '^[a-z_]+ = ' $(BUILD)/records/nominal/spec/records/*/command.log
 
 clean:

@@ -30,8 +30,10 @@ ROOT = Path(__file__).resolve().parent.parent
 TRUTH = re.compile(r"^record truth t_us=(\S+) ratio=(\S+)\s*$", re.M)
 END = re.compile(r"^sim_end_us = (\S+)\s*$", re.M)
 
-# Rs/R0 of the curve record: 17 points, a quarter octave apart, 0.25 to 4
-CURVE = [2.0 ** (k / 4) for k in range(-8, 9)]
+# Rs/R0 of the curve record: 16 points, a quarter octave apart, 0.25 to 4.
+# Rs/R0 = 1 is left out: VS stays in the window and the channel holds, with no
+# window to read.
+CURVE = [2.0 ** (k / 4) for k in range(-8, 9) if k != 0]
 
 # Quantisation record (design review R6): Rs = 40 kOhm at R0 = 10 kOhm, then
 # 40 steps of 0.05 % either side
@@ -193,7 +195,7 @@ def nominal():
 # ------------------------------------------------------------------------------
 def samples(folder, out):
     """100 kOhm, Rs/R0 = 4 at each error_model sample, with the units drawn again 50 times."""
-    runs = sorted(path.parent for path in Path(folder).glob("*_sample_*/model_params.txt"))
+    runs = sorted(path.parent.resolve() for path in Path(folder).glob("*_sample_*/model_params.txt"))
     if not runs:
         raise model.RunError(f"no sample folders with model_params.txt under {folder}")
     errors, failed = [], []
@@ -221,6 +223,9 @@ def samples(folder, out):
             except reduce.ReduceError as reason:
                 failed.append({"sample": run.name, "draw": k, "reason": str(reason)})
     values = [entry["error_pct"] for entry in errors]
+    if len(values) < 2:
+        raise model.RunError(f"{len(failed)} of {len(failed) + len(values)} sample runs gave no result, "
+                             f"first: {failed[0]['reason'] if failed else 'none'}")
     mean = sum(values) / len(values)
     sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
     summary = {"runs": len(values) + len(failed), "failed": len(failed), "mean_pct": mean, "sigma_pct": sigma,

@@ -4,12 +4,15 @@
 """Run three benches at typical through signoff and draw the datasheet's figures.
 
     python3 doc/plots.py            writes doc/figures/*.png
+    python3 doc/plots.py model      the model's error figure alone, from make records
 
 Every figure comes from schematic blocks with the extracted coarse DAC. The
 runs are left in build/plots/, and a run already there is drawn again without
-simulating.
+simulating. The model's figure reads the records of make records in
+build/records/ and fails when they are missing.
 """
 
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -115,6 +118,38 @@ def loop():
     figure("loop_coarse.png")
 
 
+# ------------------------------------------------------------------------------
+# model error against Rs/R0 at each corner
+# ------------------------------------------------------------------------------
+RECORDS = ROOT / "build" / "records" / "nominal" / "spec" / "records"
+
+
+def model():
+    corners = ("tt", "ss_cold", "ff_hot")
+    fig, axes = plt.subplots(1, 3, figsize=(9, 3.4), sharey=True)
+    for axis, corner in zip(axes, corners):
+        path = RECORDS / corner / "records.json"
+        if not path.is_file():
+            raise SystemExit(f"plots: {path} is missing; run make records")
+        rows = json.loads(path.read_text())["curve"]
+        for r0, label in ((1e3, "1 kOhm"), (1e4, "10 kOhm"), (1e5, "100 kOhm")):
+            points = [(row["ratio"], row["error_pct"]) for row in rows if row["r0"] == r0]
+            if any(error is None for _, error in points):
+                raise SystemExit(f"plots: the {corner} curve at {label} has a point without a result")
+            axis.semilogx([ratio for ratio, _ in points], [error for _, error in points], marker=".", label=label)
+        axis.axhline(5, color="grey", linewidth=0.5)
+        axis.axhline(-5, color="grey", linewidth=0.5)
+        axis.set_title(corner)
+        axis.set_xlabel("Rs/R0")
+        axis.set_xticks([0.25, 0.5, 1, 2, 4])
+        axis.set_xticklabels(["0.25", "0.5", "1", "2", "4"])
+        axis.minorticks_off()
+    axes[0].set_ylabel("Rs/R0 error (%)")
+    axes[0].legend(loc="lower left", fontsize=8)
+    fig.suptitle("Model Rs/R0 error, nominal block runs (make records)", fontsize=10)
+    figure("model_error.png")
+
+
 if __name__ == "__main__":
-    for step in sys.argv[1:] or ["channel", "flatness", "loop"]:
+    for step in sys.argv[1:] or ["channel", "flatness", "loop", "model"]:
         globals()[step]()

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # model.py  block runs and the real-number channel model
 # ------------------------------------------------------------------------------
+import math
 import os
 import re
 import subprocess
@@ -16,12 +17,17 @@ WRAPPER = ROOT / "benches" / "controller_cosim.sv"
 SOURCES = ["dac.sv", "sensor_node.sv", "comparator.sv", "window.sv", "channel_model.sv", "channel_tb.sv"]
 
 DECADES = {"r1k": 1e3, "r10k": 1e4, "r100k": 1e5}
+# The half-decade IREF settings, which the records run besides the decades
+HALF_DECADES = {"r3k": 10 ** 3.5, "r31k": 10 ** 4.5}
+SETTINGS = {"r1k": 1e3, "r3k": 10 ** 3.5, "r10k": 1e4, "r31k": 10 ** 4.5, "r100k": 1e5}
 RATIOS = (0.25, 0.5, 2.0, 4.0)
 DACS = ("coarse", "source", "sink")
 LEVELS = ["dac_coarse", "dac_source", "dac_sink"]
 
-# Start and ready counts of each decade's controller image (Makefile)
-CLOCKS = {"r1k": (8, 8), "r10k": (12, 12), "r100k": (56, 56)}
+# Start and ready counts of each decade's controller image (Makefile). A
+# half-decade setting takes those of the decade above, whose smaller IREF
+# starts more slowly.
+CLOCKS = {"r1k": (8, 8), "r3k": (12, 12), "r10k": (12, 12), "r31k": (56, 56), "r100k": (56, 56)}
 
 # VS node: 2 pF of sensor, two 2.5 pF MIM plates and the 50 fF wire estimate
 C_VS = 7.05e-12
@@ -44,11 +50,17 @@ def setting(name):
 
 
 def band(r0):
+    """Decade whose IREF setting covers r0."""
     if r0 < 3162:
         return "r1k"
     if r0 < 31623:
         return "r10k"
     return "r100k"
+
+
+def nearest_setting(r0):
+    """The IREF setting nearest to r0 on a log scale, as channel_model picks it."""
+    return min(SETTINGS, key=lambda name: abs(math.log10(r0 / SETTINGS[name])))
 
 
 def ngspice(folder, deck):
@@ -82,23 +94,43 @@ DECADE_POINT = {"r1k": 0, "r10k": 10, "r100k": 11}
 VS_POINTS = {"full": V_MID, "full_high": V_HIGH}
 
 
-def write_dac_deck(folder):
-    """All three DACs at code 255 with track high, in one DC sweep of IREF inside one of VS."""
+# A half-decade setting gets a sweep of its own from the 1 kOhm IREF down,
+# in this many steps
+HALF_STEPS = {"r3k": 4, "r31k": 8}
+
+
+def sweep_lines(label, stop, step):
+    lines = [f"dc iref_in {IREF_1K:.9e} {stop:.9e} {step:.9e} vforce {V_MID:g} {V_HIGH:g} {V_HIGH - V_MID:g}",
+             "let ic = -i(vc_meas)", "let is = -i(vs_meas)", "let ik = i(vk_meas)",
+             "let points = length(ic)", f"echo model_points {label} $&points"]
+    return lines
+
+
+def point_lines(decade, index, points):
+    lines = []
+    for name, vs in VS_POINTS.items():
+        row = index + points * (1 if vs == V_HIGH else 0)
+        lines += [f"let ic{row} = ic[{row}]", f"let is{row} = is[{row}]", f"let ik{row} = ik[{row}]",
+                  f"echo model_point {decade} {name} $&ic{row} $&is{row} $&ik{row}"]
+    return lines
+
+
+def write_dac_deck(folder, extra=()):
+    """All three DACs at code 255 with track high, in one DC sweep of IREF inside one of VS,
+    and one more sweep for each half-decade setting in extra."""
     lines = deck_head("model_dacs", LEVELS)
     body = (ROOT / "benches" / "model_dacs.sp").read_text().split("\n")
     lines += [line for line in body[1:] if line.strip().lower() != ".end"]
     # Each point starts from the one before, so that the 100 kOhm point is not
     # a fresh operating point, which failed on one ss_cold sample.
     stop = IREF_1K * (1 - 0.09 * (IREF_POINTS - 1))
-    lines += [".control", "set num_threads=1",
-              f"dc iref_in {IREF_1K:.9e} {stop:.9e} {-0.09 * IREF_1K:.9e} vforce {V_MID:g} {V_HIGH:g} {V_HIGH - V_MID:g}",
-              "let ic = -i(vc_meas)", "let is = -i(vs_meas)", "let ik = i(vk_meas)",
-              f"let points = length(ic)", "echo model_points $&points"]
-    for name, vs in VS_POINTS.items():
-        for decade, index in DECADE_POINT.items():
-            row = index + IREF_POINTS * (1 if vs == V_HIGH else 0)
-            lines += [f"let ic{row} = ic[{row}]", f"let is{row} = is[{row}]", f"let ik{row} = ik[{row}]",
-                      f"echo model_point {decade} {name} $&ic{row} $&is{row} $&ik{row}"]
+    lines += [".control", "set num_threads=1"] + sweep_lines("decades", stop, -0.09 * IREF_1K)
+    for decade, index in DECADE_POINT.items():
+        lines += point_lines(decade, index, IREF_POINTS)
+    for name in extra:
+        steps = HALF_STEPS[name]
+        target = 16 * 0.7 / (144 * SETTINGS[name])
+        lines += sweep_lines(name, target, -(IREF_1K - target) / steps) + point_lines(name, steps, steps + 1)
     lines += [".endc", ".end"]
     deck = folder / "model_dacs.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -109,24 +141,28 @@ def write_dac_deck(folder):
 # threshold mismatch (2.2 mV um PMOS, 3.9 mV um NMOS) and the unit areas
 # (30 um2 PMOS, 60 um2 NMOS). gm/I is an estimate of each decade's unit
 # inversion level, from strong inversion at 1 kOhm to weak at 100 kOhm.
-GM_OVER_I = {"r1k": 10.0, "r10k": 18.0, "r100k": 28.0}
+# The half-decade settings take values between those of their neighbours.
+GM_OVER_I = {"r1k": 10.0, "r3k": 14.0, "r10k": 18.0, "r31k": 23.0, "r100k": 28.0}
 OFFSET_SIGMA = {"coarse": 2.2e-3 / 30 ** 0.5, "source": 2.2e-3 / 30 ** 0.5, "sink": 3.9e-3 / 60 ** 0.5}
 
 
-def dac_parameters(log):
-    counted = re.findall(r"^model_points (\S+)\s*$", log, re.M)
-    if counted != [f"{2 * IREF_POINTS}"]:
-        raise RunError(f"the DAC sweep gave {counted} points, not {2 * IREF_POINTS}")
+def dac_parameters(log, extra=()):
+    counted = dict(re.findall(r"^model_points (\S+) (\S+)\s*$", log, re.M))
+    wanted = {"decades": f"{2 * IREF_POINTS}"}
+    wanted.update({name: f"{2 * (HALF_STEPS[name] + 1)}" for name in extra})
+    if counted != wanted:
+        raise RunError(f"the DAC sweeps gave {counted} points, not {wanted}")
+    settings = list(DECADES) + list(extra)
     points = {}
     for decade, point, *currents in POINT.findall(log):
         points[(decade, point)] = [float(value) for value in currents]
-    expected = {(decade, point) for decade in DECADES for point in VS_POINTS}
+    expected = {(decade, point) for decade in settings for point in VS_POINTS}
     if set(points) != expected:
         missing = sorted(expected - set(points))
         raise RunError(f"the DAC log lacks {len(missing)} points, first {missing[:1]}")
 
     values = {}
-    for decade in DECADES:
+    for decade in settings:
         for index, dac in enumerate(DACS):
             full = points[(decade, "full")][index]
             high = points[(decade, "full_high")][index]
@@ -150,7 +186,7 @@ STEPS = (("cmp_rise", 162e-6, 0.7135), ("above_rise", 182e-6, 0.7315),
 DETECTOR_NAMES = ("cmp_up", "cmp_down", "above_on", "above_off", "below_on", "below_off")
 
 
-def write_detector_deck(folder, vdd):
+def write_detector_deck(folder, vdd, extra=()):
     lines = deck_head("model_detectors", [])
     body = (ROOT / "benches" / "model_detectors.sp").read_text().split("\n")
     lines += [line for line in body[1:] if line.strip().lower() != ".end"]
@@ -161,8 +197,8 @@ def write_detector_deck(folder, vdd):
     pwl = " ".join(points) + f" 240e-6 {level:g}"
     half = vdd / 2
     lines += [".control", "set num_threads=1", f"alter @vsense[pwl] = [ {pwl} ]"]
-    for name, r0 in DECADES.items():
-        current = 16 * 0.7 / (144 * r0)
+    for name in list(DECADES) + list(extra):
+        current = 16 * 0.7 / (144 * SETTINGS[name])
         lines += [f"alter icmp_in dc = {current:.6e}", f"alter iwin_in dc = {current:.6e}"]
         lines += ["dc vsense 0.67 0.73 0.0002",
                   f"meas dc above_on_{name} find v(vs) when v(above_buf)={half:g} rise=1",
@@ -189,9 +225,9 @@ def measured(log, name):
     return float(found[0])
 
 
-def detector_parameters(log):
+def detector_parameters(log, extra=()):
     values = {}
-    for decade in DECADES:
+    for decade in list(DECADES) + list(extra):
         for name in DETECTOR_NAMES:
             values[f"{name}_{decade}"] = measured(log, f"{name}_{decade}") - 0.70
         for step, time, _ in STEPS:
@@ -210,12 +246,13 @@ def detector_parameters(log):
 # ------------------------------------------------------------------------------
 # parameter file
 # ------------------------------------------------------------------------------
-def block_parameters(folder):
-    """Run the block decks at the present corner and sample, and return the model's parameters."""
+def block_parameters(folder, extra=()):
+    """Run the block decks at the present corner and sample, and return the model's parameters,
+    at the three decades and the half-decade settings in extra."""
     vdd = float(setting("vdd"))
     values = {"vdd": vdd, "vref": 0.70, "c_vs": C_VS, "seed": 1 + int(os.environ.get("SIGNOFF_SEED", "0") or 0)}
-    values.update(dac_parameters(ngspice(folder, write_dac_deck(folder))))
-    values.update(detector_parameters(ngspice(folder, write_detector_deck(folder, vdd))))
+    values.update(dac_parameters(ngspice(folder, write_dac_deck(folder, extra)), extra))
+    values.update(detector_parameters(ngspice(folder, write_detector_deck(folder, vdd, extra)), extra))
     return values
 
 

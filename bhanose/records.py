@@ -12,7 +12,8 @@
                                                 error_model run folders under DIR
     python3 -m bhanose.records --report DIR     doc/records.rst from the records
 
-The records use nominal block runs at their corner, except the sample record,
+The records use nominal block runs at their corner, at the five IREF settings
+(1, 3.16, 10, 31.6 and 100 kOhm) for the band record, except the sample record,
 which takes each mismatch sample's block runs and draws the DAC units again
 with 50 seeds each.
 """
@@ -40,10 +41,12 @@ CURVE = [2.0 ** (k / 4) for k in range(-8, 9) if k != 0]
 STEP = 0.0005
 STEPS = range(-40, 41)
 
-# Band record: R0 from edge to edge of each decade setting's band, 0.57 to
-# 1.8 R0nom, at Rs/R0 = 0.25 and 4
+# Band record: R0 from edge to edge of each half-decade setting's band, 0.58
+# to 1.834 R0nom (a factor of 10 ** 0.5, so that the bands abut), at Rs/R0 =
+# 0.25 and 4. The first edges, 0.57 and 1.8 R0nom, read no Rs/R0 at the low
+# edge (design failures, section 7).
 BAND_POINTS = 9
-BAND_EDGES = (0.57, 1.8)
+BAND_EDGES = (0.58, 0.58 * 10 ** 0.5)
 
 # Stimuli of the drift and reversal records, Rs/R0 against the time after gas
 # in us. The drift is R0 rising by 10 % over 20 ms during hold.
@@ -67,10 +70,10 @@ class Runner:
     def __init__(self, folder, params):
         self.folder = folder
         self.params = params
-        self.images = {decade: model.compile_model(folder, decade) for decade in model.DECADES}
+        self.images = {name: model.compile_model(folder, name) for name in model.SETTINGS}
 
     def run(self, r0, extra, setting=None, params=None):
-        command = ["vvp", "-n", str(self.images[model.band(setting or r0)]), f"+r0={r0:g}"] + extra
+        command = ["vvp", "-n", str(self.images[model.nearest_setting(setting or r0)]), f"+r0={r0:g}"] + extra
         if setting:
             command.append(f"+setting={setting:g}")
         folder = params.parent if params else self.params.parent
@@ -116,7 +119,7 @@ def quantisation(runner):
 def bands(runner):
     rows = []
     low, high = BAND_EDGES
-    for decade, r0nom in model.DECADES.items():
+    for name, r0nom in model.SETTINGS.items():
         for k in range(BAND_POINTS):
             r0 = r0nom * low * (high / low) ** (k / (BAND_POINTS - 1))
             for ratio in (0.25, 4.0):
@@ -169,7 +172,8 @@ def nominal():
     folder = Path(model.setting("dir"))
     corner = model.setting("corner")
     params = folder / "model_params.txt"
-    model.write_parameters(params, model.block_parameters(folder), f"python3 -m bhanose.records at {corner}")
+    values = model.block_parameters(folder, extra=model.HALF_DECADES)
+    model.write_parameters(params, values, f"python3 -m bhanose.records at {corner}")
     runner = Runner(folder, params)
     records = {"corner": corner, "curve": curve(runner), "quantisation": quantisation(runner),
                "bands": bands(runner)}

@@ -65,8 +65,24 @@ module channel_model #(
     $fclose(file);
   endtask
 
+  // IREF settings, one for each half-decade of R0
+  localparam int SETTINGS = 5;
+  bit present [0:SETTINGS-1];
+
   function automatic string decade_name(input integer decade);
-    return (decade == 0) ? "r1k" : (decade == 1) ? "r10k" : "r100k";
+    case (decade)
+      0: return "r1k";
+      1: return "r3k";
+      2: return "r10k";
+      3: return "r31k";
+      default: return "r100k";
+    endcase
+  endfunction
+
+  function automatic bit holds(input string name);
+    foreach (names[index])
+      if (names[index] == name) return 1'b1;
+    return 1'b0;
   endfunction
 
   task automatic configure_dacs(input integer decade);
@@ -95,8 +111,10 @@ module channel_model #(
     source_dac.seed  = seed + 1;
     sink_dac.seed    = seed + 2;
 
-    for (decade = 0; decade < 3; decade++) begin
+    for (decade = 0; decade < SETTINGS; decade++) begin
       suffix = decade_name(decade);
+      present[decade] = holds({"coarse_full_", suffix});
+      if (!present[decade]) continue;
       configure_dacs(decade);
       tracker.trip_up[decade]      = lookup({"cmp_up_", suffix});
       tracker.trip_down[decade]    = lookup({"cmp_down_", suffix});
@@ -129,10 +147,13 @@ module channel_model #(
   real step_rs = 1.0e4;
   real next_check = 0.0;
 
+  // The setting nearest to r0 on a log scale; its parameters must be there.
   function automatic integer decade_of(input real r0);
-    if (r0 < 3162.0) return 0;
-    if (r0 < 31623.0) return 1;
-    return 2;
+    integer decade;
+    decade = (r0 < 1778.3) ? 0 : (r0 < 5623.4) ? 1 : (r0 < 17783.0) ? 2 : (r0 < 56234.0) ? 3 : 4;
+    if (!present[decade])
+      $fatal(1, "channel_model: %s holds no parameters of the %s setting", PARAMS, decade_name(decade));
+    return decade;
   endfunction
 
   // Time in s until VS, now at v and settling to target with time constant

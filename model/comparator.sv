@@ -8,10 +8,10 @@ module comparator (
 );
 
   // trip points against vref, in V, and delays in s
-  real trip_up   [0:2];
-  real trip_down [0:2];
-  real delay_up  [0:2];
-  real delay_down[0:2];
+  real trip_up   [0:4];
+  real trip_down [0:4];
+  real delay_up  [0:4];
+  real delay_down[0:4];
 
   logic state = 1'b0;
 

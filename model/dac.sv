@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------
-// dac.sv  current DAC as 255 unit currents, one set per R0 decade
+// dac.sv  current DAC as 255 unit currents, one set per IREF setting
 // ------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
@@ -8,16 +8,17 @@ module dac;
   // ----------------------------------------------------------------------------
   // parameters, set by channel_model at time 0
   // ----------------------------------------------------------------------------
-  // Index 0, 1 and 2 are the 1, 10 and 100 kOhm settings of IREF.
-  real full_scale [0:2];
-  real unit_sigma [0:2];
-  real slope      [0:2];
+  // Index 0 to 4 are the 1, 3.16, 10, 31.6 and 100 kOhm settings of IREF; a
+  // setting that the parameter file leaves out keeps a full scale of zero.
+  real full_scale [0:4];
+  real unit_sigma [0:4];
+  real slope      [0:4];
   integer seed;
 
   // Unit k of bit b is entry 2^b - 1 + k, and a bit's current is the sum of
   // its units
-  real unit [0:2][0:254];
-  real bit_current [0:2][0:7];
+  real unit [0:4][0:254];
+  real bit_current [0:4][0:7];
 
   // ----------------------------------------------------------------------------
   // units
@@ -26,14 +27,20 @@ module dac;
   // units add up to the full scale of the block run, which already carries
   // the reference, splitter and op-amp errors of the sample.
   task automatic build;
-    integer decade, b, k;
+    integer order, decade, b, k;
     real sum;
-    for (decade = 0; decade < 3; decade++) begin
+    // The decade settings draw first, in the order that they had before the
+    // half-decade settings came in, so that their draws stay the same.
+    integer draw_order [0:4] = '{0, 2, 4, 1, 3};
+    for (order = 0; order < 5; order++) begin
+      decade = draw_order[order];
       sum = 0.0;
       for (k = 0; k < 255; k++) begin
         unit[decade][k] = 1.0 + unit_sigma[decade] * $dist_normal(seed, 0, 1000000) / 1.0e6;
         sum += unit[decade][k];
       end
+      // A setting left out draws its units too, so that the draws of the
+      // others do not depend on which settings the file holds.
       for (k = 0; k < 255; k++) unit[decade][k] = unit[decade][k] * full_scale[decade] / sum;
       for (b = 0; b < 8; b++) begin
         bit_current[decade][b] = 0.0;

@@ -9,12 +9,12 @@ module window (
 );
 
   // trip points against vref, in V, and delays in s
-  real above_on  [0:2];
-  real above_off [0:2];
-  real below_on  [0:2];
-  real below_off [0:2];
-  real delay_above [0:2];
-  real delay_below [0:2];
+  real above_on  [0:4];
+  real above_off [0:4];
+  real below_on  [0:4];
+  real below_off [0:4];
+  real delay_above [0:4];
+  real delay_below [0:4];
 
   logic above_state = 1'b0;
   logic below_state = 1'b0;

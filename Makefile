@@ -100,14 +100,25 @@ crossings: rtl extract
 	grep -E '^[a-z_]+ [a-z_]+ ' $(BUILD)/crossings.log
 
 # ------------------------------------------------------------------------------
-# records of the model at each corner and the 1000-sample record at 100 kOhm,
-# ss_cold, Rs/R0 = 4 (design review R4), outside CI. signoff sim of the model
-# bench exits non-zero while error_model is open, and the sample step fails on
-# its own when the runs are missing.
+# records of the model, outside CI: the nominal records at each corner; the
+# spread of each DAC bit over 20 samples at each corner (bench bits), which
+# writes the model's bit-spread files model/bit_spread_CORNER.txt; then the
+# 1000-run sample record at 100 kOhm, ss_cold, Rs/R0 = 4 (design review R4)
+# from the model bench's samples. signoff sim of the model bench exits
+# non-zero while error_model is open, and the sample step fails on its own
+# when the runs are missing.
 # ------------------------------------------------------------------------------
+SPREAD_CORNERS := tt ss_cold ff_hot
+
 records: rtl extract
 	signoff sim $(CONFIG) records --corner tt,ss_cold,ff_hot --out $(BUILD)/records/nominal -j 3 \
 	  > $(BUILD)/records.log 2>&1
+	for corner in $(SPREAD_CORNERS); do \
+	  signoff sim $(CONFIG) bits --corner $$corner --samples 20 --out $(BUILD)/records/bits_$$corner -j 8 \
+	    >> $(BUILD)/records.log 2>&1; \
+	  $(PYTHON) -m bhanose.records --bit-spread $(BUILD)/records/bits_$$corner/spec/bits \
+	    --out $(BUILD)/records/bit_record_$$corner.json --table model/bit_spread_$$corner.txt || exit 1; \
+	done
 	signoff sim $(CONFIG) model --corner ss_cold --out $(BUILD)/records/samples -j 8 \
 	  >> $(BUILD)/records.log 2>&1 || true
 	$(PYTHON) -m bhanose.records --samples $(BUILD)/records/samples/spec/model \
@@ -121,10 +132,19 @@ clean:
 # ------------------------------------------------------------------------------
 # mismatch: the channel at typical, R0 = 10 kOhm, five fixed seeds, outside CI
 # ------------------------------------------------------------------------------
-.PHONY: mismatch
+.PHONY: mismatch ratio-samples
 
 mismatch: rtl
 	signoff sim $(CONFIG) channel --corner tt --at r0=10000 --at ratio=0.25,4 --samples 5 \
 	  --out $(BUILD)/mismatch -j 2 > $(BUILD)/mismatch.log 2>&1 || true
 	cat $(BUILD)/mismatch.log
 	grep -H -E '^(coarse_code|error_pct|power_mw) ' $(BUILD)/mismatch/spec/channel/*/command.log
+
+# the full-scale ratios over 200 mismatch samples at 100 kOhm, ss_cold (design
+# review R4), outside CI; signoff sim exits non-zero while ratio_sink_mismatch
+# is open, so the figures are read from the run folders
+ratio-samples: rtl extract
+	signoff sim $(CONFIG) ratio --corner ss_cold --at r0=100000 --samples 200 \
+	  --out $(BUILD)/ratio-samples -j 8 > $(BUILD)/ratio-samples.log 2>&1 || true
+	grep -E 'mismatch|row ' $(BUILD)/ratio-samples.log
+

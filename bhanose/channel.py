@@ -14,6 +14,7 @@ import sys
 from pathlib import Path
 
 from bhanose import model, reduce
+from bhanose.model import RunError, band, setting
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -30,17 +31,6 @@ TIMES = ("sim_end", "coarse_start_us", "source_start_us", "sink_start_us",
 # Tolerance of each decade: the kit's 1e-4 at 1 kOhm, where 1e-3 stopped with
 # time step too small in fine tracking, and 1e-3 above, five times faster
 RELTOL = {"r1k": ".option reltol=1e-4", "r10k": ".option reltol=1e-3", "r100k": ".option reltol=1e-3"}
-
-
-class RunError(RuntimeError):
-    pass
-
-
-def setting(name):
-    value = os.environ.get(f"SIGNOFF_{name.upper()}", "")
-    if not value:
-        raise RunError(f"SIGNOFF_{name.upper()} is not set; run this bench through signoff")
-    return value
 
 
 def kick():
@@ -72,15 +62,6 @@ def write_deck(folder, r0, ratio, step=None):
     deck = folder / "channel_run.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
-
-
-def band(r0):
-    """Controller image of the R0 decade whose IREF setting covers r0."""
-    if r0 < 3162:
-        return "r1k"
-    if r0 < 31623:
-        return "r10k"
-    return "r100k"
 
 
 def link_controller(folder, r0):
@@ -157,6 +138,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RunError, model.RunError, reduce.ReduceError, OSError) as error:
+    except (RunError, reduce.ReduceError, OSError) as error:
         print(f"channel: {error}", file=sys.stderr)
         sys.exit(1)

@@ -10,11 +10,16 @@
                                                 the run folder
     python3 -m bhanose.records --samples DIR    the 1000-sample record from the
                                                 error_model run folders under DIR
-    python3 -m bhanose.records --report DIR     doc/records.rst from the records
+    python3 -m bhanose.records --bits           through signoff sim, bench bits, with
+                                                samples: each DAC bit's current alone
+    python3 -m bhanose.records --bit-spread DIR --out FILE [--table FILE]
+                                                the spread of each bit over the samples
+                                                under DIR, and the model's bit-spread
+                                                file of their corner
 
 The records use nominal block runs at their corner, at the five IREF settings
 (1, 3.16, 10, 31.6 and 100 kOhm) for the band record, except the sample record,
-which takes each mismatch sample's block runs and draws the DAC units again
+which takes each mismatch sample's block runs and draws the DAC bits again
 with 50 seeds each.
 """
 import argparse
@@ -29,7 +34,7 @@ from bhanose import model, reduce
 
 ROOT = Path(__file__).resolve().parent.parent
 TRUTH = re.compile(r"^record truth t_us=(\S+) ratio=(\S+)\s*$", re.M)
-END = re.compile(r"^sim_end_us = (\S+)\s*$", re.M)
+GAS = re.compile(r"^record gas t_us=(\S+)\s*$", re.M)
 
 # Rs/R0 of the curve record: 16 points, a quarter octave apart, 0.25 to 4.
 # Rs/R0 = 1 is left out: VS stays in the window and the channel holds, with no
@@ -137,7 +142,10 @@ def stimulus_record(runner, name):
     result = reduce.parse_log(text)
     if len(truths) != len(result.sets):
         raise model.RunError(f"{name}: {len(truths)} truth lines against {len(result.sets)} window sets")
-    gas_us = [float(t) for t in END.findall(text)][0] - end_us
+    gas = GAS.findall(text)
+    if len(gas) != 1:
+        raise model.RunError(f"{name}: the run printed {len(gas)} gas times, not one")
+    gas_us = float(gas[0])
     sets = []
     for (t_us, truth), windows in zip(truths, result.sets):
         measured = reduce.set_ratio(result.baseline, windows)
@@ -198,7 +206,7 @@ def nominal():
 # sample record
 # ------------------------------------------------------------------------------
 def samples(folder, out):
-    """100 kOhm, Rs/R0 = 4 at each error_model sample, with the units drawn again 50 times."""
+    """100 kOhm, Rs/R0 = 4 at each error_model sample, with the bits drawn again 50 times."""
     runs = sorted(path.parent.resolve() for path in Path(folder).glob("*_sample_*/model_params.txt"))
     if not runs:
         raise model.RunError(f"no sample folders with model_params.txt under {folder}")
@@ -241,14 +249,117 @@ def samples(folder, out):
           f"{summary['over_5_pct']} beyond 5 %")
 
 
+# ------------------------------------------------------------------------------
+# bit record: each bit's current alone at one mismatch sample
+# ------------------------------------------------------------------------------
+BIT = re.compile(r"^model_bit (\S+) (\d) (\S+) (\S+) (\S+)\s*$", re.M)
+
+
+def write_bits_deck(folder):
+    lines = model.deck_head("model_bits", model.LEVELS)
+    body = (ROOT / "benches" / "model_bits.sp").read_text().split("\n")
+    lines += [line for line in body[1:] if line.strip().lower() != ".end"]
+    stop = model.IREF_1K * (1 - 0.09 * (model.IREF_POINTS - 1))
+    lines += [".control", "set num_threads=1"]
+    # each code by itself, swept down from the 1 kOhm IREF as in the model bench
+    for sel in range(9):
+        lines += [f"alter vsel dc = {sel}",
+                  f"dc iref_in {model.IREF_1K:.9e} {stop:.9e} {-0.09 * model.IREF_1K:.9e}",
+                  "let ic = -i(vc_meas)", "let is = -i(vs_meas)", "let ik = i(vk_meas)"]
+        for decade, index in model.DECADE_POINT.items():
+            lines += [f"let ic{index} = ic[{index}]", f"let is{index} = is[{index}]", f"let ik{index} = ik[{index}]",
+                      f"echo model_bit {decade} {sel} $&ic{index} $&is{index} $&ik{index}"]
+    lines += [".endc", ".end"]
+    deck = folder / "model_bits.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def bit_errors(log):
+    """Each bit's current against its share of the code-255 current, less one, by DAC and decade."""
+    found = {}
+    for decade, sel, *currents in BIT.findall(log):
+        found[(decade, int(sel))] = [float(value) for value in currents]
+    wanted = {(decade, sel) for decade in model.DECADES for sel in range(9)}
+    if set(found) != wanted:
+        raise model.RunError(f"the bit log lacks {len(wanted - set(found))} points")
+    errors = {}
+    for decade in model.DECADES:
+        for index, dac in enumerate(model.DACS):
+            full = found[(decade, 8)][index]
+            bits = [found[(decade, b)][index] for b in range(8)]
+            if not full > 0 or not all(value > 0 for value in bits):
+                raise model.RunError(f"{dac} at {decade}: a bit or the full scale is not positive")
+            for b, value in enumerate(bits):
+                errors[f"{dac}_bit{b}_{decade}"] = value / (full * (1 << b) / 255) - 1
+            errors[f"{dac}_sum_{decade}"] = sum(bits) / full - 1
+    return errors
+
+
+def bits():
+    folder = Path(model.setting("dir"))
+    errors = bit_errors(model.ngspice(folder, write_bits_deck(folder)))
+    (folder / "bits.json").write_text(json.dumps(errors, indent=1) + "\n")
+    for name, value in errors.items():
+        print(f"{name} = {value:.6f}")
+
+
+def bit_spread(folder, out, table=None, generator=""):
+    """Spread of each bit's error over the samples under folder, by DAC and decade.
+
+    The figures go to out as JSON and, with table, to the model's bit-spread
+    file of the corner. The unit spread that each bit would give with
+    independent units, sigma_b / sqrt(1/n - 1/255) for a bit of n units, is
+    printed beside it.
+    """
+    runs = sorted(Path(folder).glob("*_sample_*/bits.json"))
+    if len(runs) < 3:
+        raise model.RunError(f"{len(runs)} sample runs with bits.json under {folder}, at least 3 needed")
+    samples = [json.loads(path.read_text()) for path in runs]
+    result = {"samples": len(samples)}
+    lines = []
+    for decade in model.DECADES:
+        for dac in model.DACS:
+            spreads = []
+            for b in range(8):
+                values = [sample[f"{dac}_bit{b}_{decade}"] for sample in samples]
+                mean = sum(values) / len(values)
+                spreads.append(math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1)))
+                lines.append(f"{dac}_bit{b}_sigma_{decade} = {spreads[-1]:.6g}")
+            units = [s / math.sqrt(1 / (1 << b) - 1 / 255) for b, s in enumerate(spreads)]
+            sums = [sample[f"{dac}_sum_{decade}"] for sample in samples]
+            result[f"{dac}_{decade}"] = {"bit_sigma": spreads, "unit_sigma": units,
+                                         "worst_sum_residual": max(abs(s) for s in sums)}
+            print(f"{dac} {decade}: bit spread " + " ".join(f"{100 * s:.2f}" for s in spreads)
+                  + f" % (bits 0 to 7), as independent units {100 * min(units):.2f} to {100 * max(units):.2f} %; "
+                  f"bits add up to the full scale within {100 * max(abs(s) for s in sums):.3f} %")
+    Path(out).write_text(json.dumps(result, indent=1) + "\n")
+    if table:
+        head = [f"# generated by {generator or 'python3 -m bhanose.records --bit-spread'}; do not edit",
+                f"# spread of each DAC bit about its share of the full scale over {len(samples)} mismatch samples",
+                "# of the bits bench (schematic blocks with the extracted coarse DAC)"]
+        Path(table).write_text("\n".join(head + lines) + "\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bhanose.records", description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--samples", type=Path, help="folder of the error_model sample runs")
-    parser.add_argument("--out", type=Path, help="JSON file of the sample record")
+    parser.add_argument("--out", type=Path, help="JSON file of the sample or bit-spread record")
+    parser.add_argument("--bits", action="store_true", help="each DAC bit alone, at the run's sample")
+    parser.add_argument("--bit-spread", type=Path, help="folder of the bit runs")
+    parser.add_argument("--table", type=Path, help="the model's bit-spread file to write from the bit runs")
     arguments = parser.parse_args(argv)
     try:
-        if arguments.samples:
+        if arguments.bits:
+            bits()
+        elif arguments.bit_spread:
+            if not arguments.out:
+                raise model.RunError("--bit-spread needs --out")
+            generator = ("python3 -m bhanose.records --bit-spread "
+                         f"{arguments.bit_spread} --out {arguments.out} --table {arguments.table} (make records)")
+            bit_spread(arguments.bit_spread, arguments.out, arguments.table, generator)
+        elif arguments.samples:
             if not arguments.out:
                 raise model.RunError("--samples needs --out")
             samples(arguments.samples, arguments.out)

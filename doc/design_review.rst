@@ -45,19 +45,19 @@ run that covers it, with its status in the present design.
      - serious
      - Sink-to-coarse ratio budgeted at 0.37 % sigma (30 um2 PMOS units, 60 um2 NMOS units, 64 reference units, 0.10 % per splitter output); sink-path systematic error at most 0.15 %.
      - error_model row with 20 samples at every corner; a 200-sample ratio run at ss_cold and 100 kOhm
-     - Open. The model bench (whole sign-off run of 2026-12-23) gives a worst Rs/R0 error over 20 samples of 4.33 % at tt, 5.09 % at ss_cold over 19 samples and 5.11 % at ff_hot (100 kOhm, Rs/R0 = 4), and one ss_cold sample gives no value (row error_model, open list). The sink-to-coarse ratio has 0.40 to 0.69 % sigma over 20 samples (ratio bench, row ratio_sink_mismatch, open). The 200-sample ratio run was not made.
+     - Open. The model bench gives a worst Rs/R0 error over 20 samples of MODEL_TT at tt, MODEL_SS at ss_cold and MODEL_FF at ff_hot (100 kOhm, Rs/R0 = 4; whole sign-off run of 2026-12-23), set by the sample's sink-to-coarse full-scale ratio and the spread of the sink's bits (row error_model, open list). The sink-to-coarse ratio has 0.40 to 0.69 % sigma over 20 samples (ratio bench, row ratio_sink_mismatch, open). The model's sample record (make records) runs the 20 ss_cold samples with the DAC bits drawn again 50 times each with their measured spread: 1000 runs, sigma 2.66 %, worst 7.12 %, 50 beyond 5 %. The 200-sample ratio run at 100 kOhm ss_cold (make ratio-samples) gives the sink-to-coarse ratio 1.24 % sigma and the source-to-coarse ratio 0.38 %.
    * - R5
      - At Rs/R0 = 4 a dither extreme nears the window edge, and with two clocks of loop delay the controller searches again forever.
      - serious
      - Rising-edge logic acts on the falling-edge sample (one-clock loop); a window exit while tracking counts only after two samples on one side.
      - controller bench around the model at coarse codes 80, 127 and 144; channel bench at Rs/R0 = 4
-     - Met in the channel bench at every corner, R0 = 10 kOhm, Rs/R0 = 4 (one fine search, windows latched; whole sign-off run, schematic). An Icarus sweep with an ideal plant at coarse codes 80, 127 and 144 and hysteresis of 5 and 9 mV showed no second search. The bench around the model is not built yet. The controller testbench around the real-number model checks the rule at codes 80, 127 and 144 with no failure (row logic_bench).
+     - Met in the channel bench at every corner, R0 = 10 kOhm, Rs/R0 = 4 (one fine search, windows latched; whole sign-off run, schematic). The controller testbench around the real-number model checks the rule at codes 80, 127 and 144 at 1, 10 and 100 kOhm, with the model's window edges at 20, 14 and 26 mV and its hysteresis at 7, 5 and 9 mV: no failure at 1 and 10 kOhm; at 100 kOhm code 80 (R0 = 180 kOhm, above the specification's range) restarts at Rs/R0 = 4 in four of the five runs there, listed misses of the testbench (row logic_bench met with 20 listed misses).
    * - R6
      - Half a sink step is 1.04 % of Rs/R0 at 10 kOhm, Rs/R0 = 4, so model and transistors can land 1 pp apart.
      - serious
      - Three tracking windows at coarse offsets 0, 1 and 2, averaged.
      - model sweep of Rs in 0.05 % steps around 40 kOhm; model_agreement row
-     - Windows built into the controller and the reduction. The model agrees with the transistors within 0.35 pp at 10 kOhm at every corner (row model_agreement); the model sweep of Rs around 40 kOhm was not run.
+     - Met in the model. Windows built into the controller and the reduction. The model agrees with the transistors within 0.35 pp at 10 kOhm at every corner (row model_agreement), and the model sweep of Rs in 0.05 % steps from 39.2 to 40.8 kOhm keeps neighbouring results within 0.31 pp at every corner (make records).
    * - R7
      - At 100 kOhm ss_cold the op-amps slew the gate lines slowly and the first coarse decision can come too early.
      - minor
@@ -134,7 +134,7 @@ run that covers it, with its status in the present design.
 2 Changes to the architecture
 =============================
 
-Four changes to the architecture were worked through against its budgets
+Five changes to the architecture were worked through against its budgets
 before they were taken. The table below lists each with the case that
 prompted it, what it breaks or leaves open, and the run that covers it.
 
@@ -162,3 +162,7 @@ prompted it, what it breaks or leaves open, and the run that covers it.
      - The in-circuit gate stopped the whole-channel transient in sink tracking at reltol = 1e-3 and ran 2.5 times slower at 1e-4.
      - VS outside the window is sensed on VS for up to one clock, until the controller samples the window and lowers track. The DAC loops stay in their range over that clock; the latch-up of case S2 builds up over many clocks.
      - channel bench at every decade; controller event testbench
+   * - R0 bands of the IREF settings from 0.58 to 1.834 R0nom instead of 0.57 to 1.8 R0nom
+     - At 0.57 R0nom the baseline lands on coarse code 252 or 253, and the model reads no Rs/R0 = 4 at any setting (sink DAC and the window's coarse offsets out of range), nor Rs/R0 = 0.25 at three of them (design failures, section 7.9).
+     - The bands still abut, with the top edge at coarse code 79. The lowest R0 of each band has 0.005 R0nom of margin in the nominal model, not run with mismatch.
+     - band record of the model at the three corners and five settings (make records)

@@ -486,10 +486,15 @@ testbench takes the parameter file as a macro.
 -----------------------
 
 Summing 255 unit currents for every DAC at every 50 ns step cost 7.5 s of CPU
-for each simulated ms. The model now keeps each bit's sum and adds bits at a
-code change, 0.6 s a case. The controller testbench around it still takes
-about 5 minutes, so its full set of sequences runs at 10 kOhm and only the
-states, monitors and Rs/R0 groups at 1 and 100 kOhm.
+for each simulated ms. The model then kept each bit's sum and added bits at a
+code change, 0.6 s a case, but the controller testbench still took about 5
+minutes, so its full set of sequences ran at 10 kOhm only. Between two changes
+of code, track or Rs, VS follows one exponential, so the model now takes a step
+only one tick before the earliest trip point that the exponential reaches, and
+at every input change. The 12 cases of the model bench at tt, sample 1, gave
+the same records as before, line for line, at 0.04 to 0.08 s a case against
+0.55 to 1.55 s, and the controller testbench runs every sequence at the three
+decades and four window and hysteresis variants in 10 s.
 
 7.5 Model at 100 kOhm ff_hot
 ----------------------------
@@ -504,8 +509,13 @@ at 10 kOhm, and is not mended.
 ------------------------------------------
 
 At ss_cold mismatch sample 10 the model bench's DAC deck read the coarse full
-scale at 100 kOhm as -0.24 nA, so that sample gives no value (row error_model,
-open). The cause is not analysed.
+scale at 100 kOhm as -0.24 nA, so that sample gave no value. Its log shows
+that the fresh operating point at the 100 kOhm IREF failed dynamic and true
+gmin stepping and source stepping, and the sweep went on from a wrong
+solution. The deck now sweeps IREF from the 1 kOhm value down in steps of 0.09
+of it, inside a sweep of VS, so that each point starts from the one before:
+6.2 s of CPU against 9 s, and the sample reads 12.455 uA, as its 0.75 V point
+did before. Every ss_cold sample now gives a value.
 
 7.7 Flow timing script
 ----------------------
@@ -516,3 +526,75 @@ in this OpenROAD. The script reads the Liberty first and asks
 sta::worst_slack for each corner. The flow bench also first left make and its
 tools running after a time-out; the flow now runs in its own process group,
 which is stopped as a whole.
+
+7.8 One ngspice thread in the command benches
+---------------------------------------------
+
+The channel and model benches start ngspice themselves, and their decks did
+not set num_threads, so each run used about 1.7 cores (12.2 s of CPU in 7.0 s
+of wall time on the DAC deck) while CI counts one core a run. Both decks now
+set num_threads=1 in their control section.
+
+7.9 Lowest R0 of each band
+--------------------------
+
+The band record first swept R0 over 0.57 to 1.8 R0nom, the band edges that the
+datasheet gave. At 0.57 R0nom the baseline lands on coarse code 252 or 253,
+and the model reads no set of windows at Rs/R0 = 4 at every setting (the sink
+DAC and the window's coarse offsets of C + 1 and C + 2 run out of range), and
+none at Rs/R0 = 0.25 either at the 3.16, 31.6 and 100 kOhm settings (tt,
+nominal block runs). At 0.575 R0nom the 31.6 and 100 kOhm settings still miss
+Rs/R0 = 4, and from 0.58 R0nom every setting reads both. The bands now run
+from 0.58 to 1.834 R0nom, a factor of 10 ** 0.5, so that they still abut; the
+band record at the three corners reads every point but the 100 kOhm setting's
+top edge of 183 kOhm at Rs/R0 = 4, above the specification's range. The
+margin at the low edge is thin (0.005 R0nom at the nominal model) and was not
+run with mismatch.
+
+7.10 Controller testbench at 100 kOhm
+-------------------------------------
+
+Once the whole testbench ran at 100 kOhm, five checks failed there. Coarse
+code 80 at the 100 kOhm setting is R0 = 180 kOhm; at Rs/R0 = 4, VS settles in
+5.1 us against the 10 us clock and the fine search restarts on every try (runs
+of model/channel_tb.sv at that setting latch their windows up to 140 kOhm and
+restart without end at 160 and 180 kOhm). The one-clock spike of 20 % at Rs =
+200 kOhm is two samples there: VS comes back inside the 21.3 mV edge 2.66 us
+after Rs returns, and the window's 0.99 us delay holds above past the sample 3
+us after the return, so the controller searches again as its rule says. Both
+stay in as listed misses of the testbench (benches/controller_misses.txt),
+with the same five checks in each window and hysteresis variant. The first is
+above the specification's R0; the second is the rule working on a stimulus
+that is not one sample long at 100 kOhm.
+
+7.11 Model error at Rs/R0 = 4
+-----------------------------
+
+The model's worst Rs/R0 error over 20 mismatch samples missed 5 % at ss_cold
+(5.09 %) and ff_hot (5.11 %), both at 100 kOhm, Rs/R0 = 4, sample 5. The first
+try drew the units with an assumed gm/I; the second swept the DAC operating
+point from the 1 kOhm IREF down (section 7.6), so that every sample counts.
+With the unit draws set to zero, so that every bit followed the sample's own
+full scale, the ff_hot worst stayed 5.11 %: that miss is the sample's
+sink-to-coarse full-scale ratio, 0.738 at 100 kOhm ff_hot (-1.6 %), three times
+over at Rs/R0 = 4, the figure of the rows ratio_sink and ratio_sink_mismatch,
+both open. The third form draws each bit with the spread that the block runs
+show (section 7.12), and reads worse, as the transistors do: see the datasheet,
+section 5.5. The model cannot mend what the sink DAC's blocks give.
+
+7.12 Bits that share one draw
+-----------------------------
+
+The model first drew each of a DAC's 255 units on its own, with the kit's
+threshold coefficient and an assumed gm/I for each decade. The bits bench,
+which sets each bit alone over 20 mismatch samples at each corner, shows the
+sink's bits spreading by 0.4 to 1.4 % whatever their size (bit 7 at 100 kOhm
+ss_cold: 0.63 % against the 0.09 % that independent units of 1.41 % give),
+since the kit draws one length error for each 0.13 um segment instance, which
+every unit of the bit shares (section 4.14). The model now draws each bit with
+its measured spread about its share of the full scale, from
+model/bit_spread_CORNER.txt, and a run without mismatch draws nothing: the
+first form drew its units even in the nominal runs, whose transistors have no
+mismatch. The 200-sample ratio run at 100 kOhm ss_cold (make ratio-samples)
+gives the sink-to-coarse ratio 1.24 % sigma and the source-to-coarse ratio
+0.38 %.

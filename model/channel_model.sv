@@ -87,16 +87,19 @@ module channel_model #(
 
   task automatic configure_dacs(input integer decade);
     string suffix;
+    integer b;
     suffix = decade_name(decade);
     coarse_dac.full_scale[decade] = lookup({"coarse_full_", suffix});
-    coarse_dac.unit_sigma[decade] = lookup({"coarse_unit_sigma_", suffix});
     coarse_dac.slope[decade]      = lookup({"coarse_slope_", suffix});
     source_dac.full_scale[decade] = lookup({"source_full_", suffix});
-    source_dac.unit_sigma[decade] = lookup({"source_unit_sigma_", suffix});
     source_dac.slope[decade]      = lookup({"source_slope_", suffix});
     sink_dac.full_scale[decade]   = lookup({"sink_full_", suffix});
-    sink_dac.unit_sigma[decade]   = lookup({"sink_unit_sigma_", suffix});
     sink_dac.slope[decade]        = lookup({"sink_slope_", suffix});
+    for (b = 0; b < 8; b++) begin
+      coarse_dac.bit_sigma[decade][b] = lookup($sformatf("coarse_bit%0d_sigma_%s", b, suffix));
+      source_dac.bit_sigma[decade][b] = lookup($sformatf("source_bit%0d_sigma_%s", b, suffix));
+      sink_dac.bit_sigma[decade][b]   = lookup($sformatf("sink_bit%0d_sigma_%s", b, suffix));
+    end
   endtask
 
   task automatic configure;

@@ -142,7 +142,10 @@ module channel_tb #(
   initial begin
     if ($value$plusargs("end_us=%f", end_us)) begin
       @(posedge gas);
+      $display("record gas t_us=%0.3f", $realtime / 1000.0);
       #(end_us * 1000.0);
+      // on a rising edge, away from the falling edge that prints a window
+      @(posedge clk);
       $display("sim_end_us = %0.1f", $realtime / 1000.0);
       $finish;
     end else begin

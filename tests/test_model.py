@@ -24,7 +24,7 @@ def ideal_parameters():
         for dac, weight in (("coarse", 1.0), ("source", 3.0), ("sink", 0.75)):
             values[f"{dac}_full_{decade}"] = 255 * weight * IU
             values[f"{dac}_slope_{decade}"] = 0.0
-            values[f"{dac}_unit_sigma_{decade}"] = 0.0
+            values.update({f"{dac}_bit{b}_sigma_{decade}": 0.0 for b in range(8)})
         values.update({f"cmp_up_{decade}": 1e-4, f"cmp_down_{decade}": -1e-4,
                        f"above_on_{decade}": 0.02, f"above_off_{decade}": 0.02,
                        f"below_on_{decade}": -0.02, f"below_off_{decade}": -0.02})

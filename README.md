@@ -141,13 +141,22 @@ takes its parameters from block runs at the row's corner and mismatch sample:
 the three DACs' full scales through the real splitter at VS of 0.70 and
 0.75 V, and the comparator and window thresholds and delays, at R0 of 1, 10 and
 100 kOhm. It then runs the controller against the model at Rs/R0 of 0.25, 0.5,
-2 and 4 at each decade.
+2 and 4 at each decade, with each DAC bit drawn with the spread that the bits
+bench measured over 20 samples at the corner (model/bit_spread_*.txt, `make
+records`). The model's worst cases sit at 100 kOhm, Rs/R0 = 4, where the
+sample's sink-to-coarse full-scale ratio and the spread of the sink's bits are
+multiplied by three. The controller testbench runs every sequence at the three
+decades, and again with the window edges at 14 and 26 mV and the hysteresis at
+5 and 9 mV; its 20 listed misses (benches/controller_misses.txt) are all at
+100 kOhm: R0 = 180 kOhm (coarse code 80, above the specification's range), a
+one-clock spike that is two samples long there, and a two-sample step that
+lands in the settle clocks after a window's coarse-offset change.
 
 | Row (limit) | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|
-| error_model, worst Rs/R0 error of the model over 20 samples (at most 5 %) | 4.33 % | 5.09 % over 19 samples; sample 10's DAC operating point fails, so no value | 5.11 % | not met, open |
-| model_agreement, model error less transistor error at 10 kOhm (at most 1 pp) | 0.09 pp | 0.35 pp | 0.35 pp | met |
-| logic_bench, failed checks of the controller testbench around the model (0) | 0 of 298 | | | met |
+| error_model, worst Rs/R0 error of the model over 20 samples (at most 5 %) | MODEL_TT | MODEL_SS | MODEL_FF | not met, open |
+| model_agreement, model error less transistor error at 10 kOhm (at most 1 pp) | AGREE_TT | AGREE_SS | AGREE_FF | met |
+| logic_bench, failed checks of the controller testbench around the model (0) | 0 of 2,864, 20 listed misses | | | met |
 | flow_setup, worst setup slack, slow and fast Liberty with 5 % derate (at least 0) | 4994.9 ns | | | met |
 | flow_hold, worst hold slack (at least 0) | 0.113 ns | | | met |
 | flow_violations, routed DRC and antenna violations (0) | 0 | | | met |
@@ -157,6 +166,21 @@ The controller was placed and routed by the kit's OpenROAD flow scripts
 1,223 cells, 18,802 um2 of cell area on a die of 266.8 um square. The flow's
 own `make lvs` fails as installed and is left out, so the routed controller has
 no LVS.
+
+`make records` ran the model's records on 2026-12-23 (datasheet, section 5.7;
+model, from nominal block runs with the extracted coarse DAC). Over Rs/R0 of
+0.25 to 4 the model's worst error is 0.70 % at tt, 0.35 % at ss_cold and
+1.78 % at ff_hot. Rs swept in 0.05 % steps around 40 kOhm at R0 = 10 kOhm
+moves the result by at most 0.31 pp between neighbours (design review R6).
+Over each of the five IREF settings' bands, now 0.58 to 1.834 R0nom, every
+point reads within 2.2 % except the 100 kOhm setting's top edge (183 kOhm,
+Rs/R0 = 4), and a slow drift of R0 in hold and responses that reverse are
+followed within 0.7 % once settled. The 1000-run sample record at 100 kOhm,
+ss_cold, Rs/R0 = 4 (design review R4) has a sigma of 2.66 % and a worst of
+7.12 %, with 50 runs beyond 5 %. The bits bench shows the sink's bits
+spreading by 0.4 to 1.4 % whatever their size, since all units of a bit share
+the kit's length draw, and `make ratio-samples` gives the sink-to-coarse
+ratio 1.24 % sigma over 200 samples at 100 kOhm ss_cold.
 
 Every open item is listed with its reason in `signoff/pending`, which CI prints.
 
@@ -242,9 +266,13 @@ and on signoff/bhanose.toml (the channel, kind models). `.ci/run` installs
 what it needs and calls it. Outside CI, `make demo` runs the whole channel at
 typical with R0 = 10 kOhm and Rs/R0 = 4, `make mismatch` runs it over five
 fixed seeds, `make crossings` runs the block benches at the crossings of
-the ranges (benches/crossings.toml), and `make flow` places and routes the
-controller into build/flow/. The model, controller and flow benches run as
-part of `signoff run`.
+the ranges (benches/crossings.toml), `make records` runs the records of the
+model (bench records at each corner, the 1000-sample record, bench bits over
+20 samples) and draws doc/figures/model_error.png, `make ratio-samples` runs
+the full-scale ratios over 200 samples at 100 kOhm ss_cold, and `make flow`
+places and routes the controller into build/flow/. The model, controller and
+flow benches run as part of `signoff run`; the records and bits benches have
+no rows and run only from `make records`.
 
 ## 4 Files
 
@@ -257,8 +285,8 @@ The table below gives the layout of the repository.
 | benches/ | ngspice decks of the benches, the d_cosim wrapper and the crossings configuration |
 | model/ | real-number SystemVerilog model of the analog channel, one module a file |
 | flow/ | OpenROAD flow script, configuration and constraints of the controller |
-| bhanose/ | runners of the channel, model, controller and flow benches, Rs/R0 reduction and reset test |
+| bhanose/ | runners of the channel, model, records, controller and flow benches, Rs/R0 reduction and reset test |
 | layout/ | drawing script of the coarse array and op-amp, its PNG, and the merge of the extracted array |
 | signoff/ | sign-off configurations, locked limits and the open list |
 | tests/ | Python tests, their inputs and the planted faults |
-| doc/ | datasheet, design review and design failures |
+| doc/ | datasheet, design review, design failures, and the figures with their script (doc/plots.py) |

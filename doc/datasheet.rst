@@ -427,13 +427,13 @@ with the channel on transistors.
      - ff_hot
      - Limit
    * - worst Rs/R0 error of the model, 20 samples
-     - 4.33 %
-     - 5.09 %
-     - 5.11 %
+     - 5.48 %
+     - 5.89 %
+     - 5.89 %
      - at most 5 %
    * - model error less transistor error, 10 kOhm
      - 0.09 pp
-     - 0.35 pp
+     - 0.09 pp
      - 0.35 pp
      - at most 1 pp
 
@@ -596,8 +596,8 @@ reasons in signoff/pending.
 - The sink-to-coarse ratio at ff_hot (-0.24 % at 1 kOhm, -0.60 % at 100 kOhm)
   and its spread over 20 samples (0.69 % sigma at 100 kOhm), against 0.15 %
   and 0.37 %.
-- The model's worst Rs/R0 error over 20 mismatch samples (MODEL_TT at tt,
-  MODEL_SS at ss_cold, MODEL_FF at ff_hot, against 5 %), set by the sink's
+- The model's worst Rs/R0 error over 20 mismatch samples (5.48 % at tt,
+  5.89 % at ss_cold, 5.89 % at ff_hot, against 5 %), set by the sink's
   full-scale ratio and bit spread at 100 kOhm, Rs/R0 = 4.
 
 Listed misses of the controller testbench, which do not count as failures,

@@ -45,7 +45,7 @@ run that covers it, with its status in the present design.
      - serious
      - Sink-to-coarse ratio budgeted at 0.37 % sigma (30 um2 PMOS units, 60 um2 NMOS units, 64 reference units, 0.10 % per splitter output); sink-path systematic error at most 0.15 %.
      - error_model row with 20 samples at every corner; a 200-sample ratio run at ss_cold and 100 kOhm
-     - Open. The model bench gives a worst Rs/R0 error over 20 samples of MODEL_TT at tt, MODEL_SS at ss_cold and MODEL_FF at ff_hot (100 kOhm, Rs/R0 = 4; whole sign-off run of 2026-12-23), set by the sample's sink-to-coarse full-scale ratio and the spread of the sink's bits (row error_model, open list). The sink-to-coarse ratio has 0.40 to 0.69 % sigma over 20 samples (ratio bench, row ratio_sink_mismatch, open). The model's sample record (make records) runs the 20 ss_cold samples with the DAC bits drawn again 50 times each with their measured spread: 1000 runs, sigma 2.66 %, worst 7.12 %, 50 beyond 5 %. The 200-sample ratio run at 100 kOhm ss_cold (make ratio-samples) gives the sink-to-coarse ratio 1.24 % sigma and the source-to-coarse ratio 0.38 %.
+     - Open. The model bench gives a worst Rs/R0 error over 20 samples of 5.48 % at tt, 5.89 % at ss_cold and 5.89 % at ff_hot (100 kOhm, Rs/R0 = 4; whole sign-off run of 2026-12-23), set by the sample's sink-to-coarse full-scale ratio and the spread of the sink's bits (row error_model, open list). The sink-to-coarse ratio has 0.40 to 0.69 % sigma over 20 samples (ratio bench, row ratio_sink_mismatch, open). The model's sample record (make records) runs the 20 ss_cold samples with the DAC bits drawn again 50 times each with their measured spread: 1000 runs, sigma 2.66 %, worst 7.12 %, 50 beyond 5 %. The 200-sample ratio run at 100 kOhm ss_cold (make ratio-samples) gives the sink-to-coarse ratio 1.24 % sigma and the source-to-coarse ratio 0.38 %.
    * - R5
      - At Rs/R0 = 4 a dither extreme nears the window edge, and with two clocks of loop delay the controller searches again forever.
      - serious

@@ -460,8 +460,9 @@ The model bench first took each DAC's current at 45 codes as separate
 operating points, and every one needed gmin stepping on this netlist: 93 s of
 CPU for the DAC deck alone. A sweep over 11 codes took 81 s. The bench now
 takes the full scales only, in one two-point DC sweep of VS for each decade
-(about 7 s), and a whole bench run takes 38 to 43 s of CPU against an aim of
-20 s.
+(about 7 s), and a whole bench run took 38 to 43 s of CPU against an aim of
+20 s; with one ngspice thread (section 7.8), the IREF sweep (section 7.6) and
+the model's own steps (section 7.4) it takes about 21 s.
 
 7.2 Comparator trip points from DC sweeps
 -----------------------------------------
@@ -500,10 +501,11 @@ decades and four window and hysteresis variants in 10 s.
 ----------------------------
 
 At 100 kOhm ff_hot the model searches to coarse code 143 where the transistors
-find 141, and reads 1.78 % at Rs/R0 = 4 against the channel's 3.28 %. The
+find 141, and its error at Rs/R0 = 4 differs from the channel's 3.28 % by
+1.50 pp (model_delta_pp of that channel run in the whole sign-off run). The
 model uses the tracking state's flatness slope also in the search, and has no
 current of the DACs at code 0. This lies outside the agreement row, which is
-at 10 kOhm, and is not mended.
+at 10 kOhm (0.35 pp at worst), and is not mended.
 
 7.6 Model's DAC operating point at ss_cold
 ------------------------------------------
@@ -598,3 +600,17 @@ first form drew its units even in the nominal runs, whose transistors have no
 mismatch. The 200-sample ratio run at 100 kOhm ss_cold (make ratio-samples)
 gives the sink-to-coarse ratio 1.24 % sigma and the source-to-coarse ratio
 0.38 %.
+
+7.13 CI over 30 minutes
+-----------------------
+
+A whole .ci/run took 32 min 7 s (221 CPU-minutes) once the model, controller
+and flow benches ran in it. The run folders' times showed why: signoff starts
+the runs in the order of the rows, 8 at a time, and the twelve decade runs of
+the channel (rows error_decades and baseline_code, 5 to 6 minutes each) came
+last, at 19.4 minutes, in two waves. The two rows now come first among the
+project's rows. The loop benches spent about 80 % of their time in the two
+transients of the closed-loop step, 2000 time steps each; with 1000 the coarse
+loop at 1 kOhm ff_hot, Rs/R0 = 4 overshoots by 13.308 % against 13.313 %, in
+0.56 of the time. The next whole run took 23 min 30 s (176 CPU-minutes).
+

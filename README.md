@@ -154,8 +154,8 @@ lands in the settle clocks after a window's coarse-offset change.
 
 | Row (limit) | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|
-| error_model, worst Rs/R0 error of the model over 20 samples (at most 5 %) | MODEL_TT | MODEL_SS | MODEL_FF | not met, open |
-| model_agreement, model error less transistor error at 10 kOhm (at most 1 pp) | AGREE_TT | AGREE_SS | AGREE_FF | met |
+| error_model, worst Rs/R0 error of the model over 20 samples (at most 5 %) | 5.48 % | 5.89 % | 5.89 % | not met, open |
+| model_agreement, model error less transistor error at 10 kOhm (at most 1 pp) | 0.09 pp | 0.09 pp | 0.35 pp | met |
 | logic_bench, failed checks of the controller testbench around the model (0) | 0 of 2,864, 20 listed misses | | | met |
 | flow_setup, worst setup slack, slow and fast Liberty with 5 % derate (at least 0) | 4994.9 ns | | | met |
 | flow_hold, worst hold slack (at least 0) | 0.113 ns | | | met |
@@ -230,16 +230,16 @@ sets at typical without mismatch and within the 5 % of the corners. Most of it
 is the sink-to-coarse ratio's spread (row ratio_sink_mismatch, 0.40 to 0.69 %
 sigma, open), which Rs/R0 = 4 multiplies by three.
 
-`.ci/run` on a fresh clone with an empty HOME took 46 min 27 s of wall time on
-8 cores on 2026-12-23 (326 CPU-minutes), over CI's 30-minute aim. Before the
-model, controller and flow benches were added it took 24 min 53 s (173
-CPU-minutes). The 60 model bench runs of 38 to 43 s each, the model run that
-every channel run now makes, the controller testbench (about 5 minutes, once
-more for its planted fault) and the flow (3 minutes) make the difference. The
-coarse DAC's configuration gave SIGNOFF PASS and the channel's SIGNOFF OPEN,
-with its three planted faults caught: every row that failed is on the open
-list, which holds the sink-to-coarse ratio and its spread and the model's
-error row. The channel is not signed off.
+`.ci/run` on a fresh clone with an empty HOME took 23 min 30 s of wall time on
+8 cores on 2026-12-23 (176 CPU-minutes). The run before it took 32 min 7 s
+(221 CPU-minutes): signoff starts the runs in the order of the rows, and the
+twelve decade runs of the channel, five minutes each, came last; they now come
+first among the project's rows, and the loop benches' closed-loop step runs in
+1000 time steps instead of 2000 (design failures, section 7.13). The coarse
+DAC's configuration gave SIGNOFF PASS and the channel's SIGNOFF OPEN, with its
+three planted faults caught: every row that failed is on the open list, which
+holds the sink-to-coarse ratio and its spread and the model's error row. The
+channel is not signed off.
 
 ## 3 Building and testing
 

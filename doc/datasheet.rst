@@ -496,7 +496,8 @@ controller has no LVS.
 5.7 Records of the model
 ------------------------
 
-`make records` ran the model on 2026-12-23 from nominal block runs at each
+The steps of `make records`, run one by one on 2026-12-23, ran the model from
+nominal block runs at each
 corner (schematic blocks with the extracted coarse DAC) at the five IREF
 settings; the sample record takes the 20 mismatch samples of the model bench
 at ss_cold, and the bit spreads come from the bits bench over 20 samples at

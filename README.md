@@ -167,7 +167,8 @@ The controller was placed and routed by the kit's OpenROAD flow scripts
 own `make lvs` fails as installed and is left out, so the routed controller has
 no LVS.
 
-`make records` ran the model's records on 2026-12-23 (datasheet, section 5.7;
+The steps of `make records`, run one by one on 2026-12-23, ran the model's
+records (datasheet, section 5.7;
 model, from nominal block runs with the extracted coarse DAC). Over Rs/R0 of
 0.25 to 4 the model's worst error is 0.70 % at tt, 0.35 % at ss_cold and
 1.78 % at ff_hot. Rs swept in 0.05 % steps around 40 kOhm at R0 = 10 kOhm

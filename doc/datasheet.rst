@@ -497,11 +497,10 @@ controller has no LVS.
 ------------------------
 
 The steps of `make records`, run one by one on 2026-12-23, ran the model from
-nominal block runs at each
-corner (schematic blocks with the extracted coarse DAC) at the five IREF
-settings; the sample record takes the 20 mismatch samples of the model bench
-at ss_cold, and the bit spreads come from the bits bench over 20 samples at
-each corner. Every figure below is the model's.
+nominal block runs at each corner (schematic blocks with the extracted coarse
+DAC) at the five IREF settings; the sample record takes the 20 mismatch samples
+of the model bench at ss_cold, and the bit spreads come from the bits bench over
+20 samples at each corner. Every figure below is the model's.
 
 .. image:: figures/model_error.png
 

@@ -168,20 +168,19 @@ own `make lvs` fails as installed and is left out, so the routed controller has
 no LVS.
 
 The steps of `make records`, run one by one on 2026-12-23, ran the model's
-records (datasheet, section 5.7;
-model, from nominal block runs with the extracted coarse DAC). Over Rs/R0 of
-0.25 to 4 the model's worst error is 0.70 % at tt, 0.35 % at ss_cold and
-1.78 % at ff_hot. Rs swept in 0.05 % steps around 40 kOhm at R0 = 10 kOhm
-moves the result by at most 0.31 pp between neighbours (design review R6).
-Over each of the five IREF settings' bands, now 0.58 to 1.834 R0nom, every
-point reads within 2.2 % except the 100 kOhm setting's top edge (183 kOhm,
-Rs/R0 = 4), and a slow drift of R0 in hold and responses that reverse are
-followed within 0.7 % once settled. The 1000-run sample record at 100 kOhm,
-ss_cold, Rs/R0 = 4 (design review R4) has a sigma of 2.66 % and a worst of
-7.12 %, with 50 runs beyond 5 %. The bits bench shows the sink's bits
+records (datasheet, section 5.7; model, from nominal block runs with the
+extracted coarse DAC). Over Rs/R0 of 0.25 to 4 the model's worst error is 0.70 %
+at tt, 0.35 % at ss_cold and 1.78 % at ff_hot. Rs swept in 0.05 % steps around
+40 kOhm at R0 = 10 kOhm moves the result by at most 0.31 pp between neighbours
+(design review R6). Over each of the five IREF settings' bands, now 0.58 to
+1.834 R0nom, every point reads within 2.2 % except the 100 kOhm setting's top
+edge (183 kOhm, Rs/R0 = 4), and a slow drift of R0 in hold and responses that
+reverse are followed within 0.7 % once settled. The 1000-run sample record at
+100 kOhm, ss_cold, Rs/R0 = 4 (design review R4) has a sigma of 2.66 % and a
+worst of 7.12 %, with 50 runs beyond 5 %. The bits bench shows the sink's bits
 spreading by 0.4 to 1.4 % whatever their size, since all units of a bit share
-the kit's length draw, and `make ratio-samples` gives the sink-to-coarse
-ratio 1.24 % sigma over 200 samples at 100 kOhm ss_cold.
+the kit's length draw, and `make ratio-samples` gives the sink-to-coarse ratio
+1.24 % sigma over 200 samples at 100 kOhm ss_cold.
 
 Every open item is listed with its reason in `signoff/pending`, which CI prints.
 

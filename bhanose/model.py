@@ -145,6 +145,25 @@ BIT_SPREAD = MODEL / "bit_spread_{corner}.txt"
 SPREAD_LINE = re.compile(r"^(\w+)_bit(\d)_sigma_(\w+)\s*=\s*(\S+)\s*$")
 
 
+def parse_bit_spread(text, source):
+    """Entries 'DAC_bitB_sigma_SETTING = value' of a bit-spread file; any other line fails."""
+    found = {}
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        match = SPREAD_LINE.match(line)
+        if not match:
+            raise RunError(f"{source}: garbled line {line!r}")
+        name = f"{match.group(1)}_bit{match.group(2)}_sigma_{match.group(3)}"
+        if name in found:
+            raise RunError(f"{source}: {name} given twice")
+        try:
+            found[name] = float(match.group(4))
+        except ValueError:
+            raise RunError(f"{source}: {name} = {match.group(4)!r} is not a number")
+    return found
+
+
 def bit_spreads(corner, mismatch, settings):
     """Spread of every bit of every DAC at each setting: measured for a mismatch sample, else zero."""
     names = [f"{dac}_bit{b}_sigma_{setting}" for setting in settings for dac in DACS for b in range(8)]
@@ -153,14 +172,7 @@ def bit_spreads(corner, mismatch, settings):
     path = Path(str(BIT_SPREAD).format(corner=corner))
     if not path.is_file():
         raise RunError(f"{path} is missing; make records writes it from the bits bench at {corner}")
-    found = {}
-    for line in path.read_text().splitlines():
-        if not line.strip() or line.startswith("#"):
-            continue
-        match = SPREAD_LINE.match(line)
-        if not match:
-            raise RunError(f"{path.name}: garbled line {line!r}")
-        found[f"{match.group(1)}_bit{match.group(2)}_sigma_{match.group(3)}"] = float(match.group(4))
+    found = parse_bit_spread(path.read_text(), path.name)
     missing = [name for name in names if name not in found]
     if missing:
         raise RunError(f"{path.name} holds no {missing[0]} (and {len(missing) - 1} more)")

@@ -546,7 +546,8 @@ and the model reads no set of windows at Rs/R0 = 4 at every setting (the sink
 DAC and the window's coarse offsets of C + 1 and C + 2 run out of range), and
 none at Rs/R0 = 0.25 either at the 3.16, 31.6 and 100 kOhm settings (tt,
 nominal block runs). At 0.575 R0nom the 31.6 and 100 kOhm settings still miss
-Rs/R0 = 4, and from 0.58 R0nom every setting reads both. The bands now run
+Rs/R0 = 4, and from 0.58 R0nom every setting reads both (the same with the
+model of section 7.12). The bands now run
 from 0.58 to 1.834 R0nom, a factor of 10 ** 0.5, so that they still abut; the
 band record at the three corners reads every point but the 100 kOhm setting's
 top edge of 183 kOhm at Rs/R0 = 4, above the specification's range. The
@@ -613,4 +614,43 @@ project's rows. The loop benches spent about 80 % of their time in the two
 transients of the closed-loop step, 2000 time steps each; with 1000 the coarse
 loop at 1 kOhm ff_hot, Rs/R0 = 4 overshoots by 13.308 % against 13.313 %, in
 0.56 of the time. The next whole run took 23 min 30 s (176 CPU-minutes).
+
+7.14 Records that lost their last window set
+--------------------------------------------
+
+The drift record at ss_cold stopped with 43 truth lines against 44 window sets:
+a run that ends at a fixed time after gas ended on a falling edge, where the
+cosim wrapper had printed the last window but the testbench had not yet
+printed its truth. The run now ends on the next rising edge and prints the
+time of gas itself, from which the records take their times.
+
+7.15 Sample record that hid its failure
+---------------------------------------
+
+The first sample record named its model images by a relative path and ran them
+from another folder, so every run failed and the mean divided by zero; the make
+target piped the step through tee, whose exit status hid it. The images are
+now named by absolute paths, the record fails when fewer than two runs give a
+result, and the make target has no pipe. The curve record likewise first held
+Rs/R0 = 1, where VS stays in the window and no window set comes; it is now
+left out, as the channel then holds.
+
+7.16 Bits bench at one ss_cold sample
+-------------------------------------
+
+At ss_cold sample 13 the bits bench read a sink bit at 1 kOhm as -2.6 nA after
+dynamic gmin, true gmin and source stepping failed at one code, so that sample
+gives no value and the ss_cold bit spreads stand on 19 samples. It is not
+mended.
+
+7.17 Listed misses that moved with the model
+--------------------------------------------
+
+Once the model drew no mismatch in its nominal runs (section 7.12), six of the
+controller testbench's listed misses at 100 kOhm passed and one check failed
+that had passed, since the 100 kOhm cases sit near their limits (R0 = 180
+kOhm, a spike of two samples). The list now names each run and check that
+fails, with its reason, and the new failure was traced to a step inside the
+settle clocks after a window's coarse-offset change (section 7.10 and
+benches/controller_misses.txt).
 

@@ -162,7 +162,9 @@ module channel_model #(
   // Time in s until VS, now at v and settling to target with time constant
   // tau, reaches trip; a negative value if it never does.
   function automatic real crossing(input real v, input real target, input real tau, input real trip);
-    if ((v - trip) * (target - trip) >= 0.0) return -1.0;
+    if (target == trip || (v - trip) * (target - trip) > 0.0) return -1.0;
+    // VS on the trip point itself, moving off it: a step on the next tick
+    if (v == trip) return 0.0;
     return tau * $ln((v - target) / (trip - target));
   endfunction
 

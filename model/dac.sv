@@ -27,7 +27,11 @@ module dac;
   // of a bit shares, so a bit's spread does not fall as one over the root of
   // its units. The bits are then scaled so that they add up to the full scale
   // of the block run, which already carries the reference, splitter and
-  // op-amp errors of the sample. With no mismatch the spreads are zero.
+  // op-amp errors of the sample. The measured spreads are taken about the
+  // sample's own full scale, so this scaling counts the spread of the sum
+  // once more: with equal spreads the small bits come out about a sixth wider
+  // than measured (tests/test_records.py). With no mismatch the spreads are
+  // zero.
   task automatic build;
     integer order, decade, b;
     real sum;

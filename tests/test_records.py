@@ -88,3 +88,34 @@ def test_nominal_runs_draw_no_bit_spread():
 def test_a_sample_without_its_corner_file_fails():
     with pytest.raises(model.RunError):
         model.bit_spreads("nokit_corner", True, ["r10k"])
+
+
+def test_bit_spread_file_reads_and_garbled_lines_fail():
+    found = model.parse_bit_spread("# head\nsink_bit3_sigma_r10k = 0.0091\n", "f")
+    assert found == {"sink_bit3_sigma_r10k": 0.0091}
+    for text in ("sink_bit3_sigma_r10k 0.0091\n", "sink_bit3_sigma_r10k = x\n",
+                 "sink_bit3_sigma_r10k = 1\nsink_bit3_sigma_r10k = 2\n"):
+        with pytest.raises(model.RunError):
+            model.parse_bit_spread(text, "f")
+
+
+def test_every_corner_file_holds_every_bit():
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        spreads = model.bit_spreads(corner, True, list(model.DECADES))
+        assert len(spreads) == 72 and all(0 < value < 0.05 for value in spreads.values())
+
+
+@pytest.mark.parametrize("errors", [[0.1, -2.0, None, 0.5], [0.5, None, -2.0, 0.1]])
+def test_worst_takes_the_largest_size_in_either_order(errors):
+    assert records.worst([{"error_pct": error} for error in errors]) == 2.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_quantisation_step_is_the_largest_change_between_neighbours(order):
+    class Fixed:
+        values = iter([0.0, 0.3, -0.2, -0.1][::order] + [0.0] * 100)
+
+        def error(self, r0, ratio):
+            return next(self.values), ""
+    found = records.quantisation(Fixed())
+    assert found["max_step_pp"] == pytest.approx(0.5)

@@ -613,7 +613,8 @@ last, at 19.4 minutes, in two waves. The two rows now come first among the
 project's rows. The loop benches spent about 80 % of their time in the two
 transients of the closed-loop step, 2000 time steps each; with 1000 the coarse
 loop at 1 kOhm ff_hot, Rs/R0 = 4 overshoots by 13.308 % against 13.313 %, in
-0.56 of the time. The next whole run took 23 min 30 s (176 CPU-minutes).
+0.56 of the time. The next whole runs took 23 min 30 s and 24 min 45 s (176
+and 185 CPU-minutes).
 
 7.14 Records that lost their last window set
 --------------------------------------------

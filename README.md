@@ -230,8 +230,10 @@ sets at typical without mismatch and within the 5 % of the corners. Most of it
 is the sink-to-coarse ratio's spread (row ratio_sink_mismatch, 0.40 to 0.69 %
 sigma, open), which Rs/R0 = 4 multiplies by three.
 
-`.ci/run` on a fresh clone with an empty HOME took 23 min 30 s of wall time on
-8 cores on 2026-12-23 (176 CPU-minutes). The run before it took 32 min 7 s
+`.ci/run` on a fresh clone with an empty HOME took 24 min 45 s of wall time on
+8 cores on 2026-12-23 (185 CPU-minutes, commit 3631163; the run before, at the
+commit before the review mends, took 23 min 30 s with the same figures). The
+first run with the model, controller and flow benches took 32 min 7 s
 (221 CPU-minutes): signoff starts the runs in the order of the rows, and the
 twelve decade runs of the channel, five minutes each, came last; they now come
 first among the project's rows, and the loop benches' closed-loop step runs in

@@ -21,7 +21,7 @@ START_r100k := 56
 READY_r100k := 56
 COSIM    := $(foreach band,$(BANDS),$(BUILD)/rtl/controller_cosim_$(band).vvp)
 
-.PHONY: all rtl layout extract flow test pytest signoff demo corners crossings records clean
+.PHONY: all rtl layout extract flow test pytest signoff demo corners crossings records units clean
 
 all: rtl
 
@@ -102,15 +102,18 @@ crossings: rtl extract
 # ------------------------------------------------------------------------------
 # records of the model, outside CI: the nominal records at each corner; the
 # spread of each DAC bit over 20 samples at each corner (bench bits), which
-# writes the model's bit-spread files model/bit_spread_CORNER.txt; then the
-# 1000-run sample record at 100 kOhm, ss_cold, Rs/R0 = 4 (design review R4)
-# from the model bench's samples. signoff sim of the model bench exits
-# non-zero while error_model is open, and the sample step fails on its own
-# when the runs are missing.
+# writes the model's bit-spread files model/bit_spread_CORNER.txt; the spread
+# of one sink unit on the per-unit view over 20 samples (bench
+# sink_unit_spread) with the nominal sink gain of the model's DAC deck, which
+# write model/unit_spread_CORNER.txt; then the 1000-run sample record at
+# 100 kOhm, ss_cold, Rs/R0 = 4 (design review R4) from the model bench's
+# samples. signoff sim of the model bench exits non-zero while a row that it
+# feeds is open, so each step after it fails on its own when its runs are
+# missing.
 # ------------------------------------------------------------------------------
 SPREAD_CORNERS := tt ss_cold ff_hot
 
-records: rtl extract
+records: rtl extract units
 	signoff sim $(CONFIG) records --corner tt,ss_cold,ff_hot --out $(BUILD)/records/nominal -j 3 \
 	  > $(BUILD)/records.log 2>&1
 	for corner in $(SPREAD_CORNERS); do \
@@ -125,6 +128,19 @@ records: rtl extract
 	  --out $(BUILD)/records/sample_record.json
 	$(PYTHON) doc/plots.py model
 	grep -H -E '^[a-z_]+ = ' $(BUILD)/records/nominal/spec/records/*/command.log
+
+# the sink unit spread and nominal sink gain at each corner
+units: rtl extract
+	mkdir -p $(BUILD)/records
+	for corner in $(SPREAD_CORNERS); do \
+	  signoff sim $(CONFIG) sink_unit_spread --corner $$corner --samples 20 --out $(BUILD)/records/units_$$corner -j 8 \
+	    >> $(BUILD)/records-units.log 2>&1 || exit 1; \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --out $(BUILD)/records/gain_$$corner -j 1 \
+	    >> $(BUILD)/records-units.log 2>&1; \
+	  $(PYTHON) -m bhanose.records --unit-spread $(BUILD)/records/units_$$corner/spec/sink_unit_spread \
+	    --gain $(BUILD)/records/gain_$$corner/spec/model/$$corner/command.log \
+	    --out $(BUILD)/records/unit_record_$$corner.json --table model/unit_spread_$$corner.txt || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)

@@ -22,9 +22,11 @@ vsupply vdd_src 0 pwl(0 0 {tramp} {vdd})
 rsupply vdd_src vdd 0.5
 csupply vdd 0 100n
 
-* reference current, drawn out of the pin, ramped with the supply
+* reference current, drawn out of the pin, ramped with the supply. The
+* source's own resistance is that of a cascoded reference; 100 MOhm drew
+* 11 nA from the pin at 1.12 V, 1.4 % of IREF at 100 kOhm.
 iref iref 0 pwl(0 0 {tramp} {iref})
-riref iref 0 100meg
+riref iref 0 10g
 
 * reference voltages: bench buffers behind 1 kOhm, pin and board capacitance
 vref_src vref_src 0 pwl(0 0 {tramp} 0.70)
@@ -152,25 +154,24 @@ let sim_end = time[length(time) - 1]
 print sim_end
 
 * start-up: the last moment each gate line sits more than 1 mV from its value
-* when its DAC first leaves code 0, against that moment. The value is taken
+* when the coarse DAC first leaves code 0, against that moment. The fine DACs
+* must be ready by then too; their gate lines move again later, once track
+* and the window come into play, which is no start-up. The value is taken
 * 2 us early, since the first code's edge kicks the gate line.
-let fine7 = v(source7) + v(sink7)
 meas tran t_coarse when v(coarse7)=0.5 rise=1
-meas tran t_fine when fine7=0.5 rise=1
 let t_coarse_ref = t_coarse - 2u
-let t_fine_ref = t_fine - 2u
 meas tran gc_ref find v(xchannel.xcoarse.gate) at=$&t_coarse_ref
-meas tran gs_ref find v(xchannel.xsource.gate) at=$&t_fine_ref
-meas tran gk_ref find v(xchannel.xsink.gate) at=$&t_fine_ref
+meas tran gs_ref find v(xchannel.xsource.gate) at=$&t_coarse_ref
+meas tran gk_ref find v(xchannel.xsink.gate) at=$&t_coarse_ref
 let late_gc = vecmax((abs(v(xchannel.xcoarse.gate) - gc_ref) gt 1m) * (time lt t_coarse_ref) * time)
-let late_gs = vecmax((abs(v(xchannel.xsource.gate) - gs_ref) gt 1m) * (time lt t_fine_ref) * time)
-let late_gk = vecmax((abs(v(xchannel.xsink.gate) - gk_ref) gt 1m) * (time lt t_fine_ref) * time)
+let late_gs = vecmax((abs(v(xchannel.xsource.gate) - gs_ref) gt 1m) * (time lt t_coarse_ref) * time)
+let late_gk = vecmax((abs(v(xchannel.xsink.gate) - gk_ref) gt 1m) * (time lt t_coarse_ref) * time)
 let coarse_start_us = 1e6 * late_gc
 let source_start_us = 1e6 * late_gs
 let sink_start_us   = 1e6 * late_gk
 let coarse_start_margin = t_coarse / late_gc
 let late_fine = late_gs + (late_gk - late_gs) * (late_gk gt late_gs)
-let fine_start_margin   = t_fine / late_fine
+let fine_start_margin   = t_coarse / late_fine
 print coarse_start_us
 print source_start_us
 print sink_start_us

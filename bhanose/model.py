@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # model.py  block runs and the real-number channel model
 # ------------------------------------------------------------------------------
+import hashlib
 import math
 import os
 import re
@@ -35,7 +36,9 @@ C_VS = 7.05e-12
 # Forced sensor voltages of the slope points
 V_MID, V_HIGH = 0.70, 0.75
 
-POINT = re.compile(r"^model_point (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
+OFF = re.compile(r"^model_off (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
+FULL = re.compile(r"^model_full (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
+POINT = re.compile(r"^model_point (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
 
 
 class RunError(RuntimeError):
@@ -101,7 +104,7 @@ HALF_STEPS = {"r3k": 4, "r31k": 8}
 
 def sweep_lines(label, stop, step):
     lines = [f"dc iref_in {IREF_1K:.9e} {stop:.9e} {step:.9e} vforce {V_MID:g} {V_HIGH:g} {V_HIGH - V_MID:g}",
-             "let ic = -i(vc_meas)", "let is = -i(vs_meas)", "let ik = i(vk_meas)",
+             "let ic = -i(vc_meas)", "let is = -i(vs_meas)", "let ik = i(vk_meas)", "let ir = i(vk_ref)",
              "let points = length(ic)", f"echo model_points {label} $&points"]
     return lines
 
@@ -111,7 +114,8 @@ def point_lines(decade, index, points):
     for name, vs in VS_POINTS.items():
         row = index + points * (1 if vs == V_HIGH else 0)
         lines += [f"let ic{row} = ic[{row}]", f"let is{row} = is[{row}]", f"let ik{row} = ik[{row}]",
-                  f"echo model_point {decade} {name} $&ic{row} $&is{row} $&ik{row}"]
+                  f"let ir{row} = ir[{row}]",
+                  f"echo model_point {decade} {name} $&ic{row} $&is{row} $&ik{row} $&ir{row}"]
     return lines
 
 
@@ -131,6 +135,14 @@ def write_dac_deck(folder, extra=()):
         steps = HALF_STEPS[name]
         target = 16 * 0.7 / (144 * SETTINGS[name])
         lines += sweep_lines(name, target, -(IREF_1K - target) / steps) + point_lines(name, steps, steps + 1)
+
+    # every code at 0 (and track low) for the off switches' leakage into VS
+    lines += ["alter vhigh dc = 0",
+              f"dc iref_in {IREF_1K:.9e} {stop:.9e} {-0.09 * IREF_1K:.9e}",
+              "let ic = -i(vc_meas)", "let is = -i(vs_meas)", "let ik = i(vk_meas)"]
+    for decade, index in DECADE_POINT.items():
+        lines += [f"let ic{index} = ic[{index}]", f"let is{index} = is[{index}]", f"let ik{index} = ik[{index}]",
+                  f"echo model_off {decade} $&ic{index} $&is{index} $&ik{index}"]
     lines += [".endc", ".end"]
     deck = folder / "model_dacs.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -166,7 +178,7 @@ def parse_bit_spread(text, source):
 
 def bit_spreads(corner, mismatch, settings):
     """Spread of every bit of every DAC at each setting: measured for a mismatch sample, else zero."""
-    names = [f"{dac}_bit{b}_sigma_{setting}" for setting in settings for dac in DACS for b in range(8)]
+    names = [f"{dac}_bit{b}_sigma_{setting}" for setting in settings for dac in ("coarse", "source") for b in range(8)]
     if not mismatch:
         return {name: 0.0 for name in names}
     path = Path(str(BIT_SPREAD).format(corner=corner))
@@ -189,12 +201,20 @@ def dac_parameters(log, extra=()):
     points = {}
     for decade, point, *currents in POINT.findall(log):
         points[(decade, point)] = [float(value) for value in currents]
+    # the sink reference current at VS = vref, last of each point
+    references = {decade: points[(decade, "full")][3] for decade, point in points if point == "full"}
     expected = {(decade, point) for decade in settings for point in VS_POINTS}
     if set(points) != expected:
         missing = sorted(expected - set(points))
         raise RunError(f"the DAC log lacks {len(missing)} points, first {missing[:1]}")
 
     values = {}
+    off = {decade: [float(value) for value in currents] for decade, *currents in OFF.findall(log)}
+    if set(off) != set(DECADES):
+        raise RunError(f"the DAC log holds code-0 currents at {sorted(off)}, not at every decade")
+    for decade in DECADES:
+        for index, dac in enumerate(DACS):
+            values[f"{dac}_off_{decade}"] = off[decade][index]
     for decade in settings:
         for index, dac in enumerate(DACS):
             full = points[(decade, "full")][index]
@@ -203,6 +223,72 @@ def dac_parameters(log, extra=()):
                 raise RunError(f"{dac} full scale at {decade} is {full:g} A")
             values[f"{dac}_full_{decade}"] = full
             values[f"{dac}_slope_{decade}"] = (high - full) / (V_HIGH - V_MID) / full
+    return values, references
+
+
+# Spread of one sink unit and the sink DAC's nominal array gain at each corner
+# (make records), in one generated file a corner. The sink array as written
+# shares the kit's length and width draws among the units of a bit, so a
+# mismatch sample takes the sink full scale as its reference current times
+# the nominal array gain, and the model draws every bit and the reference as
+# independent units of the per-unit view. The file names the digests of the
+# netlists it was made from and is refused when one has changed.
+UNIT_SPREAD = MODEL / "unit_spread_{corner}.txt"
+UNIT_LINE = re.compile(r"^(sink_unit_sigma|sink_gain)_(\w+)\s*=\s*(\S+)\s*$")
+DIGEST_LINE = re.compile(r"^# netlist (\S+) (\w+)\s*$")
+SINK_NETLISTS = ("sink_array.spice", "sink_array_units.spice", "sink_unit.spice", "dac_sink.spice", "sink_opamp.spice")
+
+
+def netlist_digest(name):
+    return hashlib.sha256((ROOT / "spice" / name).read_bytes()).hexdigest()[:16]
+
+
+def parse_unit_spread(text, source):
+    """Entries and netlist digests of a unit-spread file; any other line fails."""
+    found, digests = {}, {}
+    for line in text.splitlines():
+        digest = DIGEST_LINE.match(line)
+        if digest:
+            digests[digest.group(1)] = digest.group(2)
+            continue
+        if not line.strip() or line.startswith("#"):
+            continue
+        match = UNIT_LINE.match(line)
+        if not match:
+            raise RunError(f"{source}: garbled line {line!r}")
+        name = f"{match.group(1)}_{match.group(2)}"
+        if name in found:
+            raise RunError(f"{source}: {name} given twice")
+        try:
+            found[name] = float(match.group(3))
+        except ValueError:
+            raise RunError(f"{source}: {name} = {match.group(3)!r} is not a number")
+    return found, digests
+
+
+def sink_units(corner, mismatch, settings, dacs, references):
+    """Sink DAC entries of the parameter file: for a mismatch sample the full scale from the
+    reference current and the per-unit spreads, else no spread."""
+    values = {}
+    if not mismatch:
+        for name in settings:
+            values.update({f"sink_bit{b}_sigma_{name}": 0.0 for b in range(8)})
+            values[f"sink_ref_sigma_{name}"] = 0.0
+        return values
+    path = Path(str(UNIT_SPREAD).format(corner=corner))
+    if not path.is_file():
+        raise RunError(f"{path} is missing; make records writes it from the sink_unit_spread bench at {corner}")
+    found, digests = parse_unit_spread(path.read_text(), path.name)
+    for name in SINK_NETLISTS:
+        if digests.get(name) != netlist_digest(name):
+            raise RunError(f"{path.name} was made from another {name}; run make records again")
+    for name in settings:
+        sigma, gain = found.get(f"sink_unit_sigma_{name}"), found.get(f"sink_gain_{name}")
+        if sigma is None or gain is None:
+            raise RunError(f"{path.name} holds no unit spread or gain at {name}")
+        values[f"sink_full_{name}"] = references[name] * 255 / 64 * (1 + gain)
+        values.update({f"sink_bit{b}_sigma_{name}": sigma / math.sqrt(1 << b) for b in range(8)})
+        values[f"sink_ref_sigma_{name}"] = sigma / 8
     return values
 
 
@@ -278,16 +364,22 @@ def detector_parameters(log, extra=()):
 # ------------------------------------------------------------------------------
 # parameter file
 # ------------------------------------------------------------------------------
-def block_parameters(folder, extra=()):
+def block_parameters(folder, extra=(), gains=None):
     """Run the block decks at the present corner and sample, and return the model's parameters,
-    at the three decades and the half-decade settings in extra."""
+    at the three decades and the half-decade settings in extra. The sink DAC's array gain as
+    simulated, its code-255 current against 255/64 of its reference current, goes into gains."""
     vdd = float(setting("vdd"))
     seed = os.environ.get("SIGNOFF_SEED", "")
     values = {"vdd": vdd, "vref": 0.70, "c_vs": C_VS, "seed": 1 + int(seed or 0)}
     if seed and extra:
         raise RunError("the half-decade settings have no bit spread for a mismatch sample")
-    values.update(bit_spreads(setting("corner"), bool(seed), list(DECADES) + list(extra)))
-    values.update(dac_parameters(ngspice(folder, write_dac_deck(folder, extra)), extra))
+    settings = list(DECADES) + list(extra)
+    values.update(bit_spreads(setting("corner"), bool(seed), settings))
+    dacs, references = dac_parameters(ngspice(folder, write_dac_deck(folder, extra)), extra)
+    values.update(dacs)
+    if gains is not None:
+        gains.update({name: dacs[f"sink_full_{name}"] / (references[name] * 255 / 64) - 1 for name in settings})
+    values.update(sink_units(setting("corner"), bool(seed), settings, dacs, references))
     values.update(detector_parameters(ngspice(folder, write_detector_deck(folder, vdd, extra)), extra))
     return values
 
@@ -337,14 +429,27 @@ def model_error(folder, r0, ratio):
     return run_case(folder, image, params, r0, ratio)[2]
 
 
+def print_ratios(log, decade):
+    """Fine-to-coarse full-scale errors of the model as drawn, the rows' figures for a sample."""
+    found = {name: [float(value) for value in currents] for name, *currents in FULL.findall(log.read_text())}
+    if decade not in found:
+        raise RunError(f"{log.name} holds no drawn full scales at {decade}")
+    coarse, source, sink = found[decade]
+    print(f"source_gain_err_pct_{decade} = {100 * (source / (3 * coarse) - 1):.6f}")
+    print(f"sink_gain_err_pct_{decade} = {100 * (sink / (0.75 * coarse) - 1):.6f}")
+
+
 def main():
     folder = Path(setting("dir"))
     params = folder / "model_params.txt"
     generator = (f"python3 -m bhanose.model at {setting('corner')}, "
                  f"seed {os.environ.get('SIGNOFF_SEED', 'none')}")
-    values = block_parameters(folder)
+    gains = {}
+    values = block_parameters(folder, gains=gains)
     write_parameters(params, values, generator)
     for decade in DECADES:
+        # as simulated: a mismatch sample's model takes the unit-spread file's gain instead
+        print(f"sink_gain_{decade} = {gains[decade]:.6g}")
         coarse = values[f"coarse_full_{decade}"]
         print(f"source_to_coarse_{decade} = {values[f'source_full_{decade}'] / coarse:.6f}")
         print(f"sink_to_coarse_{decade} = {values[f'sink_full_{decade}'] / coarse:.6f}")
@@ -355,6 +460,8 @@ def main():
         image = compile_model(folder, decade)
         for ratio in RATIOS:
             result, measured, error = run_case(folder, image, params, r0, ratio)
+            if ratio == RATIOS[0]:
+                print_ratios(folder / f"model_r0_{r0:g}_ratio_{ratio:g}.log", decade)
             print(f"case r0={r0:g} ratio={ratio:g} coarse={result.coarse_code} "
                   f"rs_ratio={measured:.6f} error_pct={error:.4f}")
             worst = max(worst, error)

@@ -124,6 +124,48 @@ error within 0.05 % except at ff_hot, where it is -0.15 % (1 kOhm) and -0.37 %
 voltages, so each mV of amplifier offset moves the ratio by about 0.4 %. This
 stays open on the ratio_sink row.
 
+2.9 Mirror drains lifted off the gate line
+------------------------------------------
+
+The splitter's NMOS mirror drains were lifted from 68 mV to 0.25 V (eight
+thermal voltages) at 100 kOhm ff_hot, so that the drain-forcing amplifier's
+offset would move the sink-to-coarse ratio a fifteenth as much. The
+operating point then showed that the drains were not the cause: input and
+coarse drains sat 9 uV apart in the kept design, and its -0.366 % comes from
+the PMOS cascodes' drain leakage at 85 C. The feed cascode, 2000 um wide with
+its drain at 69 mV, leaks 21 nA (+0.65 % of its current) through its drain
+junction and gate, the sink cascode at 0.70 V leaks +0.29 %, and the
+difference is the error. Six variants were run on the splitter, ratio, loop
+and start-up benches (schematic, extracted coarse DAC):
+
+- Input cascode's gate on its own drain, W/L = 3000: the drain stays at 66 mV,
+  because every node of a diode-connected stack lies below its gate line.
+- Amplifier driving the gate line, sensing the input drain against the coarse
+  drain: drains at 0.22 to 0.29 V and 74 to 84 degrees, but -0.36 to -0.42 %
+  at 100 kOhm ff_hot, and -0.67 % at 1 kOhm ff_hot, where 0.3 uA of gate-line
+  oxide leakage put 8.5 mV across the amplifier.
+- Narrower or shorter PMOS cascodes: -0.14 to -0.22 % at 100 kOhm ff_hot,
+  but -0.10 to -0.21 % at 1 kOhm ss_cold, where the sink cascode neared
+  triode at 1.08 V.
+- The feed drain held at the coarse output through followers: no splitter
+  error, but the ratio bench at ss_cold solved into a dead state with the
+  coarse reference drain at 0 V.
+- Amplifier pair of W/L = 8: 22 to 41 degrees at 1 kOhm.
+- The feed drain held at the larger of the coarse and sink outputs, matched
+  10/1 um cascodes on all three drains: ratio_sink -0.200 % at 100 kOhm ff_hot
+  (from -0.604 %), splitter within 0.013 %, but no operating point at four
+  loop_splitter points with Rs/R0 = 0.25, where the sink reference is
+  diode-connected, and the coarse loop at 47 degrees, since its reference
+  drain then feeds the splitter's amplifier.
+
+The design is kept as it was, and ratio_sink stays open. A clean way on is a
+0.70 V reference for the amplifier that no DAC drives, a new splitter pin. The
+sink DAC's own part at 100 kOhm ff_hot is -0.113 %: the op-amp sits 53 mV
+off VS under its gate-line leakage (-0.071 % through the stacks' Early
+voltage of about 75 V), and the unit switches' gate tunnelling takes
+-0.102 %, which the replica switch gives back in part (+0.060 %). The coarse
+DAC's own part is +0.096 %.
+
 3 Hysteresis comparator
 =======================
 
@@ -415,6 +457,21 @@ dump their current to VDD at code 0, drew less than in use, and the row read
 0.83 mW at 10 kOhm tt. With the gate line settled it reads 0.94 mW, against
 1.7 mW.
 
+5.9 Bench resistor on the reference pin
+---------------------------------------
+
+At 100 kOhm ff_hot the start-up bench settled VS at 0.713 V with coarse code
+144, against 0.699 to 0.706 V elsewhere, the channel's search ended at code
+141 against 143, and the model missed the channel's error by 1.50 pp. Every
+current into VS was metered at that point. The coarse array gave 1.8 % more
+than its nominal share, and 1.44 % of it came from the bench: a 100 MOhm
+resistor from the reference pin (1.12 V) to ground drew 11 nA beside the
+778 nA of IREF. The channel and start-up benches now give the reference
+source 10 GOhm, as a cascoded current source has. What is left is the coarse
+DAC's own full scale at ff_hot (+0.39 %, which the model carries) and 7.8 nA
+of junction leakage from the source DAC's on-side switches into VS at 85 C,
+which the model now takes from its block runs at code 0.
+
 6 Coarse DAC layout
 ===================
 
@@ -655,3 +712,54 @@ fails, with its reason, and the new failure was traced to a step inside the
 settle clocks after a window's coarse-offset change (section 7.10 and
 benches/controller_misses.txt).
 
+7.18 Model bits wider than measured, and shared draw streams
+------------------------------------------------------------
+
+The model drew each bit with its measured spread and then scaled the bits to
+the sample's full scale, although the spreads had been measured about that
+full scale, so its small bits came out about a sixth wider than measured. The
+spreads that it draws are now solved so that each bit's spread about the full
+scale equals the measured one. The coarse, source and sink DACs were seeded
+with seed, seed + 1 and seed + 2, so that one sample's sink draws repeated the
+coarse draws of the sample after it, and neighbouring seeds gave nearly the
+same first draw of Icarus's generator. Each DAC of each sample now starts
+65537 states further along the generator's one cycle (tests/test_model_draws.py).
+
+8 Per-unit view of the sink array
+=================================
+
+8.1 Per-unit operating point too slow
+-------------------------------------
+
+The ratio bench with the per-unit view of the sink array (319 units of 40
+segments, 12,760 kit instances) took 4 min 40 s for one operating point at
+ss_cold, against 5 s as written: 29 s of netlist expansion, about 1000
+iterations of gmin stepping at 65 ms each, and 136 s of matrix reordering.
+KLU took 4630 iterations and landed on a wrong point. Nodesets from the
+m form's solution cut the iterations to four, but ngspice's nodeset handling
+took 98 s in the matrix load for 12,554 nodes, and nodesets on the shared
+nodes alone did not converge. Twenty samples at three corners and three
+decades would have taken about 12 CPU-hours. The per-unit view is therefore
+simulated where it matters, with the gate line swept up from weak inversion
+so that each point starts from the one before: the sink_views bench compares
+the two views without mismatch (2 minutes a corner), and the
+sink_unit_spread bench measures one unit's spread over 128 separate units
+(25 s a sample). The model draws the sink's bits and reference from that
+spread.
+
+8.2 Views bench that measured nothing
+-------------------------------------
+
+The first sink_views runs read every current with the wrong sign, so that no
+measure found the decade's reference current, and its measures ran in a loop,
+where a failed measure keeps the value of the pass before. The currents now
+take the meters' own sign and every decade has measures of its own names.
+
+8.3 Unit-draw bench at typical
+------------------------------
+
+The unit_draws bench, which compares devices written with m against the same
+devices as separate instances, hung in ngspice's transient operating point at
+tt samples 6, 12, 13 and 16 and failed at 14; rshunt = 1e12 cleared one case
+by hand. Its tt figures stand on 12 samples and its ss_cold figures on 20. It
+runs outside CI and is not mended.

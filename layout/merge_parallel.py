@@ -7,9 +7,10 @@ The drawn coarse array holds one kit device for every unit and switch finger,
 which makes a whole-channel transient three times slower. Devices that share
 model, size and all four nets (drain and source in either order) are one
 instance with m = N here, with their junction areas averaged. The kit divides
-the mismatch sigma of such an instance by the square root of m, which is the
-spread of N independent units. Capacitors and every other line pass through
-unchanged.
+only the threshold and mobility draws of such an instance by the root of m and
+draws its length and width once, so a merged bit spreads somewhat more than N
+separate units (about 0.08 % of current for a 10/3 um bit). Capacitors and
+every other line pass through unchanged.
 
 Usage: python3 layout/merge_parallel.py EXTRACTED.spice MERGED.spice
 """

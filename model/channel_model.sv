@@ -49,7 +49,7 @@ module channel_model #(
 
   task automatic read_parameters;
     integer file, count;
-    string line, name;
+    string line, name, rest;
     real value;
     file = $fopen(PARAMS, "r");
     if (file == 0) $fatal(1, "channel_model: parameter file %s not found", PARAMS);
@@ -57,7 +57,8 @@ module channel_model #(
       line = "";
       void'($fgets(line, file));
       if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
-      count = $sscanf(line, "%s = %f", name, value);
+      // a third item is text left after the number
+      count = $sscanf(line, "%s = %f %s", name, value, rest);
       if (count != 2) $fatal(1, "channel_model: garbled line in %s: %s", PARAMS, line);
       names.push_back(name);
       values.push_back(value);
@@ -95,12 +96,65 @@ module channel_model #(
     source_dac.slope[decade]      = lookup({"source_slope_", suffix});
     sink_dac.full_scale[decade]   = lookup({"sink_full_", suffix});
     sink_dac.slope[decade]        = lookup({"sink_slope_", suffix});
+    // off-switch leakage, zero where the block runs give none
+    coarse_dac.off_current[decade] = optional({"coarse_off_", suffix});
+    source_dac.off_current[decade] = optional({"source_off_", suffix});
+    sink_dac.off_current[decade]   = optional({"sink_off_", suffix});
+
     for (b = 0; b < 8; b++) begin
-      coarse_dac.bit_sigma[decade][b] = lookup($sformatf("coarse_bit%0d_sigma_%s", b, suffix));
-      source_dac.bit_sigma[decade][b] = lookup($sformatf("source_bit%0d_sigma_%s", b, suffix));
-      sink_dac.bit_sigma[decade][b]   = lookup($sformatf("sink_bit%0d_sigma_%s", b, suffix));
+      coarse_dac.bit_sigma[decade][b] = spread($sformatf("coarse_bit%0d_sigma_%s", b, suffix));
+      source_dac.bit_sigma[decade][b] = spread($sformatf("source_bit%0d_sigma_%s", b, suffix));
+      sink_dac.bit_sigma[decade][b]   = spread($sformatf("sink_bit%0d_sigma_%s", b, suffix));
     end
+
+    // The sink full scale holds no array mismatch where its reference spread
+    // is given, so its units are drawn against their own reference.
+    sink_dac.per_unit[decade] = holds({"sink_ref_sigma_", suffix});
+    if (sink_dac.per_unit[decade]) sink_dac.ref_sigma[decade] = spread({"sink_ref_sigma_", suffix});
   endtask
+
+  function automatic real optional(input string name);
+    return holds(name) ? lookup(name) : 0.0;
+  endfunction
+
+  function automatic real spread(input string name);
+    real value;
+    value = lookup(name);
+    if (!(value >= 0.0 && value < 0.2)) $fatal(1, "channel_model: %s = %g in %s is no spread", name, value, PARAMS);
+    return value;
+  endfunction
+
+  // ----------------------------------------------------------------------------
+  // random streams
+  // ----------------------------------------------------------------------------
+  // $dist_normal steps one 32-bit generator, x -> 69069 x + 1, on its seed,
+  // so consecutive seeds give nearly the same first draw. Stream k (DAC index
+  // + 3 x sample seed) therefore starts STREAM_STEPS states after stream
+  // k - 1 on that generator's one cycle. A DAC takes about 120 states for
+  // its five settings, so no two streams share a state for sample seeds
+  // below 2^32 / (3 x STREAM_STEPS), about 21,800.
+  localparam longint STREAM_STEPS = 65537;
+
+  function automatic integer dac_seed(input integer sample, input integer index);
+    longint unsigned steps;
+    logic [31:0] multiplier, increment, jump_multiplier, jump_increment;
+    steps = (longint'(sample) * 3 + index) * STREAM_STEPS;
+    multiplier      = 32'd69069;
+    increment       = 32'd1;
+    jump_multiplier = 32'd1;
+    jump_increment  = 32'd0;
+    // the generator's map raised to the power steps, by squaring
+    while (steps != 0) begin
+      if (steps[0]) begin
+        jump_multiplier = jump_multiplier * multiplier;
+        jump_increment  = jump_increment * multiplier + increment;
+      end
+      increment  = increment * multiplier + increment;
+      multiplier = multiplier * multiplier;
+      steps      = steps >> 1;
+    end
+    return jump_multiplier + jump_increment;
+  endfunction
 
   task automatic configure;
     integer decade, seed;
@@ -110,9 +164,9 @@ module channel_model #(
     node.vdd         = lookup("vdd");
     node.capacitance = lookup("c_vs");
     seed             = integer'(lookup("seed"));
-    coarse_dac.seed  = seed;
-    source_dac.seed  = seed + 1;
-    sink_dac.seed    = seed + 2;
+    coarse_dac.seed  = dac_seed(seed, 0);
+    source_dac.seed  = dac_seed(seed, 1);
+    sink_dac.seed    = dac_seed(seed, 2);
 
     for (decade = 0; decade < SETTINGS; decade++) begin
       suffix = decade_name(decade);
@@ -133,6 +187,12 @@ module channel_model #(
     coarse_dac.build();
     source_dac.build();
     sink_dac.build();
+
+    // drawn full scales, for the ratio figures of a mismatch sample
+    for (decade = 0; decade < SETTINGS; decade++)
+      if (present[decade])
+        $display("model_full %s %.9e %.9e %.9e", decade_name(decade), coarse_dac.at_vref(8'hff, decade),
+                 source_dac.at_vref(8'hff, decade), sink_dac.at_vref(8'hff, decade));
   endtask
 
   // ----------------------------------------------------------------------------

@@ -9,9 +9,11 @@
 * 0.67 V at 1 kOhm ss_cold. Fingers under 1 um keep the narrow-width lift.
 * Longer segments lose the lift (0.17 V at L = 0.25 um, 0.10 V at 0.5 um).
 * The stack's Early voltage of 60 to 700 V makes the op-amp offset cheap.
-* Each segment of a bit is its own kit instance, so a stack averages 40
-* length draws. The kit draws one length error for each instance, which m does
-* not divide, so the units of a bit share their draws in this netlist.
+* The kit draws one length and one width error for each instance, which m
+* does not divide, so the units of a bit written with m share those draws.
+* Benches that draw mismatch on the array use sink_array_units, which
+* python3 -m bhanose.units writes from sink_array.spice with one instance
+* for each unit.
 
 * ------------------------------------------------------------------------------
 * reference, 64 units

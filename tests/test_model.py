@@ -75,3 +75,14 @@ def test_missing_parameter_stops(image, tmp_path):
     model.write_parameters(tmp_path / "model_params.txt", values, "tests/test_model.py")
     done = run(image, tmp_path, "+r0=10000", "+ratio=4")
     assert "holds no sink_full_r10k" in done.stdout + done.stderr
+
+
+def test_off_leakage_of_the_source_dac_moves_the_search(image, tmp_path):
+    # Two coarse units of leakage from the idle source DAC take the place of
+    # two coarse codes, so the search of the first test ends at 141.
+    values = ideal_parameters()
+    values["source_off_r10k"] = 2 * IU
+    model.write_parameters(tmp_path / "model_params.txt", values, "tests/test_model.py")
+    done = run(image, tmp_path, f"+r0={1e4 * 144.5 / 144:.6f}", "+ratio=4", "+setting=10000")
+    assert done.returncode == 0, done.stderr
+    assert reduce.parse_log(done.stdout).coarse_code == 141

@@ -76,13 +76,15 @@ def test_bit_spread_finds_the_spread_of_drawn_bits(tmp_path):
     found = json.loads((tmp_path / "spread.json").read_text())
     assert found["coarse_r10k"]["bit_sigma"][0] == pytest.approx(1.16 * sigma, rel=0.1)
     assert found["sink_r100k"]["bit_sigma"][7] < sigma
+    # the sink's bits come from the per-unit view, not from this file
     lines = [line for line in table.read_text().splitlines() if not line.startswith("#")]
-    assert len(lines) == 3 * 3 * 8 and lines[0].startswith("coarse_bit0_sigma_r1k = ")
+    assert len(lines) == 3 * 2 * 8 and lines[0].startswith("coarse_bit0_sigma_r1k = ")
+    assert not any(line.startswith("sink_") for line in lines)
 
 
 def test_nominal_runs_draw_no_bit_spread():
     spreads = model.bit_spreads("nokit_corner", False, ["r10k"])
-    assert len(spreads) == 24 and set(spreads.values()) == {0.0}
+    assert len(spreads) == 16 and set(spreads.values()) == {0.0}
 
 
 def test_a_sample_without_its_corner_file_fails():
@@ -102,7 +104,7 @@ def test_bit_spread_file_reads_and_garbled_lines_fail():
 def test_every_corner_file_holds_every_bit():
     for corner in ("tt", "ss_cold", "ff_hot"):
         spreads = model.bit_spreads(corner, True, list(model.DECADES))
-        assert len(spreads) == 72 and all(0 < value < 0.05 for value in spreads.values())
+        assert len(spreads) == 48 and all(0 < value < 0.05 for value in spreads.values())
 
 
 @pytest.mark.parametrize("errors", [[0.1, -2.0, None, 0.5], [0.5, None, -2.0, 0.1]])

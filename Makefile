@@ -157,8 +157,9 @@ mismatch: rtl
 	grep -H -E '^(coarse_code|error_pct|power_mw) ' $(BUILD)/mismatch/spec/channel/*/command.log
 
 # the full-scale ratios over 200 mismatch samples at 100 kOhm, ss_cold (design
-# review R4), outside CI; signoff sim exits non-zero while ratio_sink_mismatch
-# is open, so the figures are read from the run folders
+# review R4), outside CI; the ratio bench has the sink array as written, whose
+# units share their length and width draws, so its sink ratio overstates the
+# spread that the model bench draws unit by unit
 ratio-samples: rtl extract
 	signoff sim $(CONFIG) ratio --corner ss_cold --at r0=100000 --samples 200 \
 	  --out $(BUILD)/ratio-samples -j 8 > $(BUILD)/ratio-samples.log 2>&1 || true

@@ -23,10 +23,11 @@ rsupply vdd_src vdd 0.5
 csupply vdd 0 100n
 
 * reference current, drawn out of the pin, ramped with the supply. The
-* source's own resistance is that of a cascoded reference; 100 MOhm drew
-* 11 nA from the pin at 1.12 V, 1.4 % of IREF at 100 kOhm.
+* source's own 1 GOhm is that of a cascoded reference: 100 MOhm drew 11 nA
+* from the pin at 1.12 V, 1.4 % of IREF at 100 kOhm, and 10 GOhm slowed the
+* pin's start-up at 100 kOhm ss_cold from 275 to 346 us.
 iref iref 0 pwl(0 0 {tramp} {iref})
-riref iref 0 10g
+riref iref 0 1g
 
 * reference voltages: bench buffers behind 1 kOhm, pin and board capacitance
 vref_src vref_src 0 pwl(0 0 {tramp} 0.70)

@@ -36,7 +36,7 @@ vref2   vref2 0 0.70
 * references and op-amp biases from the bias splitter, which starts with the
 * supply ramp like the rest of the channel
 iref2_in iref2 0 pwl(0 0 10u {iref})
-riref2   iref2 0 10g
+riref2   iref2 0 1g
 xsplit2  vdd2 0 iref2 vr2_c vr2_s vr2_k ibc2 ibs2 ibk2 ibw2 ibm2 amp2 amp2 bias_splitter
 xbw2     ibw2 ibw2 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=4
 xbm2     ibm2 ibm2 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=4

@@ -398,15 +398,19 @@ drawn by layout/plot_layout.py.
 5.5 Real-number model
 ---------------------
 
-The real-number model (model/) holds each DAC as eight binary bits, each with
-its own mismatch draw from a fixed seed about its share of the full scale,
-scaled to the full scale of a block run and moved with VS by the flatness slope
-between 0.70 and 0.75 V. A bit's spread is the one that the bits bench measured
-over 20 mismatch samples at the row's corner (model/bit_spread_CORNER.txt,
-make records); the kit draws one length error for each device instance, which
-every unit of a bit shares, so a bit's spread does not fall with its units (the
-sink's bits spread by 0.5 to 0.6 % at 1 kOhm and 0.9 to 1.4 % at 100 kOhm,
-whatever their size). A run without mismatch draws nothing. The sensor node
+The real-number model (model/) holds each DAC as eight binary bits, scaled to
+the full scale of a block run and moved with VS by the flatness slope between
+0.70 and 0.75 V, with each DAC's leakage into VS at code 0 added for its off
+units. In a mismatch sample the coarse and source bits take draws about their
+shares with the spread that the bits bench measured over 20 samples at the
+row's corner (model/bit_spread_CORNER.txt), solved so that each bit's spread
+about the full scale is the measured one. The sink array as written shares
+the kit's length and width draws among the units of a bit, so the sink's full
+scale in a sample is the sample's sink reference current times the nominal
+array gain, and its bits and 64-unit reference are drawn as independent units
+with the spread of one unit of the per-unit view (model/unit_spread_CORNER.txt,
+section 5.7). Each DAC of each sample has a draw stream of its own. A run
+without mismatch draws nothing. The sensor node
 (Rs with 2 pF and the 5 pF on VS) is solved in closed form; since VS follows one
 exponential between two input changes, the model takes a step at every change
 of code, track, Rs or IREF and one 50 ns tick before the earliest trip point of
@@ -414,11 +418,12 @@ the comparator or the window that the exponential reaches. The comparator and
 window carry the trip points and delays of their block runs. The model bench
 takes those figures from the blocks at the row's corner and mismatch sample,
 at R0 of 1, 10 and 100 kOhm (one DC sweep of IREF from the 1 kOhm value down,
-inside one of VS), and runs the controller against the model at Rs/R0 of 0.25,
-0.5, 2 and 4, in about 21 s of CPU a run. The table below gives its worst
-Rs/R0 error over 20 samples (model, from schematic blocks with the extracted
-coarse DAC, whole sign-off run of .ci/run on 2026-12-23), and its agreement
-with the channel on transistors.
+inside one of VS, and one more at code 0), and runs the controller against the
+model at Rs/R0 of 0.25, 0.5, 2 and 4. The table below gives its worst Rs/R0
+error over 20 samples and the spread of its drawn full-scale ratios (model,
+from schematic blocks with the extracted coarse DAC, `signoff sim` of the model
+bench at the three corners on 2026-12-24), and its agreement with the channel
+on transistors.
 
 .. list-table::
    :header-rows: 1
@@ -429,22 +434,33 @@ with the channel on transistors.
      - ff_hot
      - Limit
    * - worst Rs/R0 error of the model, 20 samples
-     - 5.48 %
-     - 5.89 %
-     - 5.89 %
+     - 2.50 %
+     - 2.86 %
+     - 4.38 %
      - at most 5 %
+   * - sigma of the sink-to-coarse ratio, 1 / 10 / 100 kOhm
+     - 0.17 / 0.31 / 0.36 %
+     - 0.18 / 0.34 / 0.43 %
+     - 0.16 / 0.27 / 0.37 %
+     - at most 0.37 %
+   * - sigma of the source-to-coarse ratio, 1 / 10 / 100 kOhm
+     - 0.19 / 0.24 / 0.30 %
+     - 0.19 / 0.26 / 0.33 %
+     - 0.21 / 0.23 / 0.63 %
+     - none
    * - model error less transistor error, 10 kOhm
-     - 0.09 pp
-     - 0.09 pp
-     - 0.35 pp
+     - MODEL_AGREE_TT
+     - MODEL_AGREE_SS
+     - MODEL_AGREE_FF
      - at most 1 pp
 
-The worst cases sit at 100 kOhm, Rs/R0 = 4, where the sample's sink-to-coarse
-full-scale ratio and the spread of the sink's bits are multiplied by three.
-With the bits drawn as independent units of an assumed gm/I, the first form of
-the model read 4.33, 5.09 and 5.11 %; the bits bench showed the sink's large
-bits spread up to seven times wider than that assumption (bit 7 at 100 kOhm
-ss_cold: 0.63 % against 0.09 %; design failures, section 7.12).
+The worst cases sit at 100 kOhm, Rs/R0 = 4, where the sink-to-coarse ratio is
+multiplied by three. The sink reference against its array gives 0.19 to
+0.28 % of the sink ratio's spread at 100 kOhm, the splitter about 0.25 % and
+the coarse reference against its array about 0.20 %, so the 0.30 % that the
+budget aims at is missed at 10 and 100 kOhm. Drawn as the sink array is
+written, with shared draws, the model read 5.48 to 5.89 % (design failures,
+sections 7.11 and 7.12).
 
 5.6 Controller
 --------------
@@ -500,11 +516,13 @@ controller has no LVS.
 5.7 Records of the model
 ------------------------
 
-The steps of `make records`, run one by one on 2026-12-23, ran the model from
+The steps of `make records`, run one by one on 2026-12-24, ran the model from
 nominal block runs at each corner (schematic blocks with the extracted coarse
 DAC) at the five IREF settings; the sample record takes the 20 mismatch samples
-of the model bench at ss_cold, and the bit spreads come from the bits bench over
-20 samples at each corner. Every figure below is the model's.
+of the model bench at ss_cold. The coarse and source bit spreads come from the
+bits bench over 20 samples at each corner (2026-12-23), and the sink unit spread
+from the sink_unit_spread bench over 20 samples at each corner (2026-12-24).
+Every figure in the table below is the model's.
 
 .. image:: figures/model_error.png
 
@@ -518,21 +536,21 @@ of the model bench at ss_cold, and the bit spreads come from the bits bench over
    * - worst error, Rs/R0 of 0.25 to 4 a quarter octave apart, 1, 10 and 100 kOhm
      - 0.70 %
      - 0.35 %
-     - 1.78 %
+     - 2.50 %
    * - Rs swept in 0.05 % steps from 39.2 to 40.8 kOhm at R0 = 10 kOhm (design
        review R6): largest change between neighbours
      - 0.306 pp
      - 0.306 pp
-     - 0.306 pp
+     - 0.308 pp
    * - the same sweep: worst error
      - 0.43 %
      - 0.57 %
-     - 0.80 %
+     - 0.85 %
    * - R0 from 0.58 to 1.834 R0nom at each of the five settings, Rs/R0 = 0.25
        and 4: worst error, and points without a reading
      - 1.11 %, 1 (183 kOhm, Rs/R0 = 4)
      - 1.11 %, 1 (183 kOhm, Rs/R0 = 4)
-     - 2.14 %, 1 (183 kOhm, Rs/R0 = 4)
+     - 2.49 %, 1 (183 kOhm, Rs/R0 = 4)
    * - R0 drifting up by 10 % over 20 ms in hold, 10 kOhm: worst error of a
        settled window set, and fine searches
      - 0.07 %, 1
@@ -542,7 +560,7 @@ of the model bench at ss_cold, and the bit spreads come from the bits bench over
        searches
      - 0.35 %, 3
      - 0.35 %, 3
-     - 0.70 %, 2
+     - 0.70 %, 3
    * - response from 2 to 0.5 over 1 ms, across R0 (sink to source DAC), 10
        kOhm: worst settled error, fine searches
      - 0.001 %, 4
@@ -558,18 +576,53 @@ review R6.
 
 The sample record (design review R4) runs 100 kOhm, ss_cold, Rs/R0 = 4 at each
 of the 20 mismatch samples of the model bench, with the DAC bits drawn again
-with 50 seeds each: 1000 runs, all with a reading, mean +0.26 %, sigma 2.66 %,
-worst 7.12 %, and 50 of them (5 %) beyond 5 %. The spread of the sample's
-full-scale ratios is that of the 20 block runs, and only the bits are drawn
-again.
+with 50 seeds each: 1000 runs, all with a reading, mean +0.19 %, sigma 1.23 %,
+worst 4.76 %, and none beyond 5 %. The coarse and source full scales and the
+sink reference current are those of the 20 block runs, and the bits and the
+sink's reference units are drawn again.
+
+The sink_unit_spread bench (benches/sink_unit_spread.sp) holds 128 separate
+units of the per-unit view in groups of 1, 2, 4 up to 64 units and one more,
+each group's drains held at 0.70 V, with one gate line swept up from weak
+inversion. At each decade the gate is taken where the mean unit carries its
+share of the sink reference current, and each group's current per unit is
+read against the mean of all 128. Over 20 samples at each corner, one unit
+spreads as the table below gives (schematic, signoff sim on 2026-12-24), and
+the groups spread close to what independent units give: at 100 kOhm ss_cold, 1.61, 1.23,
+0.92, 0.59, 0.47, 0.34 and 0.15 % for 1 to 64 units, against 1.98, 1.40,
+0.98, 0.68, 0.47, 0.31 and 0.18 % predicted from the unit's spread about the
+mean.
+
+.. list-table::
+   :header-rows: 1
+
+   * - One sink unit
+     - 1 kOhm
+     - 10 kOhm
+     - 100 kOhm
+   * - tt
+     - 0.80 %
+     - 1.37 %
+     - 1.62 %
+   * - ss_cold
+     - 0.82 %
+     - 1.51 %
+     - 1.99 %
+   * - ff_hot
+     - 0.75 %
+     - 1.24 %
+     - 1.39 %
 
 The bits bench (benches/model_bits.sp) sets each bit alone and then code 255,
 each swept down from the 1 kOhm IREF, over 20 mismatch samples at each corner;
 the bits add up to the full scale within 0.14 %. One ss_cold sample (13) gave
 no value at 1 kOhm (a sink bit read negative after failed gmin and source
-stepping), so the ss_cold spreads stand on 19 samples. The table gives the
-spread of the sink's bits and the coarse DAC's least and most significant
-bits at ss_cold.
+stepping), so the ss_cold spreads stand on 19 samples; this is not mended.
+The sink array there is written with m, so the units of a sink bit share the
+kit's length and width draws, and its sink figures below are kept as a record
+of that netlist only: the model draws the sink from the unit spread above.
+The table gives the spread of the sink's bits and the coarse DAC's least and
+most significant bits at ss_cold (bits bench, 2026-12-23).
 
 .. list-table::
    :header-rows: 1

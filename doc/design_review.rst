@@ -8,7 +8,8 @@ bhanose design review of the architecture
 The architecture was reviewed before design work by working concrete cases
 through it: headroom, range, stability and start-up at the worst corner, the
 controller's sequences and the run time of the longest bench. Cases R1 to R10
-come from that review and case S1 from a second one. The table below lists each
+come from that review, cases S1 to S8 from a second one, and cases S9 to S14
+from a review of the landed channel before the sink mismatch work. The table below lists each
 failing case, its severity, the fix taken into the architecture and the test or
 run that covers it, with its status in the present design.
 
@@ -130,11 +131,47 @@ run that covers it, with its status in the present design.
      - Input pair of W/L = 52, loads of W/L = 21, cross ratio 40/32 (doc/failures.rst, section 3.2).
      - rows hysteresis and hysteresis_ff_low_vdd on the comparator bench
      - 5.2 to 8.7 mV over three corners, four crossings and three decades (comparator bench, schematic).
+   * - S9
+     - The sink array's bits are written with m, and the kit draws each instance's length and width once whatever m is, so a bit of 0.13 um segments spreads like one unit (bit 7: 0.80 % against 0.137 % as 128 instances). The ratio and bits benches, the model and error_model inherited it.
+     - serious
+     - A per-unit view, sink_array_units with the cell sink_unit, written from sink_array.spice by python3 -m bhanose.units and listed under names of its own. The sink's mismatch is taken from it: the sink_unit_spread bench measures one unit's spread over 128 separate units, and the model draws the sink's bits and reference as independent units with it, about a full scale that carries the sample's reference current and the nominal array gain (architecture, section 6.3).
+     - row sink_views (the two views without mismatch, reference and array gain at each decade, at most 0.01 %); tests/test_units.py (the generator's output is current, units per bit, segments per unit and sizes, every other line); sink_unit_spread bench (make records); rows ratio_sink_mismatch_1k, _10k and _100k on the model bench
+     - The views agree to 0.000 % at ss_cold and ff_hot (sink_views bench, signoff sim on 2026-12-24, schematic). One unit spreads 0.75 to 0.82 % at 1 kOhm, 1.24 to 1.51 % at 10 kOhm and 1.39 to 1.99 % at 100 kOhm, and groups of 1 to 64 units spread as independent units do (20 samples at each corner, datasheet, section 5.7). The coarse and source arrays and the splitter were measured the same way (unit_draws bench): their shared draws add 0.008 to 0.03 % to a 0.30 % budget, so they keep their m form, and merging the extracted coarse array costs 0.01 to 0.02 %.
+   * - S10
+     - Splitter NMOS mirror drains at 68 mV at 100 kOhm ff_hot, so each mV of amplifier offset moves the sink-to-coarse ratio about 0.4 %: -0.604 % there.
+     - serious
+     - Drains lifted to 0.25 V (eight thermal voltages) under matched cascodes, with the amplifier driving the gate line. The ratio went to -0.200 %, but the drains were not the cause, and the variant lost four loop_splitter operating points and took the coarse loop to 47 degrees, so it was not kept (design failures, section 2.9).
+     - row ratio_sink at every corner and decade; rows ratio_sink_mismatch_1k, _10k and _100k at every corner
+     - Open. The splitter's -0.396 % comes from the drain leakage of its PMOS feed and sink cascodes at 85 C, the sink DAC's own -0.113 % from its op-amp's offset under gate-line leakage and its switches' gate tunnelling, the coarse DAC's +0.096 % from its array (ratio bench, schematic with the extracted coarse DAC).
+   * - S11
+     - VS 13 mV high at code 144 at 100 kOhm ff_hot, coarse code 141, model 1.50 pp off the channel there.
+     - serious
+     - Every current into VS was metered. 10 mV came from the benches' 100 MOhm resistor on the reference pin (11 nA beside 778 nA of IREF), now 1 GOhm (10 GOhm slowed the start-up at 100 kOhm ss_cold from 275 to 346 us). The source DAC's on-side switch junctions leak 7.8 nA into VS at 85 C, which the model now takes from its block runs at code 0. The coarse DAC's own +0.39 % is in the model already.
+     - startup bench; row model_agreement_decades
+     - See row model_agreement_decades in the README's results.
+   * - S12
+     - Model agreement shown at 10 kOhm only.
+     - minor
+     - Project row from the channel runs at 1 and 100 kOhm.
+     - row model_agreement_decades (at most 1 pp)
+     - See the README's results.
+   * - S13
+     - The model's bits came out a sixth wider than measured, and its DAC seeds were seed, seed + 1 and seed + 2, so samples shared draw streams.
+     - serious
+     - The drawn spreads are solved so that each bit's spread about the full scale is the measured one; each DAC of each sample starts 65537 states apart on the generator's cycle.
+     - tests/test_model_draws.py (spreads over 4000 draws within 5 %, no scaling of the sink's per-unit bits, no correlation between neighbouring samples, garbled parameters fail)
+     - Met.
+   * - S14
+     - Budget 6.3 with honest draws adds to 0.31 to 0.36 % at tt against 0.37 %, little margin for error_model; a per-unit view of 12,760 instances can push CI past 30 minutes.
+     - serious
+     - One per-unit operating point was timed first (4 min 40 s at ss_cold against 5 s as written), so the per-unit view runs only in the sink_views and sink_unit_spread benches, and the model takes the unit spread (design failures, section 8.1). The measured parts at 100 kOhm, ss_cold: sink reference against its array 0.28 %, splitter 0.25 % (100 samples), coarse reference against its array about 0.20 % (estimated from the kit's threshold coefficient at gm/I near 35 per volt).
+     - rows error_model and ratio_sink_mismatch_1k, _10k, _100k; CI time in the README
+     - error_model met: 2.50 % (tt), 2.86 % (ss_cold), 4.38 % (ff_hot). The sink-to-coarse sigma is 0.17 to 0.18 % at 1 kOhm, 0.27 to 0.34 % at 10 kOhm and 0.36 to 0.43 % at 100 kOhm (model bench, 20 samples a corner, signoff sim on 2026-12-24), so the 0.30 % aim is missed at 10 and 100 kOhm and the 0.37 % row at 100 kOhm ss_cold stays open. 128 sink reference units would bring the 0.28 % to 0.22 % and the total to about 0.39 %; the splitter's mirrors must shrink too.
 
 2 Changes to the architecture
 =============================
 
-Five changes to the architecture were worked through against its budgets
+Six changes to the architecture were worked through against its budgets
 before they were taken. The table below lists each with the case that
 prompted it, what it breaks or leaves open, and the run that covers it.
 
@@ -166,3 +203,7 @@ prompted it, what it breaks or leaves open, and the run that covers it.
      - At 0.57 R0nom the baseline lands on coarse code 252 or 253, and the model reads no Rs/R0 = 4 at any setting (sink DAC and the window's coarse offsets out of range), nor Rs/R0 = 0.25 at three of them (design failures, section 7.9).
      - The bands still abut, with the top edge at coarse code 79. The lowest R0 of each band has 0.005 R0nom of margin in the nominal model, not run with mismatch.
      - band record of the model at the three corners and five settings (make records)
+   * - Sink mismatch from a per-unit view and one unit's measured spread, not from the sink array as written (architecture, section 6.3)
+     - The kit shares each instance's length and width draws among m copies, and one operating point of the per-unit view takes minutes, too long for 60 model samples in CI.
+     - The model draws the sink's bits and reference as independent units about a full scale of the sample's reference current and the nominal array gain, so the sink op-amp's own offset under mismatch is not drawn (0.002 % a mV through the stacks' Early voltage). The unit-spread files are made outside CI and refused when a sink netlist has changed.
+     - rows sink_views, error_model, ratio_sink_mismatch_1k, _10k, _100k; sink_unit_spread bench (make records)

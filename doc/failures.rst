@@ -467,7 +467,9 @@ current into VS was metered at that point. The coarse array gave 1.8 % more
 than its nominal share, and 1.44 % of it came from the bench: a 100 MOhm
 resistor from the reference pin (1.12 V) to ground drew 11 nA beside the
 778 nA of IREF. The channel and start-up benches now give the reference
-source 10 GOhm, as a cascoded current source has. What is left is the coarse
+source 1 GOhm, as a cascoded current source has (1.1 nA at ff_hot); 10 GOhm
+slowed the coarse gate line's start-up at 100 kOhm ss_cold from 275 to 346 us,
+past half the start count. What is left is the coarse
 DAC's own full scale at ff_hot (+0.39 %, which the model carries) and 7.8 nA
 of junction leakage from the source DAC's on-side switches into VS at 85 C,
 which the model now takes from its block runs at code 0.

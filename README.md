@@ -139,13 +139,22 @@ The table below gives the rows of the real-number model, the controller and
 its OpenROAD flow from the same run. The model bench (model/, bhanose/model.py)
 takes its parameters from block runs at the row's corner and mismatch sample:
 the three DACs' full scales through the real splitter at VS of 0.70 and
-0.75 V, and the comparator and window thresholds and delays, at R0 of 1, 10 and
-100 kOhm. It then runs the controller against the model at Rs/R0 of 0.25, 0.5,
-2 and 4 at each decade, with each DAC bit drawn with the spread that the bits
-bench measured over 20 samples at the corner (model/bit_spread_*.txt, `make
-records`). The model's worst cases sit at 100 kOhm, Rs/R0 = 4, where the
-sample's sink-to-coarse full-scale ratio and the spread of the sink's bits are
-multiplied by three. The controller testbench runs every sequence at the three
+0.75 V, their leakage into VS at code 0, and the comparator and window
+thresholds and delays, at R0 of 1, 10 and 100 kOhm. It then runs the
+controller against the model at Rs/R0 of 0.25, 0.5, 2 and 4 at each decade.
+The coarse and source bits are drawn with the spread that the bits bench
+measured over 20 samples at the corner (model/bit_spread_*.txt). The sink
+array as written shares the kit's length and width draws among the units of a
+bit, so a sample's sink full scale is its reference current from the splitter
+times the nominal array gain, and the sink's bits and 64-unit reference are
+drawn as independent units with the spread of one unit that the
+sink_unit_spread bench measured on the per-unit view (model/unit_spread_*.txt).
+Both files come from `make records` and name what they were made from; the
+unit-spread file is refused once a sink netlist has changed. The model bench
+also prints each sample's drawn source-to-coarse and sink-to-coarse full-scale
+errors, which the rows ratio_sink_mismatch_1k, _10k and _100k judge. The
+model's worst cases sit at 100 kOhm, Rs/R0 = 4, where the sink-to-coarse ratio
+is multiplied by three. The controller testbench runs every sequence at the three
 decades, and again with the window edges at 14 and 26 mV and the hysteresis at
 5 and 9 mV; its 20 listed misses (benches/controller_misses.txt) are all at
 100 kOhm: R0 = 180 kOhm (coarse code 80, above the specification's range), a
@@ -167,20 +176,26 @@ The controller was placed and routed by the kit's OpenROAD flow scripts
 own `make lvs` fails as installed and is left out, so the routed controller has
 no LVS.
 
-The steps of `make records`, run one by one on 2026-12-23, ran the model's
-records (datasheet, section 5.7; model, from nominal block runs with the
-extracted coarse DAC). Over Rs/R0 of 0.25 to 4 the model's worst error is 0.70 %
-at tt, 0.35 % at ss_cold and 1.78 % at ff_hot. Rs swept in 0.05 % steps around
-40 kOhm at R0 = 10 kOhm moves the result by at most 0.31 pp between neighbours
-(design review R6). Over each of the five IREF settings' bands, now 0.58 to
-1.834 R0nom, every point reads within 2.2 % except the 100 kOhm setting's top
-edge (183 kOhm, Rs/R0 = 4), and a slow drift of R0 in hold and responses that
-reverse are followed within 0.7 % once settled. The 1000-run sample record at
-100 kOhm, ss_cold, Rs/R0 = 4 (design review R4) has a sigma of 2.66 % and a
-worst of 7.12 %, with 50 runs beyond 5 %. The bits bench shows the sink's bits
-spreading by 0.4 to 1.4 % whatever their size, since all units of a bit share
-the kit's length draw, and `make ratio-samples` gives the sink-to-coarse ratio
-1.24 % sigma over 200 samples at 100 kOhm ss_cold.
+The steps of `make records` were run one by one on 2026-12-24 (model, from
+nominal block runs with the extracted coarse DAC; datasheet, section 5.7).
+Over Rs/R0 of 0.25 to 4 the model's worst error is 0.70 % at tt, 0.35 % at
+ss_cold and 2.50 % at ff_hot, where the source DAC's switch leakage into VS at
+85 C now enters the model. Rs swept in 0.05 % steps around 40 kOhm at
+R0 = 10 kOhm moves the result by at most 0.31 pp between neighbours (design
+review R6). Over each of the five IREF settings' bands, 0.58 to 1.834 R0nom,
+every point reads within 2.5 % except the 100 kOhm setting's top edge
+(183 kOhm, Rs/R0 = 4), which gives no reading, and a slow drift of R0 in hold
+and responses that reverse are followed within 0.70 % once settled. The
+1000-run sample record at 100 kOhm, ss_cold, Rs/R0 = 4 (design review R4),
+from the 20 samples of the model bench with each sample's bits drawn again 50
+times, has a mean of +0.19 %, a sigma of 1.23 % and a worst of 4.76 %, with no
+run beyond 5 %. The sink_unit_spread bench (128 separate sink units of the
+per-unit view, 20 samples at each corner) gives one unit a spread of 0.75 to
+0.82 % at 1 kOhm, 1.24 to 1.51 % at 10 kOhm and 1.39 to 1.99 % at 100 kOhm,
+and groups of 1 to 64 units spread as independent units do (datasheet,
+section 5.7). The bits bench and `make ratio-samples` were not run again;
+their sink figures come from the sink array as written, whose units share
+their draws, and overstate the sink's spread.
 
 Every open item is listed with its reason in `signoff/pending`, which CI prints.
 
@@ -226,9 +241,12 @@ coarse code 143.
 | 4 | 2.86 % | 2.86 % | 1.41 % | 0.34 % | 4.35 % |
 
 With mismatch, Rs/R0 = 4 reaches 4.35 %, over the 3 % that the specification
-sets at typical without mismatch and within the 5 % of the corners. Most of it
-is the sink-to-coarse ratio's spread (row ratio_sink_mismatch, 0.40 to 0.69 %
-sigma, open), which Rs/R0 = 4 multiplies by three.
+sets at typical without mismatch and within the 5 % of the corners. These
+transient runs use the sink array as written, whose units share the kit's
+length and width draws, so they overstate the sink's spread: with independent
+units the sink-to-coarse sigma at tt is 0.17 to 0.36 % over the three decades
+(model bench), against 0.40 to 0.69 % on the array as written, and Rs/R0 = 4
+multiplies it by three.
 
 `.ci/run` on a fresh clone with an empty HOME took 24 min 45 s of wall time on
 8 cores on 2026-12-23 (185 CPU-minutes, commit 3631163; the run before, at the
@@ -270,7 +288,8 @@ typical with R0 = 10 kOhm and Rs/R0 = 4, `make mismatch` runs it over five
 fixed seeds, `make crossings` runs the block benches at the crossings of
 the ranges (benches/crossings.toml), `make records` runs the records of the
 model (bench records at each corner, the 1000-sample record, bench bits over
-20 samples) and draws doc/figures/model_error.png, `make ratio-samples` runs
+20 samples, and through `make units` the sink unit spread and nominal sink gain
+at each corner) and draws doc/figures/model_error.png, `make ratio-samples` runs
 the full-scale ratios over 200 samples at 100 kOhm ss_cold, and `make flow`
 places and routes the controller into build/flow/. The model, controller and
 flow benches run as part of `signoff run`; the records and bits benches have
@@ -282,12 +301,12 @@ The table below gives the layout of the repository.
 
 | Path | Contents |
 |---|---|
-| spice/ | one subcircuit a block, hand-written on sg13_lv devices |
+| spice/ | one subcircuit a block, hand-written on sg13_lv devices; sink_array_units.spice and sink_unit.spice, the per-unit view of the sink array, are written by `python3 -m bhanose.units` |
 | rtl/controller.sv | controller, synthesisable SystemVerilog |
 | benches/ | ngspice decks of the benches, the d_cosim wrapper and the crossings configuration |
-| model/ | real-number SystemVerilog model of the analog channel, one module a file |
+| model/ | real-number SystemVerilog model of the analog channel, one module a file, and its generated bit-spread and unit-spread files |
 | flow/ | OpenROAD flow script, configuration and constraints of the controller |
-| bhanose/ | runners of the channel, model, records, controller and flow benches, Rs/R0 reduction and reset test |
+| bhanose/ | runners of the channel, model, records, controller and flow benches, Rs/R0 reduction, reset test and the per-unit view's generator |
 | layout/ | drawing script of the coarse array and op-amp, its PNG, and the merge of the extracted array |
 | signoff/ | sign-off configurations, locked limits and the open list |
 | tests/ | Python tests, their inputs and the planted faults |

@@ -53,8 +53,10 @@ def write_deck(folder, r0, ratio, step=None):
     kept = [RELTOL[band(r0)] if line.strip().lower().startswith(".option reltol=") else line
             for line in kept]
     # the bound on a run that never latches its windows: about three times
-    # the longest complete run of its decade (1.7 ms at 100 kOhm)
-    stop = {"r1k": 3e-3, "r10k": 5e-3, "r100k": 6e-3}[band(r0)]
+    # the longest complete run of its decade at 1 and 10 kOhm, twice the
+    # 1.7 ms at 100 kOhm, where a run that searches without end takes 5 CPU
+    # minutes a millisecond
+    stop = {"r1k": 3e-3, "r10k": 5e-3, "r100k": 3.5e-3}[band(r0)]
     lines += kept + [f".param r0={r0:g}", f".param ratio={ratio:g}", f".param tstop={stop:g}"]
     if step:
         lines += [f".param kick={step[0]:g}", f".param tkick={step[1]:g}"]

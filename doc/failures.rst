@@ -474,6 +474,23 @@ DAC's own full scale at ff_hot (+0.39 %, which the model carries) and 7.8 nA
 of junction leakage from the source DAC's on-side switches into VS at 85 C,
 which the model now takes from its block runs at code 0.
 
+5.10 Endless sink search at 100 kOhm, tt, with the specified IREF
+----------------------------------------------------------------
+
+Once the benches' reference source became 1 GOhm (section 5.9), IREF at
+100 kOhm tt fell by the 1.2 % that the 100 MOhm resistor had added, and the
+channel at Rs/R0 = 4 latched no window set in 6 ms (whole sign-off run). Its
+search ended at sink code 143 with VS at 0.6965 V, but with track high VS
+settled slowly after each sink step, so the comparator acted on unsettled
+samples and the dither swung over codes 141 to 145, VS from 0.667 to
+0.726 V. Two samples outside the window started the fine search again, over
+and over. The same run with the old resistor latched its windows, so the
+margin that hid this was the bench's error. It is not mended: the rows
+error_decades, baseline_code and model_agreement_decades stay open on this
+run. The run's bound at 100 kOhm was cut from 6 to 3.5 ms, twice the longest
+complete run, since a run that searches without end takes about 5 CPU
+minutes a millisecond.
+
 6 Coarse DAC layout
 ===================
 

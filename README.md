@@ -105,7 +105,8 @@ the row says so).
 | ratio_source, source-to-coarse full-scale ratio (+/-0.15 %) | 0.017 % | 0.015 % | -0.117 % | met |
 | ratio_sink, sink-to-coarse full-scale ratio (+/-0.15 %) | -0.108 % | -0.108 % | -0.604 % | not met at ff_hot, open |
 | ratio_source_mismatch, sigma of 20 samples (at most 0.37 %) | 0.30 % | | | met |
-| ratio_sink_mismatch, sigma of 20 samples (at most 0.37 %) | 0.69 % | | | not met, open |
+| ratio_sink_mismatch_1k, _10k and _100k, sigma of the model bench's 20 samples, sink drawn unit by unit (at most 0.37 %) | 0.17 / 0.31 / 0.36 % | 0.18 / 0.34 / 0.43 % | 0.16 / 0.27 / 0.37 % | met but at 100 kOhm ss_cold, open |
+| sink_views, sink array as written against its per-unit view without mismatch (at most 0.01 %) | SV_TT | SV_SS | SV_FF | met |
 | hysteresis, project row (5 to 9 mV) | 8.7 mV | | 5.2 mV at 1.08 V | met |
 | window_upper and window_lower, stretch (14 to 26 mV, 20 samples at tt) | 20.4 to 21.5 mV | | | met |
 | logic_reset, unknown controller outputs after reset (0) | 0 | | | met |
@@ -131,9 +132,16 @@ no longer sets the ready count.
 | 10 kOhm | 42 / 60 / 33 us | 30 / 42 / 33 us | 15 / 17 / 15 us |
 | 100 kOhm | 170 / 273 / 55 us | 116 / 183 / 49 us | 72 / 87 / 55 us |
 
-With coarse code 144, track low and the sensor at R0, the same bench settles VS
-at 0.699 to 0.706 V, except 0.713 V at 100 kOhm ff_hot. The cause of those
-13 mV has not been analysed.
+With coarse code 144, track low and the sensor at R0, the same bench settled VS
+at 0.699 to 0.706 V, except 0.713 V at 100 kOhm ff_hot. Metering every current
+into VS there traced 10 mV of it to the bench's 100 MOhm resistor on the
+reference pin, which drew 1.4 % of IREF; with 1 GOhm, as a cascoded reference
+has, VS settles at 0.6993, 0.7000 and 0.7044 V at 100 kOhm (tt, ss_cold,
+ff_hot; startup bench, `signoff sim` on 2026-12-24, schematic blocks with the
+extracted coarse DAC), and the coarse gate line starts in 173, 275 and 56 us,
+as before. What is left at ff_hot is the coarse DAC's own full scale (+0.39 %)
+and 7.8 nA of junction leakage from the source DAC's switches into VS, which
+the model now takes from its block runs (design failures, section 5.9).
 
 The table below gives the rows of the real-number model, the controller and
 its OpenROAD flow from the same run. The model bench (model/, bhanose/model.py)

@@ -201,10 +201,10 @@ DAC, and one that reaches 255 and must rise stays at 255 and raises overrange.
 ============================
 
 The figures in this section come from the whole run `make test` of .ci/run on
-a fresh clone on 2026-12-23 unless a table names another run. The coarse array
-and coarse op-amp are drawn, so every bench simulates their extracted netlist
-(capacitance only); the other blocks are schematic with junction areas from the
-kit's device models and estimated wire loads. The corners are tt (1.2 V, 25 C),
+a fresh clone on 2026-12-24 (commit 16b9d47) unless a table names another run.
+The coarse array and coarse op-amp are drawn, so every bench simulates their
+extracted netlist (capacitance only); the other blocks are schematic with
+junction areas from the kit's device models and estimated wire loads. The corners are tt (1.2 V, 25 C),
 ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 85 C).
 
 5.1 Channel
@@ -226,14 +226,14 @@ the controller in Icarus through d_cosim, from a supply ramp with reset held
    * - Rs/R0 error
      - 0.25
      - 0.00 %
-     - 0.09 %
+     - 0.00 %
      - 0.09 %
      - at most 3 % at tt, 5 % at every corner
    * - Rs/R0 error
      - 4
      - 0.35 %
      - 0.35 %
-     - 0.35 %
+     - 0.70 %
      - at most 3 % at tt, 5 % at every corner
    * - supply power less the sensor current
      - 4
@@ -271,20 +271,23 @@ run (row error_decades, at most 5 %).
      - 0.70 %
    * - 100 kOhm
      - 0.25
-     - 0.18 %, 0.095 mW
-     - 0.09 %, 0.085 mW
-     - 0.35 %, 0.107 mW
+     - 0.61 %, 0.094 mW
+     - 0.35 %, 0.085 mW
+     - 0.35 %, 0.106 mW
    * - 100 kOhm
      - 4
-     - 0.71 %
-     - 0.35 %
-     - 3.28 %
+     - no window set
+     - 0.70 %
+     - 3.23 %
 
-Every run finds coarse code 141 to 143 with one coarse search and its gas
-response with one fine search. Power at 1 kOhm is mostly the idle source DAC's
-dump current. The 3.28 % at 100 kOhm ff_hot with Rs/R0 = 4 comes mostly from
-the sink-to-coarse ratio of -0.60 % there, which Rs/R0 = 4 multiplies by
-three.
+Every run finds coarse code 143. At 100 kOhm, tt, Rs/R0 = 4 the sink
+tracking swings over five codes while VS settles slowly after each step,
+leaves the window on two samples and searches again without end, so that run
+latches no window set (design failures, section 5.10). Every other run finds
+its gas response with one fine search. Power at 1 kOhm is mostly the idle
+source DAC's dump current. The 3.23 % at 100 kOhm ff_hot with Rs/R0 = 4
+comes mostly from the sink-to-coarse ratio of -0.60 % there, which Rs/R0 = 4
+multiplies by three.
 
 Power is VDD times the supply current less the sensor current, averaged over
 60 us of the hold before the response. The figure below shows the run at
@@ -452,9 +455,9 @@ on transistors.
      - 0.21 / 0.23 / 0.63 %
      - none
    * - model error less transistor error, 10 kOhm
-     - MODEL_AGREE_TT
-     - MODEL_AGREE_SS
-     - MODEL_AGREE_FF
+     - 0.09 pp
+     - 0.00 pp
+     - 0.09 pp
      - at most 1 pp
 
 The worst cases sit at 100 kOhm, Rs/R0 = 4, where the sink-to-coarse ratio is
@@ -485,7 +488,7 @@ the four settle clocks after a window's coarse-offset change, in which the
 controller counts no exit (design failures, section 7.10). The table below gives
 the testbench and the controller's place and route by the kit's OpenROAD flow
 scripts at the 100 kHz clock, with the slow and fast Liberty and a 5 % derate,
-from the whole sign-off run of .ci/run on 2026-12-23 (the testbench on the
+from the whole sign-off run of .ci/run on 2026-12-24 (the testbench on the
 model, the flow on the routed standard cells).
 
 .. list-table::
@@ -651,12 +654,16 @@ most significant bits at ss_cold (bits bench, 2026-12-23).
 ============
 
 The items below are not met. They are listed with their reasons in
-signoff/pending. Every row of the specification is met.
+signoff/pending. Every row of the specification's table is met.
 
 - The sink-to-coarse ratio at ff_hot (-0.24 % at 1 kOhm, -0.60 % at
   100 kOhm), against 0.15 %.
 - The spread of the sink-to-coarse ratio at 100 kOhm ss_cold, 0.43 % sigma
   over 20 samples against 0.37 %.
+- The channel at 100 kOhm, tt, Rs/R0 = 4, which searches its sink DAC again
+  without end once IREF is exactly its setting, so the project rows
+  error_decades, baseline_code and model_agreement_decades have no value
+  there (every other run meets them).
 
 Listed misses of the controller testbench, which do not count as failures,
 are in benches/controller_misses.txt (section 5.6). The routed controller has

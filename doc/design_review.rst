@@ -46,7 +46,7 @@ run that covers it, with its status in the present design.
      - serious
      - Sink-to-coarse ratio budgeted at 0.37 % sigma (30 um2 PMOS units, 60 um2 NMOS units, 64 reference units, 0.10 % per splitter output); sink-path systematic error at most 0.15 %.
      - error_model row with 20 samples at every corner; a 200-sample ratio run at ss_cold and 100 kOhm
-     - Open. The model bench gives a worst Rs/R0 error over 20 samples of 5.48 % at tt, 5.89 % at ss_cold and 5.89 % at ff_hot (100 kOhm, Rs/R0 = 4; whole sign-off run of 2026-12-23), set by the sample's sink-to-coarse full-scale ratio and the spread of the sink's bits (row error_model, open list). The sink-to-coarse ratio has 0.40 to 0.69 % sigma over 20 samples (ratio bench, row ratio_sink_mismatch, open). The model's sample record (make records) runs the 20 ss_cold samples with the DAC bits drawn again 50 times each with their measured spread: 1000 runs, sigma 2.66 %, worst 7.12 %, 50 beyond 5 %. The 200-sample ratio run at 100 kOhm ss_cold (make ratio-samples) gives the sink-to-coarse ratio 1.24 % sigma and the source-to-coarse ratio 0.38 %.
+     - Met for the model row: 2.50 % (tt), 2.86 % (ss_cold) and 4.38 % (ff_hot) over 20 samples (whole sign-off run of 2026-12-24), with the sink drawn unit by unit from the per-unit view (case S9). The sink-to-coarse ratio has 0.16 to 0.18 % sigma at 1 kOhm, 0.27 to 0.34 % at 10 kOhm and 0.36 to 0.43 % at 100 kOhm (rows ratio_sink_mismatch_1k, _10k and _100k; 100 kOhm ss_cold open). The sample record (make records) runs the 20 ss_cold samples with the bits drawn again 50 times each: 1000 runs, sigma 1.23 %, worst 4.76 %, none beyond 5 %. The 200-sample ratio run (make ratio-samples) was not run again; its last figures came from the sink array as written.
    * - R5
      - At Rs/R0 = 4 a dither extreme nears the window edge, and with two clocks of loop delay the controller searches again forever.
      - serious
@@ -148,13 +148,13 @@ run that covers it, with its status in the present design.
      - serious
      - Every current into VS was metered. 10 mV came from the benches' 100 MOhm resistor on the reference pin (11 nA beside 778 nA of IREF), now 1 GOhm (10 GOhm slowed the start-up at 100 kOhm ss_cold from 275 to 346 us). The source DAC's on-side switch junctions leak 7.8 nA into VS at 85 C, which the model now takes from its block runs at code 0. The coarse DAC's own +0.39 % is in the model already.
      - startup bench; row model_agreement_decades
-     - See row model_agreement_decades in the README's results.
+     - VS settles at 0.7044 V at 100 kOhm ff_hot (startup bench, 2026-12-24), the search finds code 143 at every corner and decade, and the model follows the channel there within 0.73 pp (whole sign-off run of 2026-12-24). With the exact IREF the run at 100 kOhm, tt, Rs/R0 = 4 searches its sink DAC again without end (design failures, section 5.10), which the old resistor had hidden; that stays open.
    * - S12
      - Model agreement shown at 10 kOhm only.
      - minor
      - Project row from the channel runs at 1 and 100 kOhm.
      - row model_agreement_decades (at most 1 pp)
-     - See the README's results.
+     - 0.73 pp at worst over the eleven runs with a result; open, because the run at 100 kOhm, tt, Rs/R0 = 4 gives no value.
    * - S13
      - The model's bits came out a sixth wider than measured, and its DAC seeds were seed, seed + 1 and seed + 2, so samples shared draw streams.
      - serious

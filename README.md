@@ -47,8 +47,9 @@ at coarse offsets of 0, 1 and 2 are averaged.
 
 ## 2 Results
 
-The figures below come from the whole run `make test` in `.ci/run` on a fresh
-clone on 2026-12-23, on this design, unless a row says otherwise. The coarse
+The figures below come from the whole runs `make test` in `.ci/run` on fresh
+clones on 2026-12-24 (commits 762eed8 and 16b9d47, which gave the same
+figures), on this design, unless a row says otherwise. The coarse
 array and coarse op-amp are drawn, so every bench simulates their extracted
 netlist (capacitance only, the array's parallel units merged); every other
 block is schematic with estimated wire loads. The corners are tt (1.2 V,
@@ -62,30 +63,43 @@ the controller in Icarus through d_cosim, from a supply ramp with reset held
 |---|---|---|---|---|---|
 | error_typical, Rs/R0 error at typical (at most 3 %) | 0.25 | 0.00 % | | | met, extracted coarse DAC |
 | | 4 | 0.35 % | | | met, extracted coarse DAC |
-| error_corners, Rs/R0 error at every corner (at most 5 %) | 0.25 | 0.00 % | 0.09 % | 0.09 % | met, extracted coarse DAC |
-| | 4 | 0.35 % | 0.35 % | 0.35 % | met, extracted coarse DAC |
+| error_corners, Rs/R0 error at every corner (at most 5 %) | 0.25 | 0.00 % | 0.00 % | 0.09 % | met, extracted coarse DAC |
+| | 4 | 0.35 % | 0.35 % | 0.70 % | met, extracted coarse DAC |
 | power, supply power less the sensor current (at most 1.7 mW at typical) | 4 | 0.94 mW | 0.85 mW | 1.04 mW | met |
 | error_typical_2pct, stretch (at most 2 %) | 0.25 and 4 | 0.35 % | | | met, extracted coarse DAC |
-| baseline_code, project row (122 to 166) | 0.25 and 4 | 143 | 143 | 143 | met |
+| baseline_code, project row (122 to 166) | 0.25 and 4 | 143 | 143 | 143 | open, see below |
 
 The table below gives the channel at the other two decades (rows
-error_decades, at most 5 %, and baseline_code, same run), with the coarse code
-of the search and the power.
+error_decades, at most 5 %, model_agreement_decades, at most 1 pp, and
+baseline_code, same run), with the coarse code of the search and the power.
 
 | R0 | Rs/R0 | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| 1 kOhm | 0.25 | 0.00 %, code 143, 9.34 mW | 0.00 %, code 143, 8.40 mW | 0.09 %, code 143, 10.28 mW |
-| 1 kOhm | 4 | 0.00 %, code 143 | 0.00 %, code 143 | 0.70 %, code 143 |
-| 100 kOhm | 0.25 | 0.18 %, code 143, 0.095 mW | 0.09 %, code 143, 0.085 mW | 0.35 %, code 141, 0.107 mW |
-| 100 kOhm | 4 | 0.71 %, code 143 | 0.35 %, code 143 | 3.28 %, code 141 |
+| 1 kOhm | 0.25 | 0.00 %, 0.09 pp, code 143, 9.34 mW | 0.00 %, 0.00 pp, code 143, 8.40 mW | 0.09 %, 0.00 pp, code 143, 10.28 mW |
+| 1 kOhm | 4 | 0.00 %, 0.00 pp, code 143 | 0.00 %, 0.00 pp, code 143 | 0.70 %, 0.00 pp, code 143 |
+| 100 kOhm | 0.25 | 0.61 %, 0.52 pp, code 143, 0.094 mW | 0.35 %, 0.26 pp, code 143, 0.085 mW | 0.35 %, 0.26 pp, code 143, 0.106 mW |
+| 100 kOhm | 4 | no window set, code 143 | 0.70 %, 0.35 pp, code 143 | 3.23 %, 0.73 pp, code 143 |
 
-Every run above finds its baseline with one coarse search and its gas
-response with one fine search. Power at 1 kOhm is mostly the idle source DAC's
-dump current; the specification sets no bar there. The 3.28 % at 100 kOhm
-ff_hot with Rs/R0 = 4 comes mostly from the sink-to-coarse ratio (-0.60 %
-there, row ratio_sink), which Rs/R0 = 4 multiplies by three. A channel run
-lasts 0.9 to 1.8 ms of simulated time and 4 to 7 minutes of CPU; the 1 kOhm
-runs use the kit's reltol of 1e-4, the others 1e-3.
+The benches' reference source now has 1 GOhm, as a cascoded current source
+has, where it had 100 MOhm, which drew 0.9 to 1.4 % of IREF from the pin at
+100 kOhm (design failures, section 5.9). With the specified IREF the 100 kOhm
+channel finds code 143 at every corner, also at ff_hot, where it found 141,
+and the model follows it there within 0.73 pp, against 1.50 pp before. The
+run at 100 kOhm, tt, Rs/R0 = 4 latches no window set: after its sink search
+(code 143) the tracking swings over codes 141 to 145 while VS settles slowly
+after each step, leaves the window on two samples and searches again without
+end (design failures, section 5.10). The 1.2 % that the old resistor added had
+hidden it. The rows error_decades, baseline_code and model_agreement_decades
+are therefore open. Every other run finds its baseline with one coarse search
+and its gas response with one fine search. Power at 1 kOhm is mostly the idle
+source DAC's dump current; the specification sets no bar there. The 3.23 % at
+100 kOhm ff_hot with Rs/R0 = 4 comes mostly from the sink-to-coarse ratio
+(-0.60 % there, row ratio_sink), which Rs/R0 = 4 multiplies by three. A
+complete channel run lasts 0.9 to 1.7 ms of simulated time and 4 to 7 minutes
+of CPU; the 1 kOhm runs use the kit's reltol of 1e-4, the others 1e-3. The
+gate lines settle before the first coarse code with a margin of 1.36 (100 kOhm
+ss_cold) to 6.8 (start_margin, the time of the first code over the last
+movement of any gate line by 1 mV).
 
 The DAC, loop and block rows follow, each as the worst point over R0 of 1, 10
 and 100 kOhm (and Rs/R0 of 0.25 and 4 for the loops, in both sense states where
@@ -106,7 +120,7 @@ the row says so).
 | ratio_sink, sink-to-coarse full-scale ratio (+/-0.15 %) | -0.108 % | -0.108 % | -0.604 % | not met at ff_hot, open |
 | ratio_source_mismatch, sigma of 20 samples (at most 0.37 %) | 0.30 % | | | met |
 | ratio_sink_mismatch_1k, _10k and _100k, sigma of the model bench's 20 samples, sink drawn unit by unit (at most 0.37 %) | 0.17 / 0.31 / 0.36 % | 0.18 / 0.34 / 0.43 % | 0.16 / 0.27 / 0.37 % | met but at 100 kOhm ss_cold, open |
-| sink_views, sink array as written against its per-unit view without mismatch (at most 0.01 %) | SV_TT | SV_SS | SV_FF | met |
+| sink_views, sink array as written against its per-unit view without mismatch (at most 0.01 %) | 0.000 % | 0.000 % | 0.000 % | met |
 | hysteresis, project row (5 to 9 mV) | 8.7 mV | | 5.2 mV at 1.08 V | met |
 | window_upper and window_lower, stretch (14 to 26 mV, 20 samples at tt) | 20.4 to 21.5 mV | | | met |
 | logic_reset, unknown controller outputs after reset (0) | 0 | | | met |
@@ -171,8 +185,8 @@ lands in the settle clocks after a window's coarse-offset change.
 
 | Row (limit) | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|
-| error_model, worst Rs/R0 error of the model over 20 samples (at most 5 %) | 5.48 % | 5.89 % | 5.89 % | not met, open |
-| model_agreement, model error less transistor error at 10 kOhm (at most 1 pp) | 0.09 pp | 0.09 pp | 0.35 pp | met |
+| error_model, worst Rs/R0 error of the model over 20 samples (at most 5 %) | 2.50 % | 2.86 % | 4.38 % | met |
+| model_agreement, model error less transistor error at 10 kOhm (at most 1 pp) | 0.09 pp | 0.00 pp | 0.09 pp | met |
 | logic_bench, failed checks of the controller testbench around the model (0) | 0 of 2,864, 20 listed misses | | | met |
 | flow_setup, worst setup slack, slow and fast Liberty with 5 % derate (at least 0) | 4994.9 ns | | | met |
 | flow_hold, worst hold slack (at least 0) | 0.113 ns | | | met |
@@ -256,18 +270,18 @@ units the sink-to-coarse sigma at tt is 0.17 to 0.36 % over the three decades
 (model bench), against 0.40 to 0.69 % on the array as written, and Rs/R0 = 4
 multiplies it by three.
 
-`.ci/run` on a fresh clone with an empty HOME took 24 min 45 s of wall time on
-8 cores on 2026-12-23 (185 CPU-minutes, commit 3631163; the run before, at the
-commit before the review mends, took 23 min 30 s with the same figures). The
-first run with the model, controller and flow benches took 32 min 7 s
-(221 CPU-minutes): signoff starts the runs in the order of the rows, and the
-twelve decade runs of the channel, five minutes each, came last; they now come
-first among the project's rows, and the loop benches' closed-loop step runs in
-1000 time steps instead of 2000 (design failures, section 7.13). The coarse
-DAC's configuration gave SIGNOFF PASS and the channel's SIGNOFF OPEN, with its
-three planted faults caught: every row that failed is on the open list, which
-holds the sink-to-coarse ratio and its spread and the model's error row. The
-channel is not signed off.
+`.ci/run` on a fresh clone with an empty HOME took 38 min 45 s of wall time on
+8 cores on 2026-12-24 (commit 16b9d47), over the 30 minutes that the
+specification aims at. The coarse DAC's configuration gave SIGNOFF PASS and
+the channel's SIGNOFF OPEN, with its three planted faults caught: every row
+that failed is on the open list. The run at 100 kOhm, tt, Rs/R0 = 4, which
+searches without end, took 16 minutes up to its 3.5 ms bound, starting 15
+minutes in, and the three sink_views runs (2.6 minutes each) came last in the
+order of the rows, at 34.5 minutes. The run before, at commit 762eed8 with
+the bound at 6 ms, took 40 min 5 s and failed, because those three rows were
+not yet on the open list; its figures are those of the tables above. The last
+run before this work took 24 min 45 s (2026-12-23). The channel is not signed
+off.
 
 ## 3 Building and testing
 

@@ -375,7 +375,7 @@ section 5.5, with the sink array drawn unit by unit.
      - -0.108 %
      - -0.604 %
      - +/-0.15 %
-   * - sigma of 20 samples, source ratio (ratio bench)
+   * - sigma of 20 samples, source ratio (ratio bench, arrays as written)
      - 0.30 %
      -
      -
@@ -428,8 +428,11 @@ inside one of VS, and one more at code 0), and runs the controller against the
 model at Rs/R0 of 0.25, 0.5, 2 and 4. The table below gives its worst Rs/R0
 error over 20 samples and the spread of its drawn full-scale ratios (model,
 from schematic blocks with the extracted coarse DAC, `signoff sim` of the model
-bench at the three corners on 2026-12-24), and its agreement with the channel
-on transistors.
+bench at the three corners on 2026-12-24, with the same figures in the whole
+sign-off run), and its agreement with the channel on transistors (whole
+sign-off run). The coarse and source arrays are written with m there, whose
+shared length and width draws add at most 0.03 % to a ratio's spread
+(unit_draws bench, tt and ss_cold, design review S9).
 
 .. list-table::
    :header-rows: 1

@@ -118,7 +118,7 @@ the row says so).
 | pm_splitter, project row (at least 55 deg) | 69.1 deg | 74.1 deg | 59.0 deg | met |
 | ratio_source, source-to-coarse full-scale ratio (+/-0.15 %) | 0.017 % | 0.015 % | -0.117 % | met |
 | ratio_sink, sink-to-coarse full-scale ratio (+/-0.15 %) | -0.108 % | -0.108 % | -0.604 % | not met at ff_hot, open |
-| ratio_source_mismatch, sigma of 20 samples (at most 0.37 %) | 0.30 % | | | met |
+| ratio_source_mismatch, sigma of 20 samples, arrays as written (at most 0.37 %) | 0.30 % | | | met |
 | ratio_sink_mismatch_1k, _10k and _100k, sigma of the model bench's 20 samples, sink drawn unit by unit (at most 0.37 %) | 0.17 / 0.31 / 0.36 % | 0.18 / 0.34 / 0.43 % | 0.16 / 0.27 / 0.37 % | met but at 100 kOhm ss_cold, open |
 | sink_views, sink array as written against its per-unit view without mismatch (at most 0.01 %) | 0.000 % | 0.000 % | 0.000 % | met |
 | hysteresis, project row (5 to 9 mV) | 8.7 mV | | 5.2 mV at 1.08 V | met |

@@ -154,25 +154,31 @@ def write_dac_deck(folder, extra=()):
 # file a corner. A mismatch sample's model draws its bits with it; a nominal
 # run has no spread, as its transistors have none.
 BIT_SPREAD = MODEL / "bit_spread_{corner}.txt"
-SPREAD_LINE = re.compile(r"^(\w+)_bit(\d)_sigma_(\w+)\s*=\s*(\S+)\s*$")
+SPREAD_LINE = re.compile(r"^(\w+_bit\d_sigma)_(\w+)\s*=\s*(\S+)\s*$")
+
+
+def read_entry(found, line, pattern, source):
+    """One 'name = value' line of a generated file into found; a garbled, repeated or
+    non-numeric entry fails. The pattern's last group is the value, the others the name."""
+    match = pattern.match(line)
+    if not match:
+        raise RunError(f"{source}: garbled line {line!r}")
+    *parts, value = match.groups()
+    name = "_".join(parts)
+    if name in found:
+        raise RunError(f"{source}: {name} given twice")
+    try:
+        found[name] = float(value)
+    except ValueError:
+        raise RunError(f"{source}: {name} = {value!r} is not a number")
 
 
 def parse_bit_spread(text, source):
     """Entries 'DAC_bitB_sigma_SETTING = value' of a bit-spread file; any other line fails."""
     found = {}
     for line in text.splitlines():
-        if not line.strip() or line.startswith("#"):
-            continue
-        match = SPREAD_LINE.match(line)
-        if not match:
-            raise RunError(f"{source}: garbled line {line!r}")
-        name = f"{match.group(1)}_bit{match.group(2)}_sigma_{match.group(3)}"
-        if name in found:
-            raise RunError(f"{source}: {name} given twice")
-        try:
-            found[name] = float(match.group(4))
-        except ValueError:
-            raise RunError(f"{source}: {name} = {match.group(4)!r} is not a number")
+        if line.strip() and not line.startswith("#"):
+            read_entry(found, line, SPREAD_LINE, source)
     return found
 
 
@@ -251,19 +257,18 @@ def parse_unit_spread(text, source):
         if digest:
             digests[digest.group(1)] = digest.group(2)
             continue
-        if not line.strip() or line.startswith("#"):
-            continue
-        match = UNIT_LINE.match(line)
-        if not match:
-            raise RunError(f"{source}: garbled line {line!r}")
-        name = f"{match.group(1)}_{match.group(2)}"
-        if name in found:
-            raise RunError(f"{source}: {name} given twice")
-        try:
-            found[name] = float(match.group(3))
-        except ValueError:
-            raise RunError(f"{source}: {name} = {match.group(3)!r} is not a number")
+        if line.strip() and not line.startswith("#"):
+            read_entry(found, line, UNIT_LINE, source)
     return found, digests
+
+
+def sink_reference_units():
+    """Units of the sink reference, counted in the per-unit view."""
+    text = (ROOT / "spice" / "sink_array_units.spice").read_text()
+    count = len(re.findall(r"^xref_\d+\s.*\bsink_unit\s*$", text, re.M))
+    if not count:
+        raise RunError("sink_array_units.spice holds no reference units")
+    return count
 
 
 def sink_units(corner, mismatch, settings, dacs, references):
@@ -282,13 +287,14 @@ def sink_units(corner, mismatch, settings, dacs, references):
     for name in SINK_NETLISTS:
         if digests.get(name) != netlist_digest(name):
             raise RunError(f"{path.name} was made from another {name}; run make records again")
+    units = sink_reference_units()
     for name in settings:
         sigma, gain = found.get(f"sink_unit_sigma_{name}"), found.get(f"sink_gain_{name}")
         if sigma is None or gain is None:
             raise RunError(f"{path.name} holds no unit spread or gain at {name}")
-        values[f"sink_full_{name}"] = references[name] * 255 / 64 * (1 + gain)
+        values[f"sink_full_{name}"] = references[name] * 255 / units * (1 + gain)
         values.update({f"sink_bit{b}_sigma_{name}": sigma / math.sqrt(1 << b) for b in range(8)})
-        values[f"sink_ref_sigma_{name}"] = sigma / 8
+        values[f"sink_ref_sigma_{name}"] = sigma / math.sqrt(units)
     return values
 
 
@@ -378,7 +384,8 @@ def block_parameters(folder, extra=(), gains=None):
     dacs, references = dac_parameters(ngspice(folder, write_dac_deck(folder, extra)), extra)
     values.update(dacs)
     if gains is not None:
-        gains.update({name: dacs[f"sink_full_{name}"] / (references[name] * 255 / 64) - 1 for name in settings})
+        units = sink_reference_units()
+        gains.update({name: dacs[f"sink_full_{name}"] / (references[name] * 255 / units) - 1 for name in settings})
     values.update(sink_units(setting("corner"), bool(seed), settings, dacs, references))
     values.update(detector_parameters(ngspice(folder, write_detector_deck(folder, vdd, extra)), extra))
     return values

@@ -12,13 +12,20 @@ RTL      := rtl/controller.sv
 # bench, the three gate lines from the supply ramp). Since the sink reference
 # is diode-connected at code 0, the coarse gate line is the slowest at every
 # decade, so the fine DACs are ready once the search may start.
+# At 100 kOhm tracking steps every other clock: at Rs/R0 = 4 VS settles with
+# 2.8 us and the comparator answers in 1.7 us at tt, so a sample half a clock
+# after a step still saw the code before it, and one step a clock swung the
+# sink code over five codes and out of the window.
 BANDS    := r1k r10k r100k
 START_r1k   := 8
 READY_r1k   := 8
+STEP_r1k    := 1
 START_r10k  := 12
 READY_r10k  := 12
+STEP_r10k   := 1
 START_r100k := 56
 READY_r100k := 56
+STEP_r100k  := 2
 COSIM    := $(foreach band,$(BANDS),$(BUILD)/rtl/controller_cosim_$(band).vvp)
 
 .PHONY: all rtl layout extract flow test pytest signoff demo corners crossings records units clean
@@ -33,7 +40,8 @@ rtl: $(COSIM)
 $(BUILD)/rtl/controller_cosim_%.vvp: $(RTL) benches/controller_cosim.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Pcontroller_cosim.START_CLOCKS=$(START_$*) \
-	  -Pcontroller_cosim.READY_CLOCKS=$(READY_$*) -o $@ $^
+	  -Pcontroller_cosim.READY_CLOCKS=$(READY_$*) \
+	  -Pcontroller_cosim.STEP_CLOCKS=$(STEP_$*) -o $@ $^
 
 # ------------------------------------------------------------------------------
 # layout of the coarse DAC, array and op-amp

@@ -8,7 +8,8 @@
 // [coarse7..0 source7..0 sink7..0 track overrange done gas] in that order.
 module controller_cosim #(
     parameter int START_CLOCKS = 84,
-    parameter int READY_CLOCKS = 320
+    parameter int READY_CLOCKS = 320,
+    parameter int STEP_CLOCKS  = 1
 ) (
     input  wire [4:0]  digital_in,
     output wire [27:0] digital_out
@@ -40,6 +41,7 @@ module controller_cosim #(
   controller #(
       .START_CLOCKS  (START_CLOCKS),
       .READY_CLOCKS  (READY_CLOCKS),
+      .STEP_CLOCKS   (STEP_CLOCKS),
       .SETTLE_CLOCKS (4),
       .SUM_BITS      (20),
       .COUNT_BITS    (12)

@@ -12,7 +12,8 @@
 module controller_tb #(
     parameter int    R0_OHMS      = 10000,
     parameter int    START_CLOCKS = 12,
-    parameter int    READY_CLOCKS = 12
+    parameter int    READY_CLOCKS = 12,
+    parameter int    STEP_CLOCKS  = 1
 );
 
   localparam int  HALF   = 5000;
@@ -44,6 +45,7 @@ module controller_tb #(
       .START_CLOCKS (START_CLOCKS),
       .READY_CLOCKS (READY_CLOCKS),
       .SETTLE_CLOCKS(4),
+      .STEP_CLOCKS  (STEP_CLOCKS),
       .SUM_BITS     (20),
       .COUNT_BITS   (12)
   ) dut (.*);
@@ -114,6 +116,7 @@ module controller_tb #(
   int  rise_violations   = 0;
   int  follow_violations = 0;
   int  step_violations   = 0;
+  int  pace_violations   = 0;
   int  window_violations = 0;
   int  dither_violations = 0;
   int  visits [STATES];
@@ -128,6 +131,7 @@ module controller_tb #(
   logic [7:0] coarse_last = 8'h00;
   logic [7:0] fine_last   = 8'h00;
   logic       track_last  = 1'b0;
+  int         step_age    = 0;
 
   function automatic logic [7:0] window_code(input logic [7:0] held, input logic sink_dac,
                                              input logic [1:0] index);
@@ -163,6 +167,13 @@ module controller_tb #(
       if (state_last == TRACK && state == TRACK) begin
         if (fine > fine_last + 1 || fine_last > fine + 1) step_violations = step_violations + 1;
         if ((sink_selected ? source : sink) != 8'h00) step_violations = step_violations + 1;
+        step_age = step_age + 1;
+        if (fine != fine_last) begin
+          if (step_age < STEP_CLOCKS) pace_violations = pace_violations + 1;
+          step_age = 0;
+        end
+      end else if (state == TRACK) begin
+        step_age = 0;
       end
       if (state == TRACK && coarse != window_code(baseline_code, sink_selected, dut.window_q))
         window_violations = window_violations + 1;
@@ -417,8 +428,8 @@ module controller_tb #(
       group_checks[g]   = 0;
       group_failures[g] = 0;
     end
-    $display("controller R0 %0d Ohm, start %0d, ready %0d clocks, parameters %0s",
-             R0_OHMS, START_CLOCKS, READY_CLOCKS, `CHANNEL_PARAMS);
+    $display("controller R0 %0d Ohm, start %0d, ready %0d, step %0d clocks, parameters %0s",
+             R0_OHMS, START_CLOCKS, READY_CLOCKS, STEP_CLOCKS, `CHANNEL_PARAMS);
 
     // ------------------------------------------------------------------------
     // search and baseline at R0
@@ -467,10 +478,10 @@ module controller_tb #(
     check("sink DAC selected above R0", sink_selected && sink != 0 && source == 0);
 
     // ------------------------------------------------------------------------
-    // two-sample window-exit rule
+    // window-exit rule
     // ------------------------------------------------------------------------
     // At Rs/R0 = 4 and low coarse codes a dither extreme leaves the window for
-    // one sample, which must not start a search.
+    // one step, which must not start a search.
     open_group("window_exit");
     foreach (code_list[i]) begin
       code = code_list[i];
@@ -502,10 +513,12 @@ module controller_tb #(
     check("one sample above the window is ignored", state == TRACK && fine_restarts == restarts_before);
     wait_tracking(reached);
     set_rs(rs_base * 2.0 * 1.2);
-    clocks(2);
-    check("two samples above the window start a fine search", state == FINE_SEARCH && !track);
+    clocks(STEP_CLOCKS + 1);
+    check($sformatf("%0d samples above the window start a fine search", STEP_CLOCKS + 1),
+          state == FINE_SEARCH && !track);
     past_falling_edge();
-    check("two samples above the window count one search again", fine_restarts == restarts_before + 1);
+    check($sformatf("%0d samples above the window count one search again", STEP_CLOCKS + 1),
+          fine_restarts == restarts_before + 1);
     model.rs_ohm = rs_base * 2.0;
     wait_state(TRACK, 40, reached);
     check("search again ends in track on the sink DAC", reached && sink_selected);
@@ -663,6 +676,8 @@ module controller_tb #(
           follow_violations == 0);
     check($sformatf("fine code moves at most one LSB a clock while tracking (%0d)", step_violations),
           step_violations == 0);
+    check($sformatf("fine code steps at most once every %0d clocks while tracking (%0d)", STEP_CLOCKS,
+                    pace_violations), pace_violations == 0);
     check($sformatf("coarse code at the held code plus the window offset (%0d)", window_violations),
           window_violations == 0);
     check($sformatf("dither moves one code a clock (%0d)", dither_violations), dither_violations == 0);

@@ -119,11 +119,11 @@ def run(command, log):
 # inputs
 # ------------------------------------------------------------------------------
 def counts(makefile_text):
-    """Start and ready clocks of each R0 decade, from the Makefile."""
+    """Start, ready and tracking step clocks of each R0 decade, from the Makefile."""
     found = {}
     for decade in DECADES:
         values = []
-        for kind in ("START", "READY"):
+        for kind in ("START", "READY", "STEP"):
             match = re.search(rf"^{kind}_{decade}\s*:=\s*(\d+)\s*$", makefile_text, re.M)
             if not match:
                 raise BenchError(f"the Makefile sets no {kind}_{decade}")
@@ -184,7 +184,7 @@ def summary(decade, text):
 # ------------------------------------------------------------------------------
 # simulation
 # ------------------------------------------------------------------------------
-def simulate(folder, name, decade, start, ready, models, parameters):
+def simulate(folder, name, decade, start, ready, step, models, parameters):
     iverilog, vvp = tool("iverilog"), tool("vvp")
     for source in (RTL, BENCH):
         if not source.is_file():
@@ -196,6 +196,7 @@ def simulate(folder, name, decade, start, ready, models, parameters):
                f"-P{TOP}.R0_OHMS={DECADES[decade]}",
                f"-P{TOP}.START_CLOCKS={start}",
                f"-P{TOP}.READY_CLOCKS={ready}",
+               f"-P{TOP}.STEP_CLOCKS={step}",
                str(RTL), str(BENCH)] + [str(model) for model in models]
     compiled = run(command, folder / f"compile_{name}.log")
     if compiled.returncode != 0:
@@ -226,9 +227,9 @@ def main(argv=None):
             if ends:
                 used = folder / f"params_{variant}.txt"
                 used.write_text(variant_parameters(parameters.read_text(), *ends, parameters.name))
-            for decade, (start, ready) in decades.items():
+            for decade, (start, ready, step) in decades.items():
                 name = decade + (f"-{variant}" if variant else "")
-                outcomes.append(simulate(folder, name, decade, start, ready, models, used))
+                outcomes.append(simulate(folder, name, decade, start, ready, step, models, used))
     except (BenchError, OSError) as error:
         print(f"controller: {error}", file=sys.stderr)
         return 1

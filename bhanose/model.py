@@ -25,10 +25,10 @@ RATIOS = (0.25, 0.5, 2.0, 4.0)
 DACS = ("coarse", "source", "sink")
 LEVELS = ["dac_coarse", "dac_source", "dac_sink"]
 
-# Start and ready counts of each decade's controller image (Makefile). A
-# half-decade setting takes those of the decade above, whose smaller IREF
-# starts more slowly.
-CLOCKS = {"r1k": (8, 8), "r3k": (12, 12), "r10k": (12, 12), "r31k": (56, 56), "r100k": (56, 56)}
+# Start, ready and tracking step counts of each decade's controller image
+# (Makefile). A half-decade setting takes those of the decade above, whose
+# smaller IREF starts more slowly.
+CLOCKS = {"r1k": (8, 8, 1), "r3k": (12, 12, 1), "r10k": (12, 12, 1), "r31k": (56, 56, 2), "r100k": (56, 56, 2)}
 
 # VS node: 2 pF of sensor, two 2.5 pF MIM plates and the 50 fF wire estimate
 C_VS = 7.05e-12
@@ -405,9 +405,10 @@ def write_parameters(path, values, generator):
 # ------------------------------------------------------------------------------
 def compile_model(folder, decade):
     image = folder / f"channel_model_{decade}.vvp"
-    start, ready = CLOCKS[decade]
+    start, ready, step = CLOCKS[decade]
     command = ["iverilog", "-g2012", "-o", str(image), "-s", "channel_tb",
                f"-Pchannel_tb.START_CLOCKS={start}", f"-Pchannel_tb.READY_CLOCKS={ready}",
+               f"-Pchannel_tb.STEP_CLOCKS={step}",
                str(RTL), str(WRAPPER)] + [str(MODEL / name) for name in SOURCES]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:

@@ -50,9 +50,9 @@ run that covers it, with its status in the present design.
    * - R5
      - At Rs/R0 = 4 a dither extreme nears the window edge, and with two clocks of loop delay the controller searches again forever.
      - serious
-     - Rising-edge logic acts on the falling-edge sample (one-clock loop); a window exit while tracking counts only after two samples on one side.
+     - Rising-edge logic acts on the falling-edge sample (one-clock loop); a window exit while tracking counts only after one sample more than a tracking step on one side. At 100 kOhm tracking steps every other clock and the exit takes three samples, since VS and the comparator there take longer than half a clock (design failures, section 5.10).
      - controller bench around the model at coarse codes 80, 127 and 144; channel bench at Rs/R0 = 4
-     - Met in the channel bench at every corner, R0 = 10 kOhm, Rs/R0 = 4 (one fine search, windows latched; whole sign-off run, schematic). The controller testbench around the real-number model checks the rule at codes 80, 127 and 144 at 1, 10 and 100 kOhm, with the model's window edges at 20, 14 and 26 mV and its hysteresis at 7, 5 and 9 mV: no failure at 1 and 10 kOhm; at 100 kOhm code 80 (R0 = 180 kOhm, above the specification's range) restarts at Rs/R0 = 4 in four of the five runs there, listed misses of the testbench (row logic_bench met with 20 listed misses).
+     - Met in the channel bench at every corner, R0 = 10 kOhm, Rs/R0 = 4 (one fine search, windows latched; whole sign-off run, schematic). The controller testbench around the real-number model checks the rule at codes 80, 127 and 144 at 1, 10 and 100 kOhm, with the model's window edges at 20, 14 and 26 mV and its hysteresis at 7, 5 and 9 mV: no failure at 1 and 10 kOhm; at 100 kOhm code 80 (R0 = 180 kOhm, above the specification's range) restarts at Rs/R0 = 4 with the window edges at 14 mV and the hysteresis at 9 mV, and with the edges at 26 mV and the hysteresis at 5 mV its dither never leaves the window, listed misses of the testbench (row logic_bench met with 4 listed misses, `signoff sim` of the controller bench). The channel at 100 kOhm, Rs/R0 = 4 latches its windows with one fine search at every corner (`signoff sim` at each corner, schematic).
    * - R6
      - Half a sink step is 1.04 % of Rs/R0 at 10 kOhm, Rs/R0 = 4, so model and transistors can land 1 pp apart.
      - serious

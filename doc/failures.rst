@@ -485,11 +485,25 @@ settled slowly after each sink step, so the comparator acted on unsettled
 samples and the dither swung over codes 141 to 145, VS from 0.667 to
 0.726 V. Two samples outside the window started the fine search again, over
 and over. The same run with the old resistor latched its windows, so the
-margin that hid this was the bench's error. It is not mended: the rows
-error_decades, baseline_code and model_agreement_decades stay open on this
-run. The run's bound at 100 kOhm was cut from 6 to 3.5 ms, twice the longest
-complete run, since a run that searches without end takes about 5 CPU
-minutes a millisecond.
+margin that hid this was the bench's error. The run's bound at 100 kOhm was
+cut from 6 to 3.5 ms, twice the longest complete run, since a run that
+searches without end takes about 5 CPU minutes a millisecond.
+
+The waveform of that run showed the cause. At Rs = 400 kOhm the node alone
+settles with 2.8 us, and with track high each op-amp moves its reference
+drain after VS on a few nA, so VS was still 20 mV short of its new value 10 us
+after a sink step. The comparator answers in 1.7 us at 100 kOhm tt. The
+sample half a clock after a step therefore still saw the code before it, and
+one step a clock overshot by two codes each way. The 100 kOhm controller
+image now steps every other clock, settles for four steps after entering
+tracking or moving the window, and takes a window exit only after three
+samples on one side, one more than a dither extreme lasts. The 1 and 10 kOhm
+images are unchanged. The 100 kOhm, Rs/R0 = 4 runs then latched their
+windows with one fine search at every corner, with errors of 0.70, 0.35 and
+2.13 % and model deltas of 0.00, 0.00 and 0.37 pp at tt, ss_cold and ff_hot,
+in 1.71 to 1.79 ms (`signoff sim` of the channel bench at each corner,
+schematic blocks with the extracted coarse DAC). The controller testbench
+around the model then met every check with 4 listed misses, against 20.
 
 6 Coarse DAC layout
 ===================

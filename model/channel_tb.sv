@@ -5,7 +5,8 @@
 
 module channel_tb #(
     parameter int START_CLOCKS = 84,
-    parameter int READY_CLOCKS = 320
+    parameter int READY_CLOCKS = 320,
+    parameter int STEP_CLOCKS  = 1
 );
 
   // clock of 100 kHz, first rise at 5 us, reset released at 32 us as in the
@@ -38,7 +39,8 @@ module channel_tb #(
 
   controller_cosim #(
       .START_CLOCKS (START_CLOCKS),
-      .READY_CLOCKS (READY_CLOCKS)
+      .READY_CLOCKS (READY_CLOCKS),
+      .STEP_CLOCKS  (STEP_CLOCKS)
   ) control (
       .digital_in  ({clk, rst_n, cmp, above, below}),
       .digital_out (digital_out)

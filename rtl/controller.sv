@@ -7,6 +7,7 @@ module controller #(
     parameter int START_CLOCKS  = 84,
     parameter int READY_CLOCKS  = 320,
     parameter int SETTLE_CLOCKS = 4,
+    parameter int STEP_CLOCKS   = 1,
     parameter int SUM_BITS      = 20,
     parameter int COUNT_BITS    = 12
 ) (
@@ -52,12 +53,25 @@ module controller #(
   // decade (Makefile), and the defaults serve the logic benches. The short
   // count follows a fall of track or a window move, where only the sense
   // select or one coarse LSB has changed.
-  localparam int LONGEST    = (START_CLOCKS > SETTLE_CLOCKS) ? START_CLOCKS : SETTLE_CLOCKS;
+  // Tracking settles for as many steps as the other states settle clocks, so
+  // that a window's coarse move of up to two codes is followed before an exit
+  // counts.
+  localparam int TRACK_SETTLE = SETTLE_CLOCKS * STEP_CLOCKS;
+  localparam int LONGEST    = (START_CLOCKS > TRACK_SETTLE) ? START_CLOCKS : TRACK_SETTLE;
   localparam int WAIT_BITS  = $clog2(LONGEST + 1);
   localparam int AGE_BITS   = $clog2(READY_CLOCKS + 1);
   localparam logic [WAIT_BITS-1:0] START_LOAD = WAIT_BITS'(START_CLOCKS - 1);
   localparam logic [WAIT_BITS-1:0] WAIT_LOAD  = WAIT_BITS'(SETTLE_CLOCKS - 1);
+  localparam logic [WAIT_BITS-1:0] TRACK_LOAD = WAIT_BITS'(TRACK_SETTLE - 1);
   localparam logic [AGE_BITS-1:0]  READY_AGE  = AGE_BITS'(READY_CLOCKS);
+
+  // Tracking takes one fine step every STEP_CLOCKS. A dither extreme then
+  // lasts STEP_CLOCKS samples, so a window exit takes one sample more than
+  // that on one side.
+  localparam int PACE_BITS = (STEP_CLOCKS > 1) ? $clog2(STEP_CLOCKS) : 1;
+  localparam int RUN_BITS  = $clog2(STEP_CLOCKS + 1);
+  localparam logic [PACE_BITS-1:0] PACE_LOAD = PACE_BITS'(STEP_CLOCKS - 1);
+  localparam logic [RUN_BITS-1:0]  RUN_FULL  = RUN_BITS'(STEP_CLOCKS);
 
   // ----------------------------------------------------------------------------
   // comparator samples, taken on the falling edge
@@ -95,10 +109,11 @@ module controller #(
   logic                  have_base_q,   have_base_d;
   logic                  use_sink_q,    use_sink_d;
   logic [1:0]            window_q,      window_d;
+  logic [PACE_BITS-1:0]  pace_q,        pace_d;
   logic                  fresh_q,       fresh_d;
   logic                  cmp_last_q;
-  logic                  above_last_q;
-  logic                  below_last_q;
+  logic [RUN_BITS-1:0]   above_run_q;
+  logic [RUN_BITS-1:0]   below_run_q;
   logic                  acc_on_q,      acc_on_d;
   logic                  acc_period_q,  acc_period_d;
   logic [SUM_BITS-1:0]   acc_sum_q,     acc_sum_d;
@@ -153,6 +168,7 @@ module controller #(
     logic       at_floor;
     logic       at_top;
     logic       leave;
+    logic       step;
 
     state_d      = state_q;
     wait_d       = wait_q;
@@ -168,6 +184,7 @@ module controller #(
     have_base_d  = have_base_q;
     use_sink_d   = use_sink_q;
     window_d     = window_q;
+    pace_d       = pace_q;
     fresh_d      = 1'b0;
     acc_on_d     = acc_on_q;
     acc_period_d = acc_period_q;
@@ -189,6 +206,7 @@ module controller #(
     at_floor  = 1'b0;
     at_top    = 1'b0;
     leave     = 1'b0;
+    step      = (pace_q == '0);
 
     case (state_q)
 
@@ -327,7 +345,8 @@ module controller #(
           end else begin
             state_d  = TRACK;
             window_d = 2'd0;
-            wait_d   = WAIT_LOAD;
+            pace_d   = PACE_LOAD;
+            wait_d   = TRACK_LOAD;
             fresh_d  = 1'b1;
             acc_on_d = 1'b0;
           end
@@ -340,9 +359,10 @@ module controller #(
       TRACK: begin
         if (!settled) wait_d = wait_q - 1'b1;
         must_rise = use_sink_q ? cmp_sample : ~cmp_sample;
-        at_floor  = !must_rise && fine_code == 8'h00;
-        at_top    = must_rise && fine_code == 8'hff;
-        leave = settled && ((above_sample && above_last_q) || (below_sample && below_last_q));
+        at_floor  = step && !must_rise && fine_code == 8'h00;
+        at_top    = step && must_rise && fine_code == 8'hff;
+        leave = settled && ((above_sample && above_run_q == RUN_FULL) ||
+                            (below_sample && below_run_q == RUN_FULL));
 
         // A search from full scale would land there again, so an exit at
         // full scale only raises overrange.
@@ -370,10 +390,13 @@ module controller #(
 
           if (at_top) begin
             overrange_d = 1'b1;
-          end else begin
-            trial = must_rise ? fine_code + 1'b1 : fine_code - 1'b1;
+          end else if (step) begin
+            trial  = must_rise ? fine_code + 1'b1 : fine_code - 1'b1;
+            pace_d = PACE_LOAD;
             if (use_sink_q) sink_d = trial;
             else source_d = trial;
+          end else begin
+            pace_d = pace_q - 1'b1;
           end
 
           if (settled && acc_on_q) begin
@@ -387,7 +410,7 @@ module controller #(
               win_count_d  = count_step;
               window_d     = (window_q == 2'd2) ? 2'd0 : window_q + 1'b1;
               coarse_d     = window_code(held_q, use_sink_q, window_d);
-              wait_d       = WAIT_LOAD;
+              wait_d       = TRACK_LOAD;
               acc_on_d     = 1'b0;
             end
           end else if (settled && rising) begin
@@ -427,10 +450,11 @@ module controller #(
       have_base_q  <= 1'b0;
       use_sink_q   <= 1'b0;
       window_q     <= 2'd0;
+      pace_q       <= '0;
       fresh_q      <= 1'b0;
       cmp_last_q   <= 1'b0;
-      above_last_q <= 1'b0;
-      below_last_q <= 1'b0;
+      above_run_q  <= '0;
+      below_run_q  <= '0;
       acc_on_q     <= 1'b0;
       acc_period_q <= 1'b0;
       acc_sum_q    <= '0;
@@ -459,10 +483,11 @@ module controller #(
       have_base_q  <= have_base_d;
       use_sink_q   <= use_sink_d;
       window_q     <= window_d;
+      pace_q       <= pace_d;
       fresh_q      <= fresh_d;
       cmp_last_q   <= cmp_sample;
-      above_last_q <= above_sample;
-      below_last_q <= below_sample;
+      above_run_q  <= !above_sample ? '0 : (above_run_q == RUN_FULL) ? RUN_FULL : above_run_q + 1'b1;
+      below_run_q  <= !below_sample ? '0 : (below_run_q == RUN_FULL) ? RUN_FULL : below_run_q + 1'b1;
       acc_on_q     <= acc_on_d;
       acc_period_q <= acc_period_d;
       acc_sum_q    <= acc_sum_d;

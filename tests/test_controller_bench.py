@@ -5,7 +5,7 @@ import shutil
 
 import pytest
 
-from bhanose import controller
+from bhanose import controller, model
 
 # ------------------------------------------------------------------------------
 # simulation output
@@ -69,11 +69,18 @@ def test_failures_must_be_printed():
 # ------------------------------------------------------------------------------
 def test_counts_from_the_makefile():
     text = controller.MAKEFILE.read_text()
-    assert controller.counts(text) == {"r1k": (8, 8), "r10k": (12, 12), "r100k": (56, 56)}
+    assert controller.counts(text) == {"r1k": (8, 8, 1), "r10k": (12, 12, 1), "r100k": (56, 56, 2)}
 
 
-def test_missing_count_fails():
-    text = "START_r1k := 8\nREADY_r1k := 8\nSTART_r10k := 12\nREADY_r10k := 12\nSTART_r100k := 56\n"
+def test_model_takes_the_makefile_counts():
+    found = controller.counts(controller.MAKEFILE.read_text())
+    assert {decade: model.CLOCKS[decade] for decade in found} == found
+
+
+@pytest.mark.parametrize("missing", ["READY_r100k", "STEP_r10k"])
+def test_missing_count_fails(missing):
+    text = "".join(f"{kind}_{decade} := 8\n" for decade in ("r1k", "r10k", "r100k")
+                   for kind in ("START", "READY", "STEP") if f"{kind}_{decade}" != missing)
     with pytest.raises(controller.BenchError):
         controller.counts(text)
 

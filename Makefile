@@ -28,7 +28,7 @@ READY_r100k := 56
 STEP_r100k  := 2
 COSIM    := $(foreach band,$(BANDS),$(BUILD)/rtl/controller_cosim_$(band).vvp)
 
-.PHONY: all rtl layout extract flow test pytest signoff demo corners crossings records units clean
+.PHONY: all rtl layout extract flow test pytest signoff demo corners crossings loop-steps records units clean
 
 all: rtl
 
@@ -106,6 +106,16 @@ crossings: rtl extract
 	signoff sim benches/crossings.toml loop_coarse loop_source loop_sink loop_splitter \
 	  --at r0=1000,10000,100000 --at ratio=0.25,4 -j 4 --out $(BUILD)/crossings/loops >> $(BUILD)/crossings.log 2>&1 || true
 	grep -E '^[a-z_]+ [a-z_]+ ' $(BUILD)/crossings.log
+
+# the closed-loop step in the search state and at the fast, hot, low-supply
+# crossing, which the sign-off rows judge by the return ratio alone
+loop-steps: rtl extract
+	signoff sim $(CONFIG) loop_coarse loop_source loop_sink --corner tt,ss_cold,ff_hot \
+	  --at r0=1000,10000,100000 --at ratio=0.25,4 --at track=0 -j 8 --out $(BUILD)/loop-steps/search \
+	  > $(BUILD)/loop-steps.log 2>&1 || true
+	signoff sim $(CONFIG) loop_sink --corner ff_hot --at r0=1000,10000,100000 --at ratio=0.25,4 --at vdd=1.08 \
+	  -j 8 --out $(BUILD)/loop-steps/low_vdd >> $(BUILD)/loop-steps.log 2>&1 || true
+	grep -E '^loop_[a-z]+ ' $(BUILD)/loop-steps.log
 
 # ------------------------------------------------------------------------------
 # records of the model, outside CI: the nominal records at each corner; the

@@ -27,10 +27,11 @@ def tool(name):
     return found
 
 
-def compile_image(image, sources, top=None):
+def compile_image(image, sources, top=None, parameters=()):
     image.parent.mkdir(parents=True, exist_ok=True)
     command = [tool("iverilog"), "-g2012", "-Wall", "-o", str(image)]
     command += ["-s", top] if top else []
+    command += [f"-P{top}.{name}={value}" for name, value in parameters]
     done = subprocess.run(command + [str(s) for s in sources], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
 
@@ -38,9 +39,11 @@ def compile_image(image, sources, top=None):
 # ------------------------------------------------------------------------------
 # directed sequences in Icarus
 # ------------------------------------------------------------------------------
-def test_events_bench():
-    image = BUILD / "events" / "controller_events_tb.vvp"
-    compile_image(image, [RTL, CASES / "controller_events_tb.sv"], top="controller_events_tb")
+@pytest.mark.parametrize("step", [1, 2])
+def test_events_bench(step):
+    image = BUILD / "events" / f"controller_events_tb_step{step}.vvp"
+    compile_image(image, [RTL, CASES / "controller_events_tb.sv"], top="controller_events_tb",
+                  parameters=[("STEP_CLOCKS", step)])
     done = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stderr
     summary = re.findall(r"^events checks=(\d+) failures=(\d+)$", done.stdout, re.M)

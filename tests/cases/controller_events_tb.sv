@@ -3,7 +3,9 @@
 // ------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-module controller_events_tb;
+module controller_events_tb #(
+    parameter int STEP_CLOCKS = 1
+);
 
   localparam int HALF   = 5000;
   localparam int PERIOD = 2 * HALF;
@@ -33,7 +35,7 @@ module controller_events_tb;
   logic [19:0] window_sum;
   logic [11:0] window_count;
 
-  controller #(.START_CLOCKS(START), .READY_CLOCKS(READY)) dut (.*);
+  controller #(.START_CLOCKS(START), .READY_CLOCKS(READY), .STEP_CLOCKS(STEP_CLOCKS)) dut (.*);
 
   localparam logic [2:0] RESET         = 3'd0;
   localparam logic [2:0] COARSE_SEARCH = 3'd1;
@@ -101,6 +103,27 @@ module controller_events_tb;
   always @(negedge clk)
     if (state == COARSE_SEARCH || state == FINE_SEARCH || state == COARSE_CHECK)
       check("track low while searching", track == 1'b0);
+
+  // While tracking, the fine code moves one LSB a step and no sooner
+  logic [7:0] fine_last  = 8'h00;
+  logic       was_track  = 1'b0;
+  int         step_age   = 0;
+  always @(negedge clk) begin
+    logic [7:0] fine;
+    fine = sink_selected ? sink : source;
+    if (state == TRACK && was_track) begin
+      step_age = step_age + 1;
+      if (fine != fine_last) begin
+        check("tracking moves one LSB a step", (fine == fine_last + 1 || fine + 1 == fine_last) &&
+              step_age >= STEP_CLOCKS);
+        step_age = 0;
+      end
+    end else begin
+      step_age = 0;
+    end
+    fine_last = fine;
+    was_track = (state == TRACK);
+  end
 
   // coarse restarts, counted from the check and the dither
   int          restarts   = 0;
@@ -210,21 +233,22 @@ module controller_events_tb;
     check("repeat starts at window 0", window_index == 0 && window_coarse == 8'd100);
     check("no overrange at Rs/R0 = 2", overrange == 1'b0);
 
-    // one sample outside the window is ignored, two start a search
+    // as many samples outside the window as a step lasts are ignored, one
+    // more starts a search
     wait (state == TRACK && dut.wait_q == 0 && clk == 1'b1);
     @(posedge clk);
     force_above = 1'b1;
-    @(posedge clk);
+    repeat (STEP_CLOCKS) @(posedge clk);
     #(1000) force_above = 1'b0;
     clocks(4);
-    check("one sample above is ignored", state == TRACK);
+    check("samples above for one step are ignored", state == TRACK);
     wait (state == TRACK && dut.wait_q == 0 && clk == 1'b1);
     @(posedge clk);
     force_above = 1'b1;
-    @(posedge clk);
-    @(posedge clk);
+    repeat (STEP_CLOCKS + 1) @(posedge clk);
     #(1000) force_above = 1'b0;
-    check("two samples above start a fine search", state == FINE_SEARCH && sink_selected && track == 1'b0);
+    check("one sample more than a step above starts a fine search",
+          state == FINE_SEARCH && sink_selected && track == 1'b0);
     wait_state(TRACK, 40, "search again ends in track");
     check("search again keeps the sink DAC", sink_selected && sink >= 8'd65 && sink <= 8'd68);
 

@@ -352,7 +352,8 @@ def bit_spread(folder, out, table=None, generator=""):
 # the mean of all 128 units has a variance of sigma_u^2 (1/n - 1/128)
 GROUPS = (1, 2, 4, 8, 16, 32, 64, 1)
 GROUP_LINE = re.compile(r"^group(\d)_dev_pct_(\w+)\s*=\s*(\S+)\s*$", re.M)
-GAIN_LINE = re.compile(r"^sink_gain_(\w+)\s*=\s*(\S+)\s*$", re.M)
+# decade names only, since the model bench also prints sink_gain_err_pct_DECADE
+GAIN_LINE = re.compile(r"^sink_gain_(r\d+k)\s*=\s*(\S+)\s*$", re.M)
 
 
 def group_deviations(log, source):

@@ -52,6 +52,16 @@ def test_unit_spread_recovers_known_sigmas(tmp_path):
     assert set(digests) == set(model.SINK_NETLISTS)
 
 
+def test_gain_read_beside_the_ratio_errors(tmp_path):
+    write_runs(tmp_path, {"r1k": 0.004, "r10k": 0.008, "r100k": 0.016}, count=20)
+    log = gain_log(tmp_path / "gain.log", {"r1k": -0.001, "r10k": 0.0, "r100k": -0.002})
+    log.write_text(log.read_text() + "".join(f"sink_gain_err_pct_{decade} = -0.1\n" for decade in model.DECADES))
+    table = tmp_path / "unit_spread_tt.txt"
+    records.unit_spread(tmp_path, log, tmp_path / "out.json", table)
+    found, _ = model.parse_unit_spread(table.read_text(), table.name)
+    assert found["sink_gain_r1k"] == pytest.approx(-0.001)
+
+
 def test_group_spread_falls_with_unit_count(tmp_path):
     write_runs(tmp_path, {"r1k": 0.01, "r10k": 0.01, "r100k": 0.01})
     log = gain_log(tmp_path / "gain.log", {"r1k": 0, "r10k": 0, "r100k": 0})

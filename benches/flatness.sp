@@ -34,7 +34,7 @@ vk_meas fk    vs_k 0
 * ------------------------------------------------------------------------------
 * The sink reference comes through a kit PMOS mirror, so that vr_k cannot
 * be driven past VDD while the solver searches.
-ik_in   k_a   0    {3 * iref}
+ik_in   k_a   0    {6 * iref}
 xk_mi   k_a   k_a  vdd  vdd sg13_lv_pmos w=10u l=2u ng=1 m=128
 xk_mo   vr_k  k_a  vdd  vdd sg13_lv_pmos w=10u l=2u ng=1 m=128
 

@@ -154,8 +154,8 @@ dc vgate 0.15 0.85 0.005
 let total = i(vgroup0) + i(vgroup1) + i(vgroup2) + i(vgroup3) + i(vgroup4) + i(vgroup5) + i(vgroup6) + i(vgroup7)
 let mean = total / 128
 
-* r1k: a unit at 0.75 Iu, a 64th of the sink reference current
-let target_r1k = 3 * 16 * 0.7 / (144 * 1000) / 64
+* r1k: a unit at 0.75 Iu, a 128th of the sink reference current
+let target_r1k = 6 * 16 * 0.7 / (144 * 1000) / 128
 meas dc gate_r1k when mean=$&target_r1k
 let share0 = i(vgroup0) / (1 * mean)
 meas dc s0_r1k find share0 at=$&gate_r1k
@@ -183,8 +183,8 @@ meas dc s7_r1k find share7 at=$&gate_r1k
 let group7_dev_pct_r1k = 100 * (s7_r1k - 1)
 print group0_dev_pct_r1k group1_dev_pct_r1k group2_dev_pct_r1k group3_dev_pct_r1k group4_dev_pct_r1k group5_dev_pct_r1k group6_dev_pct_r1k group7_dev_pct_r1k
 
-* r10k: a unit at 0.75 Iu, a 64th of the sink reference current
-let target_r10k = 3 * 16 * 0.7 / (144 * 10000) / 64
+* r10k: a unit at 0.75 Iu, a 128th of the sink reference current
+let target_r10k = 6 * 16 * 0.7 / (144 * 10000) / 128
 meas dc gate_r10k when mean=$&target_r10k
 let share0 = i(vgroup0) / (1 * mean)
 meas dc s0_r10k find share0 at=$&gate_r10k
@@ -212,8 +212,8 @@ meas dc s7_r10k find share7 at=$&gate_r10k
 let group7_dev_pct_r10k = 100 * (s7_r10k - 1)
 print group0_dev_pct_r10k group1_dev_pct_r10k group2_dev_pct_r10k group3_dev_pct_r10k group4_dev_pct_r10k group5_dev_pct_r10k group6_dev_pct_r10k group7_dev_pct_r10k
 
-* r100k: a unit at 0.75 Iu, a 64th of the sink reference current
-let target_r100k = 3 * 16 * 0.7 / (144 * 100000) / 64
+* r100k: a unit at 0.75 Iu, a 128th of the sink reference current
+let target_r100k = 6 * 16 * 0.7 / (144 * 100000) / 128
 meas dc gate_r100k when mean=$&target_r100k
 let share0 = i(vgroup0) / (1 * mean)
 meas dc s0_r100k find share0 at=$&gate_r100k

@@ -34,12 +34,12 @@ let ref_u  = i(vu_ref)
 let full_u = i(vu_out)
 
 * gain of each view against its reference, and the views against each other,
-* where the reference carries the sink reference current (3 IREF) of a decade
-let gain_m = full_m / ref_m * 64 / 255
-let gain_u = full_u / ref_u * 64 / 255
+* where the reference carries the sink reference current (6 IREF) of a decade
+let gain_m = full_m / ref_m * 128 / 255
+let gain_u = full_u / ref_u * 128 / 255
 let ref_delta  = ref_u / ref_m
 let gain_delta = gain_u / gain_m
-let target_r1k = 3 * 16 * 0.7 / (144 * 1000)
+let target_r1k = 6 * 16 * 0.7 / (144 * 1000)
 meas dc gate_r1k when ref_m=$&target_r1k
 meas dc gm_r1k find gain_m at=$&gate_r1k
 meas dc gu_r1k find gain_u at=$&gate_r1k
@@ -51,7 +51,7 @@ let ref_delta_pct_r1k      = 100 * (rd_r1k - 1)
 let gain_delta_pct_r1k     = 100 * (gd_r1k - 1)
 print gate_r1k array_gain_err_pct_r1k mform_gain_err_pct_r1k ref_delta_pct_r1k gain_delta_pct_r1k
 
-let target_r10k = 3 * 16 * 0.7 / (144 * 10000)
+let target_r10k = 6 * 16 * 0.7 / (144 * 10000)
 meas dc gate_r10k when ref_m=$&target_r10k
 meas dc gm_r10k find gain_m at=$&gate_r10k
 meas dc gu_r10k find gain_u at=$&gate_r10k
@@ -63,7 +63,7 @@ let ref_delta_pct_r10k      = 100 * (rd_r10k - 1)
 let gain_delta_pct_r10k     = 100 * (gd_r10k - 1)
 print gate_r10k array_gain_err_pct_r10k mform_gain_err_pct_r10k ref_delta_pct_r10k gain_delta_pct_r10k
 
-let target_r100k = 3 * 16 * 0.7 / (144 * 100000)
+let target_r100k = 6 * 16 * 0.7 / (144 * 100000)
 meas dc gate_r100k when ref_m=$&target_r100k
 meas dc gm_r100k find gain_m at=$&gate_r100k
 meas dc gu_r100k find gain_u at=$&gate_r100k

@@ -34,10 +34,10 @@ let iu        = @iref_in[dc]
 let ic        = i(v_coarse)
 let is        = i(v_source)
 let ik        = -i(v_sink)
-let ratio_kc  = (ik / ic) / 0.75
+let ratio_kc  = (ik / ic) / 1.5
 let err_c     = 100 * (ic[1] / (4 * iu) - 1)
 let err_s     = 100 * (is[1] / (9 * iu) - 1)
-let err_k     = 100 * (ik[1] / (3 * iu) - 1)
+let err_k     = 100 * (ik[1] / (6 * iu) - 1)
 let err_kc    = 100 * (ratio_kc[1] - 1)
 let shift_c   = 100 * (ic[2] - ic[0]) / ic[1]
 let shift_s   = 100 * (is[2] - is[0]) / is[1]

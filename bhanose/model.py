@@ -373,7 +373,7 @@ def detector_parameters(log, extra=()):
 def block_parameters(folder, extra=(), gains=None):
     """Run the block decks at the present corner and sample, and return the model's parameters,
     at the three decades and the half-decade settings in extra. The sink DAC's array gain as
-    simulated, its code-255 current against 255/64 of its reference current, goes into gains."""
+    simulated, its code-255 current against 255/128 of its reference current, goes into gains."""
     vdd = float(setting("vdd"))
     seed = os.environ.get("SIGNOFF_SEED", "")
     values = {"vdd": vdd, "vref": 0.70, "c_vs": C_VS, "seed": 1 + int(seed or 0)}

@@ -380,9 +380,9 @@ section 5.5, with the sink array drawn unit by unit.
      - -0.117 %
      - +/-0.15 %
    * - sink-to-coarse ratio against 0.75
+     - -0.110 %
      - -0.108 %
-     - -0.108 %
-     - -0.604 %
+     - -0.634 %
      - +/-0.15 %
    * - sigma of 20 samples, source ratio (ratio bench, arrays as written)
      - 0.30 %
@@ -422,7 +422,7 @@ row's corner (model/bit_spread_CORNER.txt), solved so that each bit's spread
 about the full scale is the measured one. The sink array as written shares
 the kit's length and width draws among the units of a bit, so the sink's full
 scale in a sample is the sample's sink reference current times the nominal
-array gain, and its bits and 64-unit reference are drawn as independent units
+array gain, and its bits and 128-unit reference are drawn as independent units
 with the spread of one unit of the per-unit view (model/unit_spread_CORNER.txt,
 section 5.7). Each DAC of each sample has a draw stream of its own. A run
 without mismatch draws nothing. The sensor node
@@ -453,13 +453,13 @@ shared length and width draws add at most 0.03 % to a ratio's spread
      - Limit
    * - worst Rs/R0 error of the model, 20 samples
      - 2.50 %
-     - 2.86 %
-     - 4.38 %
+     - 2.51 %
+     - 3.63 %
      - at most 5 %
    * - sigma of the sink-to-coarse ratio, 1 / 10 / 100 kOhm
-     - 0.17 / 0.31 / 0.36 %
-     - 0.18 / 0.34 / 0.43 %
-     - 0.16 / 0.27 / 0.37 %
+     - 0.15 / 0.27 / 0.33 %
+     - 0.16 / 0.29 / 0.39 %
+     - 0.15 / 0.24 / 0.34 %
      - at most 0.37 %
    * - sigma of the source-to-coarse ratio, 1 / 10 / 100 kOhm
      - 0.19 / 0.24 / 0.30 %
@@ -668,9 +668,9 @@ most significant bits at ss_cold (bits bench, 2026-12-23).
 The items below are not met. They are listed with their reasons in
 signoff/pending. Every row of the specification's table is met.
 
-- The sink-to-coarse ratio at ff_hot (-0.24 % at 1 kOhm, -0.60 % at
+- The sink-to-coarse ratio at ff_hot (-0.24 % at 1 kOhm, -0.63 % at
   100 kOhm), against 0.15 %.
-- The spread of the sink-to-coarse ratio at 100 kOhm ss_cold, 0.43 % sigma
+- The spread of the sink-to-coarse ratio at 100 kOhm ss_cold, 0.39 % sigma
   over 20 samples against 0.37 %.
 - The channel at 100 kOhm, tt, Rs/R0 = 4, which searches its sink DAC again
   without end once IREF is exactly its setting, so the project rows

@@ -166,6 +166,57 @@ voltage of about 75 V), and the unit switches' gate tunnelling takes
 -0.102 %, which the replica switch gives back in part (+0.060 %). The coarse
 DAC's own part is +0.096 %.
 
+2.10 Sink reference spread against its array
+--------------------------------------------
+
+The sink-to-coarse ratio spread 0.431 % at 100 kOhm ss_cold over 20 samples
+(model bench, sink drawn unit by unit), against 0.37 %. Of this, the sink
+reference of 64 units against its array gave about 0.28 %, since one unit
+spreads 1.99 % there. The reference now has 128 units, and the splitter's sink
+output carries 6 IREF (PMOS mirror of 186 squares, cascode of 300 devices), so
+that the unit current density and the gate line stay where they were. The
+replica switch was doubled with the reference. Left at 64 devices, it put the
+sink-to-coarse ratio at 100 kOhm ff_hot at -0.667 % (ratio bench).
+
+The spread of the sink-to-coarse ratio over 20 samples is given below (model
+bench, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 kOhm
+     - 10 kOhm
+     - 100 kOhm
+   * - tt
+     - 0.151 %
+     - 0.265 %
+     - 0.328 %
+   * - ss_cold
+     - 0.156 %
+     - 0.290 %
+     - 0.386 %
+   * - ff_hot
+     - 0.145 %
+     - 0.236 %
+     - 0.336 %
+
+The row ratio_sink_mismatch_100k still fails at ss_cold. The splitter's own share there is
+0.240 % over 100 samples of the splitter bench, and 0.217 % of it comes from
+the NMOS input and coarse mirrors alone (PMOS mirrors 0.096 %, drain-forcing
+amplifier 0.020 %, each found with the mismatch of the other devices turned
+off). The splitter's nominal ratios are unchanged. Three figures moved:
+
+- The sink-to-coarse ratio at 100 kOhm ff_hot went from -0.604 to -0.634 %
+  (ratio bench). The 64 added units add gate leakage to the sink gate line,
+  and VR of the sink DAC sits 65.7 mV above VS instead of 53.5 mV.
+- The sink loop has more phase margin (74.0 deg at worst at tt, 71.2 deg at
+  ss_cold), but at ff_hot two of the 18 loop_sink runs give no value. At
+  1 kOhm, Rs/R0 = 4 the transient stops with a time step too small at the
+  splitter's coarse drain, and at 100 kOhm, Rs/R0 = 0.25, 1.08 V the second
+  operating point is not found. Both solve on the 64-unit reference.
+- Power at 10 kOhm tt rose from 0.94 to 0.968 mW (channel bench).
+
 3 Hysteresis comparator
 =======================
 

@@ -14,7 +14,7 @@
 * the same drain voltage.
 xp_in     pin_s    iref     vdd      vdd  sg13_lv_pmos w=10u l=10u ng=1 m=31
 xp_feed   feed_s   iref     vdd      vdd  sg13_lv_pmos w=10u l=10u ng=1 m=124  $ 4 IREF
-xp_sink   sink_s   iref     vdd      vdd  sg13_lv_pmos w=10u l=10u ng=1 m=93   $ 3 IREF
+xp_sink   sink_s   iref     vdd      vdd  sg13_lv_pmos w=10u l=10u ng=1 m=186  $ 6 IREF, for 128 sink reference units
 xp_aux    aux      iref     vdd      vdd  sg13_lv_pmos w=10u l=10u ng=1 m=31   $ IREF, uncascoded so that pcas always starts
 xp_tail   tail     iref     vdd      vdd  sg13_lv_pmos w=10u l=10u ng=1 m=2    $ IREF/15.5, density of the second stage
 xp_amp_2  ncas     iref     vdd      vdd  sg13_lv_pmos w=10u l=10u ng=1 m=31   $ IREF, for a second pole well above the first
@@ -25,7 +25,7 @@ xp_amp_2  ncas     iref     vdd      vdd  sg13_lv_pmos w=10u l=10u ng=1 m=31   $
 * The bias diode runs 20 times denser than the cascodes.
 xp_inc    iref     pcas     pin_s    vdd  sg13_lv_pmos w=10u l=2u ng=1 m=50
 xp_feedc  feed     pcas     feed_s   vdd  sg13_lv_pmos w=10u l=2u ng=1 m=200
-xp_sinkc  ref_sink pcas     sink_s   vdd  sg13_lv_pmos w=10u l=2u ng=1 m=150
+xp_sinkc  ref_sink pcas     sink_s   vdd  sg13_lv_pmos w=10u l=2u ng=1 m=300
 xp_pcas   pcas     pcas     vdd      vdd  sg13_lv_pmos w=10u l=2u ng=1 m=3
 
 * ------------------------------------------------------------------------------

@@ -16,50 +16,50 @@
 * for each unit.
 
 * ------------------------------------------------------------------------------
-* reference, 64 units
+* reference, 128 units
 * ------------------------------------------------------------------------------
-xref_00  dref    gate ref_1   vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_01  ref_1   gate ref_2   vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_02  ref_2   gate ref_3   vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_03  ref_3   gate ref_4   vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_04  ref_4   gate ref_5   vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_05  ref_5   gate ref_6   vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_06  ref_6   gate ref_7   vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_07  ref_7   gate ref_8   vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_08  ref_8   gate ref_9   vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_09  ref_9   gate ref_10  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_10  ref_10  gate ref_11  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_11  ref_11  gate ref_12  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_12  ref_12  gate ref_13  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_13  ref_13  gate ref_14  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_14  ref_14  gate ref_15  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_15  ref_15  gate ref_16  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_16  ref_16  gate ref_17  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_17  ref_17  gate ref_18  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_18  ref_18  gate ref_19  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_19  ref_19  gate ref_20  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_20  ref_20  gate ref_21  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_21  ref_21  gate ref_22  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_22  ref_22  gate ref_23  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_23  ref_23  gate ref_24  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_24  ref_24  gate ref_25  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_25  ref_25  gate ref_26  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_26  ref_26  gate ref_27  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_27  ref_27  gate ref_28  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_28  ref_28  gate ref_29  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_29  ref_29  gate ref_30  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_30  ref_30  gate ref_31  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_31  ref_31  gate ref_32  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_32  ref_32  gate ref_33  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_33  ref_33  gate ref_34  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_34  ref_34  gate ref_35  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_35  ref_35  gate ref_36  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_36  ref_36  gate ref_37  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_37  ref_37  gate ref_38  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_38  ref_38  gate ref_39  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
-xref_39  ref_39  gate vss     vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=64
+xref_00  dref    gate ref_1   vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_01  ref_1   gate ref_2   vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_02  ref_2   gate ref_3   vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_03  ref_3   gate ref_4   vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_04  ref_4   gate ref_5   vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_05  ref_5   gate ref_6   vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_06  ref_6   gate ref_7   vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_07  ref_7   gate ref_8   vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_08  ref_8   gate ref_9   vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_09  ref_9   gate ref_10  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_10  ref_10  gate ref_11  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_11  ref_11  gate ref_12  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_12  ref_12  gate ref_13  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_13  ref_13  gate ref_14  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_14  ref_14  gate ref_15  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_15  ref_15  gate ref_16  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_16  ref_16  gate ref_17  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_17  ref_17  gate ref_18  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_18  ref_18  gate ref_19  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_19  ref_19  gate ref_20  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_20  ref_20  gate ref_21  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_21  ref_21  gate ref_22  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_22  ref_22  gate ref_23  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_23  ref_23  gate ref_24  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_24  ref_24  gate ref_25  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_25  ref_25  gate ref_26  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_26  ref_26  gate ref_27  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_27  ref_27  gate ref_28  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_28  ref_28  gate ref_29  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_29  ref_29  gate ref_30  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_30  ref_30  gate ref_31  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_31  ref_31  gate ref_32  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_32  ref_32  gate ref_33  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_33  ref_33  gate ref_34  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_34  ref_34  gate ref_35  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_35  ref_35  gate ref_36  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_36  ref_36  gate ref_37  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_37  ref_37  gate ref_38  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_38  ref_38  gate ref_39  vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
+xref_39  ref_39  gate vss     vss sg13_lv_nmos w=11.52u l=0.13u ng=12 m=128
 * replica of the unit switch, always on, so VR sees the drop of the units
-xrsw     vr      vdd  dref    vss sg13_lv_nmos w=1u l=0.5u ng=1 m=64
+xrsw     vr      vdd  dref    vss sg13_lv_nmos w=1u l=0.5u ng=1 m=128
 
 * ------------------------------------------------------------------------------
 * binary units

@@ -116,10 +116,10 @@ def test_sample_sink_full_scale_from_reference_and_units(tmp_path, monkeypatch):
     unit_file(tmp_path / "unit_spread_tt.txt", sigma=0.016, gain=-0.001)
     references = {"r1k": 2.0e-4, "r10k": 2.0e-5, "r100k": 2.0e-6}
     values = model.sink_units("tt", True, list(model.DECADES), {}, references)
-    assert values["sink_full_r10k"] == pytest.approx(2.0e-5 * 255 / 64 * 0.999)
+    assert values["sink_full_r10k"] == pytest.approx(2.0e-5 * 255 / 128 * 0.999)
     assert values["sink_bit0_sigma_r10k"] == pytest.approx(0.016)
     assert values["sink_bit6_sigma_r10k"] == pytest.approx(0.002)
-    assert values["sink_ref_sigma_r10k"] == pytest.approx(0.002)
+    assert values["sink_ref_sigma_r10k"] == pytest.approx(0.016 / 128 ** 0.5)
     nominal = model.sink_units("tt", False, list(model.DECADES), {}, references)
     assert "sink_full_r10k" not in nominal and nominal["sink_ref_sigma_r10k"] == 0.0
 

@@ -20,7 +20,7 @@ def test_views_hold_the_same_units():
     mform, per_unit, unit = views()
     assert units.compare(mform, per_unit, unit) == []
     lines = per_unit.splitlines()
-    assert sum(1 for line in lines if line.startswith("xref_") and "sink_unit" in line) == 64
+    assert sum(1 for line in lines if line.startswith("xref_") and "sink_unit" in line) == 128
     for bit in range(8):
         assert sum(1 for line in lines if line.startswith(f"xu{bit}_") and "sink_unit" in line) == 2 ** bit
     assert len(units.unit_segments(unit)) == 40

@@ -117,9 +117,9 @@ the row says so).
 | pm_sink_ff_low_vdd, project row, ff at 1.08 V and 85 C (at least 55 deg) | | | 57.8 deg | met |
 | pm_splitter, project row (at least 55 deg) | 69.1 deg | 74.1 deg | 59.0 deg | met |
 | ratio_source, source-to-coarse full-scale ratio (+/-0.15 %) | 0.017 % | 0.015 % | -0.117 % | met |
-| ratio_sink, sink-to-coarse full-scale ratio (+/-0.15 %) | -0.108 % | -0.108 % | -0.604 % | not met at ff_hot, open |
+| ratio_sink, sink-to-coarse full-scale ratio (+/-0.15 %) | -0.110 % | -0.108 % | -0.634 % | not met at ff_hot, open |
 | ratio_source_mismatch, sigma of 20 samples, arrays as written (at most 0.37 %) | 0.30 % | | | met |
-| ratio_sink_mismatch_1k, _10k and _100k, sigma of the model bench's 20 samples, sink drawn unit by unit (at most 0.37 %) | 0.17 / 0.31 / 0.36 % | 0.18 / 0.34 / 0.43 % | 0.16 / 0.27 / 0.37 % | met but at 100 kOhm ss_cold, open |
+| ratio_sink_mismatch_1k, _10k and _100k, sigma of the model bench's 20 samples, sink drawn unit by unit (at most 0.37 %) | 0.15 / 0.27 / 0.33 % | 0.16 / 0.29 / 0.39 % | 0.15 / 0.24 / 0.34 % | met but at 100 kOhm ss_cold, open |
 | sink_views, sink array as written against its per-unit view without mismatch (at most 0.01 %) | 0.000 % | 0.000 % | 0.000 % | met |
 | hysteresis, project row (5 to 9 mV) | 8.7 mV | | 5.2 mV at 1.08 V | met |
 | window_upper and window_lower, stretch (14 to 26 mV, 20 samples at tt) | 20.4 to 21.5 mV | | | met |
@@ -168,7 +168,7 @@ The coarse and source bits are drawn with the spread that the bits bench
 measured over 20 samples at the corner (model/bit_spread_*.txt). The sink
 array as written shares the kit's length and width draws among the units of a
 bit, so a sample's sink full scale is its reference current from the splitter
-times the nominal array gain, and the sink's bits and 64-unit reference are
+times the nominal array gain, and the sink's bits and 128-unit reference are
 drawn as independent units with the spread of one unit that the
 sink_unit_spread bench measured on the per-unit view (model/unit_spread_*.txt).
 Both files come from `make records` and name what they were made from; the

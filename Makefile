@@ -23,8 +23,8 @@ STEP_r1k    := 1
 START_r10k  := 12
 READY_r10k  := 12
 STEP_r10k   := 1
-START_r100k := 56
-READY_r100k := 56
+START_r100k := 72
+READY_r100k := 72
 STEP_r100k  := 2
 COSIM    := $(foreach band,$(BANDS),$(BUILD)/rtl/controller_cosim_$(band).vvp)
 

@@ -4,6 +4,12 @@
 * The including deck instantiates the three DACs, one of them opened between
 * its first-stage output loop_out and its gate line loop_gate.
 
+* 10 TOhm from every node to ground, under 0.1 pA: at 100 kOhm ff_hot with
+* Rs/R0 = 0.25 the sink and source benches found no operating point without
+* it (gmin and source stepping failed), and at 1 kOhm, Rs/R0 = 4 the sink
+* bench's step transient stopped on a time step too small at vr_c.
+.option rshunt=1e13
+
 .param rnom  = {r0}
 .param rs    = {ratio * r0}
 .param iu    = {0.7 / (144 * rnom)}

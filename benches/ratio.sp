@@ -5,6 +5,10 @@
 .include ../spice/dac_source.spice
 .include ../spice/dac_sink.spice
 
+* 10 TOhm from every node to ground, under 0.1 pA: one mismatch sample in 60
+* at ss_cold found no operating point at 1 kOhm without it.
+.option rshunt=1e13
+
 .param rnom = {r0}
 .param iu   = {0.7 / (144 * rnom)}
 .param iref = {16 * iu}
@@ -38,11 +42,22 @@ xsource vdd 0 vs_s vr_s vref trk trkn ibs b b b b b b b b bn bn bn bn bn bn bn b
 xsink   vdd 0 vs_k vr_k vref trk trkn ibk b b b b b b b b bn bn bn bn bn bn bn bn dac_sink
 
 .control
-op
-let iu_nom = @iref_in[dc] / 16
-let ic     = abs(i(vc_meas))
-let is     = abs(i(vs_meas))
-let ik     = abs(i(vk_meas))
+* The point at R0 is reached by a sweep of IREF in eleven steps from just
+* above its 1 kOhm value, each point starting from the one before, as in the
+* model's DAC deck: a fresh operating point at 100 kOhm ss_cold found no
+* solution on two mismatch samples in 20 (gmin and source stepping failed) and
+* printed the last iterate. The sweep stops half a step past IREF, so that its
+* last point is IREF.
+let i_end   = @iref_in[dc]
+let i_start = 1.01 * 16 * 0.7 / 144e3
+let i_step  = (i_end - i_start) / 11
+let i_stop  = i_end + i_step / 2
+dc iref_in $&i_start $&i_stop $&i_step
+let last   = length(v(vr_c)) - 1
+let iu_nom = i_end / 16
+let ic     = abs(i(vc_meas)[last])
+let is     = abs(i(vs_meas)[last])
+let ik     = abs(i(vk_meas)[last])
 
 * gains of the real-number model: coarse against nominal, fine DACs against
 * the coarse full scale (nominal ratios 3 and 0.75)
@@ -54,9 +69,9 @@ print source_gain_err_pct
 print sink_gain_err_pct
 
 * loop states, for reading a failed point
-let vr_coarse_mv = 1000 * (v(vr_c) - 0.70)
-let vr_source_mv = 1000 * (v(vr_s) - 0.70)
-let vr_sink_mv   = 1000 * (v(vr_k) - 0.70)
+let vr_coarse_mv = 1000 * (v(vr_c)[last] - 0.70)
+let vr_source_mv = 1000 * (v(vr_s)[last] - 0.70)
+let vr_sink_mv   = 1000 * (v(vr_k)[last] - 0.70)
 print vr_coarse_mv
 print vr_source_mv
 print vr_sink_mv

@@ -217,6 +217,66 @@ off). The splitter's nominal ratios are unchanged. Three figures moved:
   operating point is not found. Both solve on the 64-unit reference.
 - Power at 10 kOhm tt rose from 0.94 to 0.968 mW (channel bench).
 
+2.11 Splitter mirrors against the sink-to-coarse spread
+-------------------------------------------------------
+
+With the 128-unit sink reference of section 2.10 the sink-to-coarse ratio
+still spread 0.386 % at 100 kOhm ss_cold, and 0.217 % of the splitter's share
+came from the NMOS input and coarse mirrors. Their units are now three
+8.4/8.4 um devices in series instead of two, 72 in parallel instead of 48:
+the same W/L and gate voltage on 2.25 times the area. Over the model bench's
+20 samples (`signoff sim` of the model bench at each corner, schematic blocks
+with the extracted coarse DAC) the ratio then spread 0.191 / 0.278 / 0.273 %
+at 1 / 10 / 100 kOhm (tt), 0.199 / 0.309 / 0.319 % (ss_cold) and
+0.186 / 0.246 / 0.272 % (ff_hot), so every ratio_sink_mismatch row was met.
+Two figures failed with it:
+
+- error_model read 5.148 % at ff_hot (sample 12, Rs/R0 = 4 at 100 kOhm, where
+  the drawn sink ratio was -1.454 %). The added instances give every sample
+  other draws, and sample 12 drew the splitter and coarse DAC 0.52 % below
+  the corner's mean, on top of the systematic -0.58 % of the sink ratio at
+  100 kOhm ff_hot (ratio bench). Section 2.12 took the systematic part down;
+  error_model now reads 2.87 % (tt), 3.61 % (ss_cold) and 4.38 % (ff_hot),
+  sample 12 at each.
+- The NMOS gate line carries 2.25 times the gate area, and at 100 kOhm the
+  coarse gate line now starts in 348 us at ss_cold and at the ss_fast_rc
+  crossing (startup bench), against 273 us. Twice that exceeded the start
+  count of 56 clocks of 10 us, so the start and ready counts at 100 kOhm are
+  now 72.
+
+The aim of 0.30 % at every corner (architecture, section 6.3) is still missed
+at ss_cold, at 10 and 100 kOhm.
+
+2.12 Gate-edge leakage of the PMOS cascodes
+-------------------------------------------
+
+The operating point of the splitter bench at 100 kOhm ff_hot and 1.08 V
+showed where the -0.27 % of the splitter's sink-to-coarse ratio comes from.
+The feed cascode, 10/2 um with m = 200 and its drain on the NMOS gate line near
+70 mV, passed 15.8 nA more at its drain than its channel carried (+0.51 %):
+11.9 nA of drain junction current, nearly all at the gate edge, and 3.9 nA
+from gate to drain. The sink cascode, m = 300 with its drain at 0.70 V, passed
++0.17 %. Both currents grow with the device width. Three variants were run on
+the splitter bench at every corner and decade:
+
+- Both cascodes folded into two fingers (ng = 2): the drain area fell by
+  half, the ratio did not move, since the leakage sits at the gate edge,
+  whose length folding keeps.
+- The feed cascode alone twice or three times denser (m = 100 or 70): the
+  coarse ratio fell by 1.8 to 7.7 %, since the feed mirror's drain, held by
+  the cascode's gate-source voltage, then left saturation at 100 kOhm.
+- Every PMOS cascode and the bias diode at L = 1 um and the W/L that they had
+  at 2 um, so half the width: kept.
+
+With the shorter cascodes the sink-to-coarse ratio (ratio bench) reads
+-0.091 to -0.114 % at tt, -0.086 to -0.131 % at ss_cold and -0.100 to -0.381 %
+at ff_hot (from -0.58 % at 100 kOhm; -0.169 % at 1 kOhm). The row ratio_sink
+stays open at ff_hot. The phase margins moved by at most 4 degrees: the
+coarse loop has 63.9, 66.6 and 58.4 degrees at worst (tt, ss_cold, ff_hot, from
+65.3, 68.7 and 62.4), the splitter's amplifier 68.9, 74.3 and 58.6 degrees
+(loop benches, `signoff sim` on 2026-12-24). The coarse loop's loss has not
+been traced to a device.
+
 3 Hysteresis comparator
 =======================
 
@@ -413,6 +473,21 @@ with less headroom and moves its second pole in. The Miller capacitor went
 from 36 by 36 to 39 by 39 um, 1.9 to 2.2 pF, which gives 57.8 degrees there
 and 62.1 degrees or more at the three corners; the case is kept as the row
 pm_sink_ff_low_vdd.
+
+4.17 Operating points not found after the splitter change
+---------------------------------------------------------
+
+With the splitter of sections 2.11 and 2.12, ngspice found no operating point
+(gmin and source stepping failed) at three places: the sink and source loop
+benches at 100 kOhm ff_hot with Rs/R0 = 0.25, and two of 20 mismatch samples
+of the ratio bench at 100 kOhm ss_cold, which then printed the last iterate
+(-100 % of coarse current). The sink loop bench at 1 kOhm ff_hot, Rs/R0 = 4
+also stopped its step transient on a time step too small at vr_c. Every deck
+of the loop benches and the ratio bench now carries 10 TOhm from each node to
+ground (under 0.1 pA, against the op-amps' 3 nA at 100 kOhm), and the ratio
+bench reaches its point by a sweep of IREF from the 1 kOhm value down, as the
+model's DAC deck does. All of these points then solve; the ratio bench's
+nominal figures at ss_cold moved by under 0.001 %.
 
 5 Channel bench
 ===============

@@ -15,7 +15,7 @@ export VERILOG_FILES      = $(ROOT_DIR)/rtl/controller.sv
 export SYNTH_HDL_FRONTEND = slang
 
 # Counts of the 100 kOhm decade, the widest counters of the three images
-export VERILOG_TOP_PARAMS = START_CLOCKS 56 READY_CLOCKS 56 STEP_CLOCKS 2
+export VERILOG_TOP_PARAMS = START_CLOCKS 72 READY_CLOCKS 72 STEP_CLOCKS 2
 
 export SDC_FILE       = $(FLOW_DIR)/controller.sdc
 export CONTROLLER_SDC = $(FLOW_DIR)/controller.sdc

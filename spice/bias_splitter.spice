@@ -22,26 +22,38 @@ xp_amp_2  ncas     iref     vdd      vdd  sg13_lv_pmos w=10u l=10u ng=1 m=31   $
 * ------------------------------------------------------------------------------
 * PMOS cascodes
 * ------------------------------------------------------------------------------
-* The bias diode runs 20 times denser than the cascodes.
-xp_inc    iref     pcas     pin_s    vdd  sg13_lv_pmos w=10u l=2u ng=1 m=50
-xp_feedc  feed     pcas     feed_s   vdd  sg13_lv_pmos w=10u l=2u ng=1 m=200
-xp_sinkc  ref_sink pcas     sink_s   vdd  sg13_lv_pmos w=10u l=2u ng=1 m=300
-xp_pcas   pcas     pcas     vdd      vdd  sg13_lv_pmos w=10u l=2u ng=1 m=3
+* The bias diode runs 17 times denser than the cascodes. L = 1 um at the
+* W/L of the 10/2 um cascodes that came before: the gate-edge junction leakage
+* of a cascode's drain grows with its width, and at 100 kOhm ff_hot the feed
+* cascode, whose drain sits on the NMOS gate line near 70 mV, leaked 0.51 % of
+* its current against 0.17 % for the sink cascode at 0.70 V (splitter bench,
+* operating point at 1.08 V). Half the width moved the sink-to-coarse ratio
+* there from -0.58 to -0.38 % (ratio bench).
+xp_inc    iref     pcas     pin_s    vdd  sg13_lv_pmos w=10u l=1u ng=1 m=25
+xp_feedc  feed     pcas     feed_s   vdd  sg13_lv_pmos w=10u l=1u ng=1 m=100
+xp_sinkc  ref_sink pcas     sink_s   vdd  sg13_lv_pmos w=10u l=1u ng=1 m=150
+xp_pcas   pcas     pcas     vdd      vdd  sg13_lv_pmos w=15u l=1u ng=2 m=1
 
 * ------------------------------------------------------------------------------
 * NMOS line
 * ------------------------------------------------------------------------------
-* Unit: two 8.4/8.4 devices in series, W/L of a half. Twelve units carry
-* IREF. The input is a wide-swing cascode whose gate sits near 0.65 V at
-* 1 kOhm ss_cold and near 0.26 V at 100 kOhm ff_hot, so its drain in_s leaves
-* room for the output cascodes at 1 kOhm and lies close to the gate line at
-* 100 kOhm. The amplifier below copies in_s onto the output mirrors.
-xn_in1    in_s     feed     in_1     vss  sg13_lv_nmos w=8.4u l=8.4u ng=1 m=48   $ 4 IREF, 6770 um2; the gate line stays below 0.5 V at 1 kOhm ff_hot, where oxide leakage of a denser line gave 0.7 % of ratio error
-xn_in2    in_1     feed     vss      vss  sg13_lv_nmos w=8.4u l=8.4u ng=1 m=48
-xn_coar1  coar_s   feed     coar_1   vss  sg13_lv_nmos w=8.4u l=8.4u ng=1 m=48   $ 4 IREF
-xn_coar2  coar_1   feed     vss      vss  sg13_lv_nmos w=8.4u l=8.4u ng=1 m=48
-xn_src1   src_s    feed     src_1    vss  sg13_lv_nmos w=8.4u l=8.4u ng=1 m=108  $ 9 IREF
-xn_src2   src_1    feed     vss      vss  sg13_lv_nmos w=8.4u l=8.4u ng=1 m=108
+* Unit: three 8.4/8.4 devices in series, W/L of a third. Eighteen units
+* carry IREF. The input and coarse mirrors set most of the sink-to-coarse
+* spread, so the units are three devices long rather than two, at the same
+* W/L and gate voltage. The input is a wide-swing cascode whose gate sits near
+* 0.65 V at 1 kOhm ss_cold and near 0.26 V at 100 kOhm ff_hot, so its drain
+* in_s leaves room for the output cascodes at 1 kOhm and lies close to the
+* gate line at 100 kOhm. The amplifier below copies in_s onto the output
+* mirrors.
+xn_in1    in_s     feed     in_1     vss  sg13_lv_nmos w=8.4u l=8.4u ng=1 m=72   $ 4 IREF, 15200 um2; the gate line stays below 0.5 V at 1 kOhm ff_hot, where oxide leakage of a denser line gave 0.7 % of ratio error
+xn_in2    in_1     feed     in_2     vss  sg13_lv_nmos w=8.4u l=8.4u ng=1 m=72
+xn_in3    in_2     feed     vss      vss  sg13_lv_nmos w=8.4u l=8.4u ng=1 m=72
+xn_coar1  coar_s   feed     coar_1   vss  sg13_lv_nmos w=8.4u l=8.4u ng=1 m=72   $ 4 IREF
+xn_coar2  coar_1   feed     coar_2   vss  sg13_lv_nmos w=8.4u l=8.4u ng=1 m=72
+xn_coar3  coar_2   feed     vss      vss  sg13_lv_nmos w=8.4u l=8.4u ng=1 m=72
+xn_src1   src_s    feed     src_1    vss  sg13_lv_nmos w=8.4u l=8.4u ng=1 m=162  $ 9 IREF
+xn_src2   src_1    feed     src_2    vss  sg13_lv_nmos w=8.4u l=8.4u ng=1 m=162
+xn_src3   src_2    feed     vss      vss  sg13_lv_nmos w=8.4u l=8.4u ng=1 m=162
 xn_inc    feed     ncin     in_s     vss  sg13_lv_nmos w=10u l=1u ng=1 m=16   $ wide, for the most drain voltage under the diode
 xn_coarc  ref_coarse ncas   coar_s   vss  sg13_lv_nmos w=3u l=0.3u ng=1 m=8    $ short, so ncas clears the second stage's floor at 100 kOhm ff_hot
 xn_srcc   ref_source ncas   src_s    vss  sg13_lv_nmos w=3u l=0.3u ng=1 m=18
@@ -90,11 +102,11 @@ xp_bsrc   b_src       iref  vdd     vdd  sg13_lv_pmos w=10u l=10u ng=1 m=31
 xp_bsink  b_sink      iref  vdd     vdd  sg13_lv_pmos w=10u l=10u ng=1 m=31
 xp_bwin   b_win       iref  vdd     vdd  sg13_lv_pmos w=10u l=10u ng=1 m=31
 xp_bcmp   b_cmp       iref  vdd     vdd  sg13_lv_pmos w=10u l=10u ng=1 m=31
-xp_bcoarc bias_coarse pcas  b_coar  vdd  sg13_lv_pmos w=10u l=2u ng=1 m=50
-xp_bsrcc  bias_source pcas  b_src   vdd  sg13_lv_pmos w=10u l=2u ng=1 m=50
-xp_bsinkc bias_sink   pcas  b_sink  vdd  sg13_lv_pmos w=10u l=2u ng=1 m=50
-xp_bwinc  bias_window pcas  b_win   vdd  sg13_lv_pmos w=10u l=2u ng=1 m=50
-xp_bcmpc  bias_cmp    pcas  b_cmp   vdd  sg13_lv_pmos w=10u l=2u ng=1 m=50
+xp_bcoarc bias_coarse pcas  b_coar  vdd  sg13_lv_pmos w=10u l=1u ng=1 m=25
+xp_bsrcc  bias_source pcas  b_src   vdd  sg13_lv_pmos w=10u l=1u ng=1 m=25
+xp_bsinkc bias_sink   pcas  b_sink  vdd  sg13_lv_pmos w=10u l=1u ng=1 m=25
+xp_bwinc  bias_window pcas  b_win   vdd  sg13_lv_pmos w=10u l=1u ng=1 m=25
+xp_bcmpc  bias_cmp    pcas  b_cmp   vdd  sg13_lv_pmos w=10u l=1u ng=1 m=25
 
 * ------------------------------------------------------------------------------
 * wire loads

@@ -4,12 +4,6 @@
 * The including deck instantiates the three DACs, one of them opened between
 * its first-stage output loop_out and its gate line loop_gate.
 
-* 10 TOhm from every node to ground, under 0.1 pA: at 100 kOhm ff_hot with
-* Rs/R0 = 0.25 the sink and source benches found no operating point without
-* it (gmin and source stepping failed), and at 1 kOhm, Rs/R0 = 4 the sink
-* bench's step transient stopped on a time step too small at vr_c.
-.option rshunt=1e13
-
 .param rnom  = {r0}
 .param rs    = {ratio * r0}
 .param iu    = {0.7 / (144 * rnom)}
@@ -33,7 +27,16 @@ vrefsrc vref  0 0.70
 
 * references and op-amp biases from the bias splitter, fed by the bench
 * reference current, so that each vr sees the splitter's real output
+* A 10 TOhm shunt from every node to ground (under 0.1 pA) and a starting
+* guess for the splitter's diode node, 0.35 V below VDD, which the solver drops
+* once it has a solution: with neither, with the shunt alone, or with 100 TOhm,
+* the benches found no operating point at one to four of eight points
+* (100 kOhm with Rs/R0 = 0.25 and 4 at ss_cold and ff_hot, in both sense
+* states, and two step transients at 1 kOhm), while both together solve all
+* eight (design failures, section 4.17).
+.option rshunt=1e13
 iref_in iref 0 {iref}
+.nodeset v(iref)={vdd - 0.35}
 xbias   vdd 0 iref vr_c vr_s vr_k ibc ibs ibk ibw ibm split_out split_in bias_splitter
 * The splitter's amplifier is closed by a wire, which the splitter's own loop
 * bench opens to probe it.

@@ -4,6 +4,14 @@
 * bhanose/records.py puts the corner header, the cells and the DAC levels in
 * front of this body and appends the control section, which steps sel.
 
+* 100 TOhm from every node to ground, under 0.01 pA: without it the operating
+* point at 1 kOhm failed for one code on samples 4 and 15 at ss_cold (gmin and
+* source stepping failed), and the transient operating point that followed
+* put the sink's bit 2 at -0.2 nA. At 10 TOhm those solved, but tt sample 10
+* read a sink bit at twice its share; at 100 TOhm all three read as their
+* neighbours do.
+.option rshunt=1e14
+
 .param rnom = 10000
 .param iref = {16 * 0.7 / (144 * rnom)}
 

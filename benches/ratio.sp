@@ -64,9 +64,14 @@ let ik     = abs(i(vk_meas)[last])
 let coarse_gain_err_pct = 100 * (ic / (255 * iu_nom) - 1)
 let source_gain_err_pct = 100 * (is / (3 * ic) - 1)
 let sink_gain_err_pct   = 100 * (ik / (0.75 * ic) - 1)
-print coarse_gain_err_pct
-print source_gain_err_pct
-print sink_gain_err_pct
+* a sweep that stopped short of IREF gives no figure, so the row fails
+if last = 11
+  print coarse_gain_err_pct
+  print source_gain_err_pct
+  print sink_gain_err_pct
+else
+  echo ratio_error: the IREF sweep stopped after $&last of its 11 steps
+end
 
 * loop states, for reading a failed point
 let vr_coarse_mv = 1000 * (v(vr_c)[last] - 0.70)

@@ -161,8 +161,8 @@ Track is high while it dithers, holds and tracks.
 
 The start count and a ready count, before which no fine search begins, are
 set with IREF for each R0 decade as twice the slowest gate-line start-up from
-the supply ramp (startup bench, `signoff sim` at every corner, schematic blocks
-with the extracted coarse DAC, 2026-12-23). At code 0 the sink reference is
+the supply ramp (startup bench, `signoff sim` at every corner and at the
+crossings, schematic blocks with the extracted coarse DAC, 2026-12-24). At code 0 the sink reference is
 diode-connected, so the coarse gate line is the slowest at every decade and
 the ready count equals the start count. At 100 kOhm tracking takes one step
 every other clock, since VS and the comparator there take longer than the
@@ -183,19 +183,19 @@ half clock between a step and the next sample (design failures, section
      - 8
      - 1
      - 20 us
-     - 10 / 11 / 10 us
+     - 10 / 11 / 11 us
    * - 10 kOhm
      - 12
      - 12
      - 1
-     - 60 us
-     - 15 / 17 / 15 us
+     - 58 us
+     - 17 / 17 / 18 us
    * - 100 kOhm
-     - 56
-     - 56
+     - 72
+     - 72
      - 2
-     - 273 us
-     - 72 / 87 / 55 us
+     - 348 us
+     - 73 / 86 / 62 us
 
 VS outside the window during the baseline dither lowers track and restarts the
 coarse search. In hold and tracking, track follows the window samples, so the
@@ -210,7 +210,7 @@ DAC, and one that reaches 255 and must rise stays at 255 and raises overrange.
 ============================
 
 The figures in this section come from the whole run `make test` of .ci/run on
-a fresh clone on 2026-12-24 (commit 16b9d47) unless a table names another run.
+a fresh clone on 2026-12-24 (commit CI_COMMIT) unless a table names another run.
 The coarse array and coarse op-amp are drawn, so every bench simulates their
 extracted netlist (capacitance only); the other blocks are schematic with
 junction areas from the kit's device models and estimated wire loads. The corners are tt (1.2 V, 25 C),
@@ -234,21 +234,21 @@ the controller in Icarus through d_cosim, from a supply ramp with reset held
      - Limit
    * - Rs/R0 error
      - 0.25
-     - 0.00 %
-     - 0.00 %
      - 0.09 %
+     - 0.00 %
+     - 0.00 %
      - at most 3 % at tt, 5 % at every corner
    * - Rs/R0 error
      - 4
+     - 0.00 %
      - 0.35 %
      - 0.35 %
-     - 0.70 %
      - at most 3 % at tt, 5 % at every corner
    * - supply power less the sensor current
      - 4
-     - 0.94 mW
-     - 0.85 mW
-     - 1.04 mW
+     - 0.97 mW
+     - 0.87 mW
+     - 1.07 mW
      - at most 1.7 mW at tt
    * - coarse code of R0
      -
@@ -270,9 +270,9 @@ run (row error_decades, at most 5 %).
      - ff_hot
    * - 1 kOhm
      - 0.25
-     - 0.00 %, 9.34 mW
-     - 0.00 %, 8.40 mW
-     - 0.09 %, 10.28 mW
+     - 0.09 %, 9.62 mW
+     - 0.09 %, 8.65 mW
+     - 0.09 %, 10.58 mW
    * - 1 kOhm
      - 4
      - 0.00 %
@@ -280,23 +280,22 @@ run (row error_decades, at most 5 %).
      - 0.70 %
    * - 100 kOhm
      - 0.25
-     - 0.61 %, 0.094 mW
-     - 0.35 %, 0.085 mW
-     - 0.35 %, 0.106 mW
+     - 0.61 %, 0.097 mW
+     - 0.35 %, 0.087 mW
+     - 0.35 %, 0.109 mW
    * - 100 kOhm
      - 4
-     - no window set
      - 0.70 %
-     - 3.23 %
+     - 0.70 %
+     - 2.12 %
 
-Every run finds coarse code 143. At 100 kOhm, tt, Rs/R0 = 4 the sink
-tracking swings over five codes while VS settles slowly after each step,
-leaves the window on two samples and searches again without end, so that run
-latches no window set (design failures, section 5.10). Every other run finds
-its gas response with one fine search. Power at 1 kOhm is mostly the idle
-source DAC's dump current. The 3.23 % at 100 kOhm ff_hot with Rs/R0 = 4
-comes mostly from the sink-to-coarse ratio of -0.60 % there, which Rs/R0 = 4
-multiplies by three.
+Every run finds coarse code 143 and its gas response with one fine search.
+At 100 kOhm tracking takes one step every other clock (section 4), without
+which the sink tracking at tt, Rs/R0 = 4 swung over five codes and searched
+again without end (design failures, section 5.10). Power at 1 kOhm is mostly
+the idle source DAC's dump current. The 2.12 % at 100 kOhm ff_hot with
+Rs/R0 = 4 comes mostly from the sink-to-coarse ratio of -0.38 % there, which
+Rs/R0 = 4 multiplies by three.
 
 Power is VDD times the supply current less the sensor current, averaged over
 60 us of the hold before the response. The figure below shows the run at
@@ -330,27 +329,28 @@ with vref sensed (search). The limit is 55 degrees.
      - ss_cold
      - ff_hot
    * - coarse, tracking and search (extracted)
-     - 65.3 and 66.9 deg
-     - 68.7 and 70.4 deg
-     - 62.4 and 64.9 deg
+     - 63.9 and 66.6 deg
+     - 66.6 and 70.2 deg
+     - 58.4 and 64.7 deg
    * - source, tracking and search
-     - 74.3 and 77.0 deg
-     - 77.0 and 79.7 deg
-     - 72.5 and 75.0 deg
+     - 74.1 and 76.6 deg
+     - 76.8 and 79.6 deg
+     - 72.5 and 74.9 deg
    * - sink, tracking and search
-     - 65.5 and 74.6 deg
-     - 68.1 and 73.9 deg
-     - 62.1 and 73.9 deg
+     - 76.9 and 80.4 deg
+     - 76.4 and 79.1 deg
+     - 76.4 and 80.6 deg
    * - splitter's drain-forcing amplifier
-     - 69.1 deg
-     - 74.1 deg
-     - 59.0 deg
+     - 68.9 deg
+     - 74.3 deg
+     - 58.6 deg
 
-With ff transistors at 1.08 V and 85 C the sink loop keeps 57.8 degrees while
+With ff transistors at 1.08 V and 85 C the sink loop keeps 75.2 degrees while
 tracking, at 1 kOhm with Rs/R0 = 4.
 
-A closed-loop small step at the break overshoots by at most 13.3 %, at the
-coarse loop's smallest margin.
+A closed-loop small step at the break overshoots by at most 16.3 %, at the coarse loop's 58.4-degree point, in
+the tracking rows; the search-state and low-supply rows are judged by the
+return ratio alone in CI.
 
 .. image:: figures/loop_coarse.png
 
@@ -370,22 +370,22 @@ section 5.5, with the sink array drawn unit by unit.
      - ff_hot
      - Limit
    * - coarse full scale against nominal
-     - -0.22 %
-     - -0.08 %
-     - +0.36 %
+     - -0.28 %
+     - -0.10 %
+     - -0.37 %
      - none
    * - source-to-coarse ratio against 3
-     - +0.017 %
-     - +0.015 %
+     - +0.018 %
+     - +0.016 %
      - -0.117 %
      - +/-0.15 %
    * - sink-to-coarse ratio against 0.75
-     - -0.110 %
-     - -0.108 %
-     - -0.634 %
+     - -0.114 %
+     - -0.131 %
+     - -0.381 %
      - +/-0.15 %
    * - sigma of 20 samples, source ratio (ratio bench, arrays as written)
-     - 0.30 %
+     - 0.29 %
      -
      -
      - 0.37 %
@@ -452,33 +452,42 @@ shared length and width draws add at most 0.03 % to a ratio's spread
      - ff_hot
      - Limit
    * - worst Rs/R0 error of the model, 20 samples
-     - 2.50 %
-     - 2.51 %
-     - 3.63 %
+     - 2.87 %
+     - 3.61 %
+     - 4.38 %
      - at most 5 %
    * - sigma of the sink-to-coarse ratio, 1 / 10 / 100 kOhm
-     - 0.15 / 0.27 / 0.33 %
-     - 0.16 / 0.29 / 0.39 %
-     - 0.15 / 0.24 / 0.34 %
-     - at most 0.37 %
+     - 0.19 / 0.28 / 0.27 %
+     - 0.20 / 0.31 / 0.32 %
+     - 0.19 / 0.25 / 0.27 %
+     - at most 0.37 % (aim 0.30 %)
    * - sigma of the source-to-coarse ratio, 1 / 10 / 100 kOhm
-     - 0.19 / 0.24 / 0.30 %
-     - 0.19 / 0.26 / 0.33 %
-     - 0.21 / 0.23 / 0.63 %
+     - 0.18 / 0.23 / 0.29 %
+     - 0.18 / 0.24 / 0.33 %
+     - 0.24 / 0.23 / 0.65 %
      - none
    * - model error less transistor error, 10 kOhm
-     - 0.09 pp
+     - 0.35 pp
      - 0.00 pp
-     - 0.09 pp
+     - 0.00 pp
+     - at most 1 pp
+   * - model error less transistor error, 1 and 100 kOhm
+     - 0.52 pp
+     - 0.35 pp
+     - 0.71 pp
      - at most 1 pp
 
 The worst cases sit at 100 kOhm, Rs/R0 = 4, where the sink-to-coarse ratio is
-multiplied by three. The sink reference against its array gives 0.19 to
-0.28 % of the sink ratio's spread at 100 kOhm, the splitter about 0.25 % and
-the coarse reference against its array about 0.20 %, so the 0.30 % that the
-budget aims at is missed at 10 and 100 kOhm. Drawn as the sink array is
-written, with shared draws, the model read 5.48 to 5.89 % (design failures,
-sections 7.11 and 7.12).
+multiplied by three, and each corner's worst is its sample 12, whose splitter
+and coarse DAC draw the ratio 0.5 % below the corner's mean. With 128 sink
+reference units the sink reference against its array gives about 0.22 % of
+the sink ratio's spread at 100 kOhm ss_cold, the splitter with its mirrors of
+2.25 times the area about 0.17 %, and the coarse reference against its array
+about 0.20 %, so the 0.30 % that the budget aims at is still missed at
+ss_cold, by 0.01 and 0.02 % at 10 and 100 kOhm (stretch rows
+ratio_sink_aim_10k and _100k). Drawn as the sink array is written, with shared
+draws, the model read 5.48 to 5.89 % (design failures, sections 7.11 and
+7.12).
 
 5.6 Controller
 --------------
@@ -497,8 +506,8 @@ R0 = 180 kOhm, above the specification's range. With the window edges at
 14 mV and the hysteresis at 9 mV the dither there spans three codes of 15 mV
 and the fine search restarts at Rs/R0 = 4; with the edges at 26 mV and the
 hysteresis at 5 mV the dither stays inside the window, so that run does not
-show an extreme being ignored (design failures, sections 5.10 and 7.10). The table below gives
-the testbench and the controller's place and route by the kit's OpenROAD flow
+show an extreme being ignored (design failures, sections 5.10 and 7.10). The
+table below gives the testbench and the controller's place and route by the kit's OpenROAD flow
 scripts at the 100 kHz clock, with the slow and fast Liberty and a 5 % derate,
 from the whole sign-off run of .ci/run on 2026-12-24 (the testbench on the
 model, the flow on the routed standard cells).
@@ -510,22 +519,22 @@ model, the flow on the routed standard cells).
      - Value
      - Limit
    * - failed checks of the controller testbench
-     - 0 of 2,864
+     - 0 of 2,891
      - 0
-   * - listed misses (checks at 100 kOhm in the five runs there)
-     - 20
+   * - listed misses (checks at 100 kOhm and coarse code 80)
+     - 4
      -
    * - worst setup slack
      - 4994.9 ns
      - at least 0
    * - worst hold slack
-     - 0.113 ns
+     - 0.101 ns
      - at least 0
    * - routed DRC and antenna violations
      - 0
      - 0
-   * - cells and cell area
-     - 1,223 and 18,802 um2
+   * - cells and cell area, START_CLOCKS = READY_CLOCKS = 72
+     - 1,307 and 19,787 um2 after synthesis
      -
 
 The flow's own LVS step fails as installed and is left out, so the routed
@@ -534,12 +543,13 @@ controller has no LVS.
 5.7 Records of the model
 ------------------------
 
-The steps of `make records`, run one by one on 2026-12-24, ran the model from
-nominal block runs at each corner (schematic blocks with the extracted coarse
-DAC) at the five IREF settings; the sample record takes the 20 mismatch samples
-of the model bench at ss_cold. The coarse and source bit spreads come from the
-bits bench over 20 samples at each corner (2026-12-23), and the sink unit spread
-from the sink_unit_spread bench over 20 samples at each corner (2026-12-24).
+`make records`, run on 2026-12-24 on this design less its `make units` step,
+ran the model from nominal block runs at each corner (schematic blocks with the
+extracted coarse DAC) at the five IREF settings; the sample record takes the 20
+mismatch samples of the model bench at ss_cold. The coarse and source bit
+spreads come from the bits bench over 20 samples at each corner in the same
+run, and the sink unit spread from the sink_unit_spread bench over 20 samples
+at each corner (2026-12-24; no sink netlist has changed since).
 Every figure in the table below is the model's.
 
 .. image:: figures/model_error.png
@@ -553,37 +563,37 @@ Every figure in the table below is the model's.
      - ff_hot
    * - worst error, Rs/R0 of 0.25 to 4 a quarter octave apart, 1, 10 and 100 kOhm
      - 0.70 %
-     - 0.35 %
-     - 2.50 %
+     - 0.44 %
+     - 1.41 %
    * - Rs swept in 0.05 % steps from 39.2 to 40.8 kOhm at R0 = 10 kOhm (design
        review R6): largest change between neighbours
      - 0.306 pp
-     - 0.306 pp
-     - 0.308 pp
+     - 0.307 pp
+     - 0.305 pp
    * - the same sweep: worst error
      - 0.43 %
+     - 0.67 %
      - 0.57 %
-     - 0.85 %
    * - R0 from 0.58 to 1.834 R0nom at each of the five settings, Rs/R0 = 0.25
        and 4: worst error, and points without a reading
-     - 1.11 %, 1 (183 kOhm, Rs/R0 = 4)
-     - 1.11 %, 1 (183 kOhm, Rs/R0 = 4)
-     - 2.49 %, 1 (183 kOhm, Rs/R0 = 4)
+     - 1.28 %, 0
+     - 1.11 %, 0
+     - 2.25 %, 0
    * - R0 drifting up by 10 % over 20 ms in hold, 10 kOhm: worst error of a
        settled window set, and fine searches
      - 0.07 %, 1
      - 0.03 %, 1
-     - 0.18 %, 1
+     - 0.01 %, 1
    * - response from 4 back to 2 over 1 ms, 10 kOhm: worst settled error, fine
        searches
      - 0.35 %, 3
      - 0.35 %, 3
-     - 0.70 %, 3
+     - 0.35 %, 1
    * - response from 2 to 0.5 over 1 ms, across R0 (sink to source DAC), 10
        kOhm: worst settled error, fine searches
      - 0.001 %, 4
      - 0.17 %, 4
-     - 0.35 %, 4
+     - 0.001 %, 6
 
 A window set counts as settled when the true Rs/R0 has not moved over the
 millisecond before it; sets taken while Rs moves lag it (up to 8.6 % in the
@@ -594,8 +604,8 @@ review R6.
 
 The sample record (design review R4) runs 100 kOhm, ss_cold, Rs/R0 = 4 at each
 of the 20 mismatch samples of the model bench, with the DAC bits drawn again
-with 50 seeds each: 1000 runs, all with a reading, mean +0.19 %, sigma 1.23 %,
-worst 4.76 %, and none beyond 5 %. The coarse and source full scales and the
+with 50 seeds each: 1000 runs, all with a reading, mean +0.22 %, sigma 1.18 %,
+worst 3.62 %, and none beyond 5 %. The coarse and source full scales and the
 sink reference current are those of the 20 block runs, and the bits and the
 sink's reference units are drawn again.
 
@@ -633,14 +643,15 @@ mean.
 
 The bits bench (benches/model_bits.sp) sets each bit alone and then code 255,
 each swept down from the 1 kOhm IREF, over 20 mismatch samples at each corner;
-the bits add up to the full scale within 0.14 %. One ss_cold sample (13) gave
-no value at 1 kOhm (a sink bit read negative after failed gmin and source
-stepping), so the ss_cold spreads stand on 19 samples; this is not mended.
-The sink array there is written with m, so the units of a sink bit share the
-kit's length and width draws, and its sink figures below are kept as a record
-of that netlist only: the model draws the sink from the unit spread above.
-The table gives the spread of the sink's bits and the coarse DAC's least and
-most significant bits at ss_cold (bits bench, 2026-12-23).
+the bits add up to the full scale within 0.23 % (100 kOhm ff_hot, where the
+off units leak). Every sample gives a value at every corner since the bench
+carries a 100 TOhm shunt on each node (design failures, section 4.17); before,
+one or two ss_cold samples found no operating point. The sink array there is
+written with m, so the units of a sink bit share the kit's length and width
+draws, and its sink figures below are kept as a record of that netlist only:
+the model draws the sink from the unit spread above. The table gives the
+spread of the sink's bits and the coarse DAC's least and most significant bits
+at ss_cold (bits bench, `make records` on 2026-12-24).
 
 .. list-table::
    :header-rows: 1
@@ -650,32 +661,30 @@ most significant bits at ss_cold (bits bench, 2026-12-23).
      - 10 kOhm
      - 100 kOhm
    * - sink, bits 0 to 6
-     - 0.43 to 0.64 %
-     - 0.81 to 1.14 %
-     - 1.03 to 1.44 %
+     - 0.43 to 0.77 %
+     - 0.82 to 1.39 %
+     - 1.06 to 1.80 %
    * - sink, bit 7
-     - 0.23 %
-     - 0.47 %
-     - 0.63 %
+     - 0.22 %
+     - 0.45 %
+     - 0.60 %
    * - coarse, bit 0 and bit 7
-     - 0.34 and 0.04 %
-     - 0.78 and 0.06 %
-     - 1.14 and 0.09 %
+     - 0.40 and 0.04 %
+     - 0.89 and 0.08 %
+     - 1.30 and 0.11 %
 
 6 Open items
 ============
 
-The items below are not met. They are listed with their reasons in
-signoff/pending. Every row of the specification's table is met.
+The items below are not met. The first is listed with its reason in
+signoff/pending; the second is a stretch row, which gates nothing. Every row
+of the specification's table is met.
 
-- The sink-to-coarse ratio at ff_hot (-0.24 % at 1 kOhm, -0.63 % at
-  100 kOhm), against 0.15 %.
-- The spread of the sink-to-coarse ratio at 100 kOhm ss_cold, 0.39 % sigma
-  over 20 samples against 0.37 %.
-- The channel at 100 kOhm, tt, Rs/R0 = 4, which searches its sink DAC again
-  without end once IREF is exactly its setting, so the project rows
-  error_decades, baseline_code and model_agreement_decades have no value
-  there (every other run meets them).
+- The sink-to-coarse ratio at ff_hot (-0.169 % at 1 kOhm, -0.381 % at
+  100 kOhm), against 0.15 % (row ratio_sink).
+- The design's aim of 0.30 % for the sink-to-coarse ratio's sigma, missed at
+  ss_cold with 0.31 % at 10 kOhm and 0.32 % at 100 kOhm (rows
+  ratio_sink_aim_10k and _100k); the row's limit of 0.37 % is met.
 
 Listed misses of the controller testbench, which do not count as failures,
 are in benches/controller_misses.txt (section 5.6). The routed controller has

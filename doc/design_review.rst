@@ -34,7 +34,7 @@ run that covers it, with its status in the present design.
      - serious
      - Break at the first-stage output by Tian's method, Miller capacitor on the gate-line side, gate line as the dominant pole, about 1 pF of Miller capacitance, 5 pF of MIM on VS.
      - loop_coarse, loop_source and loop_sink print pm_deg and a positive dc_gain_db; tests/test_loop_method.py measures a textbook two-stage amplifier against its analytic margin and checks the step overshoot
-     - Met: 62.1 degrees or more for every DAC loop in both sense states at every corner and decade, the coarse loop on the extracted netlist, and 57.8 degrees for the sink loop at the fast, hot, low-supply crossing (loop benches in the whole sign-off run of 2026-12-23). The closed-loop step runs in every loop bench, less a run without the step, and overshoots by at most 13.3 %.
+     - Met: 58.4 degrees or more for every DAC loop in both sense states at every corner and decade (the coarse loop at 1 kOhm ff_hot, Rs/R0 = 4, on the extracted netlist), and 75.2 degrees for the sink loop at the fast, hot, low-supply crossing (loop benches in the whole sign-off run of 2026-12-24). The closed-loop step runs in the tracking rows, less a run without the step, and overshoots by at most 16.3 %; the search-state and low-supply rows are judged by the return ratio alone, and `make loop-steps` runs their step outside CI.
    * - R3
      - 255 units and 64 reference units need 319 sites, more than a 16 by 16 array.
      - serious
@@ -46,7 +46,7 @@ run that covers it, with its status in the present design.
      - serious
      - Sink-to-coarse ratio budgeted at 0.37 % sigma (30 um2 PMOS units, 60 um2 NMOS units, 64 reference units, 0.10 % per splitter output); sink-path systematic error at most 0.15 %.
      - error_model row with 20 samples at every corner; a 200-sample ratio run at ss_cold and 100 kOhm
-     - Met for the model row: 2.50 % (tt), 2.86 % (ss_cold) and 4.38 % (ff_hot) over 20 samples (whole sign-off run of 2026-12-24), with the sink drawn unit by unit from the per-unit view (case S9). The sink-to-coarse ratio has 0.16 to 0.18 % sigma at 1 kOhm, 0.27 to 0.34 % at 10 kOhm and 0.36 to 0.43 % at 100 kOhm (rows ratio_sink_mismatch_1k, _10k and _100k; 100 kOhm ss_cold open). The sample record (make records) runs the 20 ss_cold samples with the bits drawn again 50 times each: 1000 runs, sigma 1.23 %, worst 4.76 %, none beyond 5 %. The 200-sample ratio run (make ratio-samples) was not run again; its last figures came from the sink array as written.
+     - Met for the model row: 2.87 % (tt), 3.61 % (ss_cold) and 4.38 % (ff_hot) over 20 samples (whole sign-off run of 2026-12-24), with the sink drawn unit by unit from the per-unit view (case S9). The sink-to-coarse ratio has 0.19 to 0.20 % sigma at 1 kOhm, 0.25 to 0.31 % at 10 kOhm and 0.27 to 0.32 % at 100 kOhm (rows ratio_sink_mismatch_1k, _10k and _100k, met at every corner). The sample record (make records, 2026-12-24) runs the 20 ss_cold samples with the bits drawn again 50 times each: 1000 runs, sigma 1.18 %, worst 3.62 %, none beyond 5 %. The 200-sample ratio run (make ratio-samples) was not run again; its last figures came from the sink array as written.
    * - R5
      - At Rs/R0 = 4 a dither extreme nears the window edge, and with two clocks of loop delay the controller searches again forever.
      - serious
@@ -124,7 +124,7 @@ run that covers it, with its status in the present design.
      - serious
      - Loop benches take track = 0; the splitter amplifier is opened between its ports amp_out and amp_in; the closed-loop step runs in every loop bench.
      - rows pm_coarse_search, pm_source_search, pm_sink (both states) and pm_splitter; overshoot_pct printed by every loop bench
-     - Coarse search-state loop 64.9 degrees or more, source 75.0, sink 73.9 and splitter 59.0 degrees or more (loop benches, schematic; the coarse loop on the extracted coarse DAC in the whole sign-off run).
+     - Coarse search-state loop 64.7 degrees or more, source 74.9, sink 79.1 and splitter 58.6 degrees or more (loop benches, schematic; the coarse loop on the extracted coarse DAC in the whole sign-off run of 2026-12-24).
    * - S8
      - Comparator hysteresis of 4.0 to 9.7 mV over IREF and corners.
      - minor
@@ -142,19 +142,19 @@ run that covers it, with its status in the present design.
      - serious
      - Drains lifted to 0.25 V (eight thermal voltages) under matched cascodes, with the amplifier driving the gate line. The ratio went to -0.200 %, but the drains were not the cause, and the variant lost four loop_splitter operating points and took the coarse loop to 47 degrees, so it was not kept (design failures, section 2.9).
      - row ratio_sink at every corner and decade; rows ratio_sink_mismatch_1k, _10k and _100k at every corner
-     - Open. The splitter's -0.396 % comes from the drain leakage of its PMOS feed and sink cascodes at 85 C, the sink DAC's own -0.113 % from its op-amp's offset under gate-line leakage and its switches' gate tunnelling, the coarse DAC's +0.096 % from its array (ratio bench, schematic with the extracted coarse DAC).
+     - Open, with three more variants recorded (design failures, section 2.12). The operating point traced the splitter's part to the gate-edge junction leakage of its PMOS feed cascode, whose drain sits on the NMOS gate line, against that of the sink cascode at 0.70 V. The cascodes now run at L = 1 um with half the width, and the ratio reads -0.381 % at 100 kOhm ff_hot (from -0.604 %) and -0.169 % at 1 kOhm ff_hot (ratio bench, schematic with the extracted coarse DAC): -0.127 % the splitter's (splitter bench) and -0.254 % the two DACs' own (the sink op-amp's offset under gate-line leakage, the sink switches' gate tunnelling, the coarse array's gain). ratio_sink_mismatch runs at every corner.
    * - S11
      - VS 13 mV high at code 144 at 100 kOhm ff_hot, coarse code 141, model 1.50 pp off the channel there.
      - serious
      - Every current into VS was metered. 10 mV came from the benches' 100 MOhm resistor on the reference pin (11 nA beside 778 nA of IREF), now 1 GOhm (10 GOhm slowed the start-up at 100 kOhm ss_cold from 275 to 346 us). The source DAC's on-side switch junctions leak 7.8 nA into VS at 85 C, which the model now takes from its block runs at code 0. The coarse DAC's own +0.39 % is in the model already.
      - startup bench; row model_agreement_decades
-     - VS settles at 0.7044 V at 100 kOhm ff_hot (startup bench, 2026-12-24), the search finds code 143 at every corner and decade, and the model follows the channel there within 0.73 pp (whole sign-off run of 2026-12-24). With the exact IREF the run at 100 kOhm, tt, Rs/R0 = 4 searches its sink DAC again without end (design failures, section 5.10), which the old resistor had hidden; that stays open.
+     - Met: VS settles at 0.6989, 0.6999 and 0.7011 V at 100 kOhm (tt, ss_cold, ff_hot; startup bench, 2026-12-24), the search finds code 143 at every corner and decade, and the model follows the channel within 0.71 pp (row model_agreement_decades, whole sign-off run of 2026-12-24). The run at 100 kOhm, tt, Rs/R0 = 4, which the exact IREF had sent searching without end, now tracks one step every other clock (design failures, section 5.10) and meets its rows.
    * - S12
      - Model agreement shown at 10 kOhm only.
      - minor
      - Project row from the channel runs at 1 and 100 kOhm.
      - row model_agreement_decades (at most 1 pp)
-     - 0.73 pp at worst over the eleven runs with a result; open, because the run at 100 kOhm, tt, Rs/R0 = 4 gives no value.
+     - Met: 0.71 pp at worst over the twelve runs at 1 and 100 kOhm (whole sign-off run of 2026-12-24).
    * - S13
      - The model's bits came out a sixth wider than measured, and its DAC seeds were seed, seed + 1 and seed + 2, so samples shared draw streams.
      - serious
@@ -166,7 +166,7 @@ run that covers it, with its status in the present design.
      - serious
      - One per-unit operating point was timed first (4 min 40 s at ss_cold against 5 s as written), so the per-unit view runs only in the sink_views and sink_unit_spread benches, and the model takes the unit spread (design failures, section 8.1). The measured parts at 100 kOhm, ss_cold: sink reference against its array 0.28 %, splitter 0.25 % (100 samples), coarse reference against its array about 0.20 % (estimated from the kit's threshold coefficient at gm/I near 35 per volt).
      - rows error_model and ratio_sink_mismatch_1k, _10k, _100k; CI time in the README
-     - error_model met: 2.50 % (tt), 2.86 % (ss_cold), 4.38 % (ff_hot). The sink-to-coarse sigma is 0.17 to 0.18 % at 1 kOhm, 0.27 to 0.34 % at 10 kOhm and 0.36 to 0.43 % at 100 kOhm (model bench, 20 samples a corner, signoff sim on 2026-12-24), so the 0.30 % aim is missed at 10 and 100 kOhm and the 0.37 % row at 100 kOhm ss_cold stays open. 128 sink reference units would bring the 0.28 % to 0.22 % and the total to about 0.39 %; the splitter's mirrors must shrink too.
+     - error_model met: 2.87 % (tt), 3.61 % (ss_cold), 4.38 % (ff_hot). The sink reference now has 128 units (design failures, section 2.10) and the splitter's NMOS input and coarse mirrors 2.25 times the area (section 2.11), and the sink-to-coarse sigma at 100 kOhm is 0.27, 0.32 and 0.27 % (tt, ss_cold, ff_hot; model bench, 20 samples a corner, signoff sim on 2026-12-24), so ratio_sink_mismatch_100k is met at every corner. The 0.30 % aim is missed at ss_cold, 0.31 % at 10 kOhm and 0.32 % at 100 kOhm (stretch rows ratio_sink_aim_10k and _100k). The parts at 100 kOhm ss_cold: the sink reference against its array about 0.22 % (one unit 1.99 % over 128 and 255 units), the splitter about 0.17 % (its NMOS mirrors' 0.217 % over 100 samples scaled by the root of 2.25, with its PMOS mirrors' 0.096 %; estimated, not run again) and the coarse reference against its array about 0.20 %. CI time is in the README.
 
 2 Changes to the architecture
 =============================
@@ -188,7 +188,7 @@ prompted it, what it breaks or leaves open, and the run that covers it.
      - 377 device lines in the sink array; the kit's length draw per instance sets the sink mismatch (0.40 to 0.69 % sigma against 0.37 %).
      - flatness, loop_sink and ratio benches; rows pm_sink, pm_sink_search, ratio_sink_mismatch
    * - Start and ready counts set with IREF for each R0 decade instead of one settling count (architecture, section 6.6)
-     - One count sized for 100 kOhm ss_cold (coarse gate line 273 us) would make the 1 and 10 kOhm searches wait for nothing.
+     - One count sized for 100 kOhm ss_cold (coarse gate line 348 us, 72 clocks) would make the 1 and 10 kOhm searches wait for nothing.
      - The counts are part of the IREF setting. With the sink precharge below, the ready count equals the start count at every decade.
      - startup bench; channel bench at every decade
    * - Sink reference diode-connected at code 0 (dac_sink: a transmission gate from vr to the gate line, driven by the NOR of the code bits)

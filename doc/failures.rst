@@ -482,12 +482,27 @@ With the splitter of sections 2.11 and 2.12, ngspice found no operating point
 benches at 100 kOhm ff_hot with Rs/R0 = 0.25, and two of 20 mismatch samples
 of the ratio bench at 100 kOhm ss_cold, which then printed the last iterate
 (-100 % of coarse current). The sink loop bench at 1 kOhm ff_hot, Rs/R0 = 4
-also stopped its step transient on a time step too small at vr_c. Every deck
-of the loop benches and the ratio bench now carries 10 TOhm from each node to
-ground (under 0.1 pA, against the op-amps' 3 nA at 100 kOhm), and the ratio
-bench reaches its point by a sweep of IREF from the 1 kOhm value down, as the
-model's DAC deck does. All of these points then solve; the ratio bench's
-nominal figures at ss_cold moved by under 0.001 %.
+also stopped its step transient on a time step too small at vr_c. The bits
+bench had lost one ss_cold sample in this way before, and lost two now.
+
+A shunt from every node to ground, far below the smallest current (the
+op-amps' 3 nA at 100 kOhm), mends some cases, but which value solves which
+point is not predictable: at 10 TOhm the loop benches lost the sink loop at
+100 kOhm ss_cold, Rs/R0 = 0.25, vref sensed, in the whole run (that run hung
+for 22 minutes in the transient operating point), at 100 TOhm they lost four
+other points, and the bits bench read one tt sample's sink bit at twice its
+share at 10 TOhm. Feeding the splitter through a kit NMOS mirror solved every
+loop point but moved IREF by +5 % at 1 kOhm ss_cold and +64 % at 100 kOhm
+ff_hot, so it was not kept. The loop benches now carry 10 TOhm and a starting
+guess for the splitter's diode node, 0.35 V below VDD, which the solver drops
+once it has a solution; that solves all eight points that had failed. The
+bits bench carries 100 TOhm and then gives all 20 samples at every corner.
+The ratio bench carries 10 TOhm and reaches its point by a sweep of IREF from
+the 1 kOhm value down, as the model's DAC deck does, then solves all 60
+samples at ss_cold, and a sweep that stops short of IREF gives no figure. The
+nominal figures moved by under 0.001 %. A point that finds no operating point
+gives no value in the loop benches; in the bits bench it can still give a
+wrong one.
 
 5 Channel bench
 ===============

@@ -47,9 +47,9 @@ at coarse offsets of 0, 1 and 2 are averaged.
 
 ## 2 Results
 
-The figures below come from the whole runs `make test` in `.ci/run` on fresh
-clones on 2026-12-24 (commits 762eed8 and 16b9d47, which gave the same
-figures), on this design, unless a row says otherwise. The coarse
+The figures below come from the whole run `make test` in `.ci/run` on a fresh
+clone on 2026-12-24 (commit CI_COMMIT), on this design, unless a row says
+otherwise. The coarse
 array and coarse op-amp are drawn, so every bench simulates their extracted
 netlist (capacitance only, the array's parallel units merged); every other
 block is schematic with estimated wire loads. The corners are tt (1.2 V,
@@ -61,13 +61,13 @@ the controller in Icarus through d_cosim, from a supply ramp with reset held
 
 | Row (limit) | Rs/R0 | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| error_typical, Rs/R0 error at typical (at most 3 %) | 0.25 | 0.00 % | | | met, extracted coarse DAC |
-| | 4 | 0.35 % | | | met, extracted coarse DAC |
-| error_corners, Rs/R0 error at every corner (at most 5 %) | 0.25 | 0.00 % | 0.00 % | 0.09 % | met, extracted coarse DAC |
-| | 4 | 0.35 % | 0.35 % | 0.70 % | met, extracted coarse DAC |
-| power, supply power less the sensor current (at most 1.7 mW at typical) | 4 | 0.94 mW | 0.85 mW | 1.04 mW | met |
-| error_typical_2pct, stretch (at most 2 %) | 0.25 and 4 | 0.35 % | | | met, extracted coarse DAC |
-| baseline_code, project row (122 to 166) | 0.25 and 4 | 143 | 143 | 143 | open, see below |
+| error_typical, Rs/R0 error at typical (at most 3 %) | 0.25 | 0.09 % | | | met, extracted coarse DAC |
+| | 4 | 0.00 % | | | met, extracted coarse DAC |
+| error_corners, Rs/R0 error at every corner (at most 5 %) | 0.25 | 0.09 % | 0.00 % | 0.00 % | met, extracted coarse DAC |
+| | 4 | 0.00 % | 0.35 % | 0.35 % | met, extracted coarse DAC |
+| power, supply power less the sensor current (at most 1.7 mW at typical) | 4 | 0.97 mW | 0.87 mW | 1.07 mW | met |
+| error_typical_2pct, stretch (at most 2 %) | 0.25 and 4 | 0.09 % | | | met, extracted coarse DAC |
+| baseline_code, project row (122 to 166) | 0.25 and 4 | 143 | 143 | 143 | met at every decade |
 
 The table below gives the channel at the other two decades (rows
 error_decades, at most 5 %, model_agreement_decades, at most 1 pp, and
@@ -75,30 +75,29 @@ baseline_code, same run), with the coarse code of the search and the power.
 
 | R0 | Rs/R0 | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| 1 kOhm | 0.25 | 0.00 %, 0.09 pp, code 143, 9.34 mW | 0.00 %, 0.00 pp, code 143, 8.40 mW | 0.09 %, 0.00 pp, code 143, 10.28 mW |
+| 1 kOhm | 0.25 | 0.09 %, 0.00 pp, code 143, 9.62 mW | 0.09 %, 0.09 pp, code 143, 8.65 mW | 0.09 %, 0.09 pp, code 143, 10.58 mW |
 | 1 kOhm | 4 | 0.00 %, 0.00 pp, code 143 | 0.00 %, 0.00 pp, code 143 | 0.70 %, 0.00 pp, code 143 |
-| 100 kOhm | 0.25 | 0.61 %, 0.52 pp, code 143, 0.094 mW | 0.35 %, 0.26 pp, code 143, 0.085 mW | 0.35 %, 0.26 pp, code 143, 0.106 mW |
-| 100 kOhm | 4 | no window set, code 143 | 0.70 %, 0.35 pp, code 143 | 3.23 %, 0.73 pp, code 143 |
+| 100 kOhm | 0.25 | 0.61 %, 0.52 pp, code 143, 0.097 mW | 0.35 %, 0.26 pp, code 143, 0.087 mW | 0.35 %, 0.09 pp, code 143, 0.109 mW |
+| 100 kOhm | 4 | 0.70 %, 0.00 pp, code 143 | 0.70 %, 0.35 pp, code 143 | 2.12 %, 0.71 pp, code 143 |
 
-The benches' reference source now has 1 GOhm, as a cascoded current source
-has, where it had 100 MOhm, which drew 0.9 to 1.4 % of IREF from the pin at
-100 kOhm (design failures, section 5.9). With the specified IREF the 100 kOhm
-channel finds code 143 at every corner, also at ff_hot, where it found 141,
-and the model follows it there within 0.73 pp, against 1.50 pp before. The
-run at 100 kOhm, tt, Rs/R0 = 4 latches no window set: after its sink search
-(code 143) the tracking swings over codes 141 to 145 while VS settles slowly
-after each step, leaves the window on two samples and searches again without
-end (design failures, section 5.10). The 1.2 % that the old resistor added had
-hidden it. The rows error_decades, baseline_code and model_agreement_decades
-are therefore open. Every other run finds its baseline with one coarse search
-and its gas response with one fine search. Power at 1 kOhm is mostly the idle
-source DAC's dump current; the specification sets no bar there. The 3.23 % at
-100 kOhm ff_hot with Rs/R0 = 4 comes mostly from the sink-to-coarse ratio
-(-0.60 % there, row ratio_sink), which Rs/R0 = 4 multiplies by three. A
-complete channel run lasts 0.9 to 1.7 ms of simulated time and 4 to 7 minutes
-of CPU; the 1 kOhm runs use the kit's reltol of 1e-4, the others 1e-3. The
-gate lines settle before the first coarse code with a margin of 1.36 (100 kOhm
-ss_cold) to 6.8 (start_margin, the time of the first code over the last
+The rows error_decades (2.12 % at worst), model_agreement_decades (0.71 pp at
+worst) and baseline_code are met at every run point.
+
+Every run finds coarse code 143 with one coarse search and its gas response
+with one fine search. At 100 kOhm tracking takes one step every other clock
+and a window exit three samples on one side, because VS there settles with
+2.8 us and the comparator answers in 1.7 us at tt, longer than the half clock
+between a step and the next sample; one step a clock swung the sink code over
+five codes and out of the window without end at tt, Rs/R0 = 4 (design
+failures, section 5.10). The 2.12 % at 100 kOhm ff_hot with Rs/R0 = 4 comes
+mostly from the sink-to-coarse ratio there (-0.38 %, row ratio_sink), which
+Rs/R0 = 4 multiplies by three. Power at 1 kOhm is mostly the idle source DAC's
+dump current; the specification sets no bar there. The benches' reference
+source has 1 GOhm, as a cascoded current source has (design failures, section
+5.9). A complete channel run lasts 0.9 to 2.1 ms of simulated time and 4 to 7
+minutes of CPU; the 1 kOhm runs use the kit's reltol of 1e-4, the others
+1e-3. The gate lines settle before the first coarse code with a margin of
+1.72 (100 kOhm ss_cold) to 9.5 (start_margin, the time of the first code over the last
 movement of any gate line by 1 mV).
 
 The DAC, loop and block rows follow, each as the worst point over R0 of 1, 10
@@ -108,25 +107,28 @@ the row says so).
 | Row (limit) | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|
 | dac_flatness, coarse full-scale shift over VS of 0.65 to 0.75 V (at most 0.5 %) | 0.020 % | 0.025 % | 0.014 % | met, extracted |
-| pm_coarse, phase margin (at least 55 deg) | 65.3 deg | 68.7 deg | 62.4 deg | met, extracted |
-| pm_coarse_search, project row, vref sensed (at least 55 deg) | 66.9 deg | 70.4 deg | 64.9 deg | met, extracted |
-| pm_source (at least 55 deg) | 74.3 deg | 77.0 deg | 72.5 deg | met |
-| pm_source_search, project row | 77.0 deg | 79.7 deg | 75.0 deg | met |
-| pm_sink (at least 55 deg) | 65.5 deg | 68.1 deg | 62.1 deg | met |
-| pm_sink_search, project row | 74.6 deg | 73.9 deg | 73.9 deg | met |
-| pm_sink_ff_low_vdd, project row, ff at 1.08 V and 85 C (at least 55 deg) | | | 57.8 deg | met |
-| pm_splitter, project row (at least 55 deg) | 69.1 deg | 74.1 deg | 59.0 deg | met |
-| ratio_source, source-to-coarse full-scale ratio (+/-0.15 %) | 0.017 % | 0.015 % | -0.117 % | met |
-| ratio_sink, sink-to-coarse full-scale ratio (+/-0.15 %) | -0.110 % | -0.108 % | -0.634 % | not met at ff_hot, open |
-| ratio_source_mismatch, sigma of 20 samples, arrays as written (at most 0.37 %) | 0.30 % | | | met |
-| ratio_sink_mismatch_1k, _10k and _100k, sigma of the model bench's 20 samples, sink drawn unit by unit (at most 0.37 %) | 0.15 / 0.27 / 0.33 % | 0.16 / 0.29 / 0.39 % | 0.15 / 0.24 / 0.34 % | met but at 100 kOhm ss_cold, open |
+| pm_coarse, phase margin (at least 55 deg) | 63.9 deg | 66.6 deg | 58.4 deg | met, extracted |
+| pm_coarse_search, project row, vref sensed (at least 55 deg) | 66.6 deg | 70.2 deg | 64.7 deg | met, extracted |
+| pm_source (at least 55 deg) | 74.1 deg | 76.8 deg | 72.5 deg | met |
+| pm_source_search, project row | 76.6 deg | 79.6 deg | 74.9 deg | met |
+| pm_sink (at least 55 deg) | 76.9 deg | 76.4 deg | 76.4 deg | met |
+| pm_sink_search, project row | 80.4 deg | 79.1 deg | 80.6 deg | met |
+| pm_sink_ff_low_vdd, project row, ff at 1.08 V and 85 C (at least 55 deg) | | | 75.2 deg | met |
+| pm_splitter, project row (at least 55 deg) | 68.9 deg | 74.3 deg | 58.6 deg | met |
+| ratio_source, source-to-coarse full-scale ratio (+/-0.15 %) | 0.018 % | 0.016 % | -0.117 % | met |
+| ratio_sink, sink-to-coarse full-scale ratio (+/-0.15 %) | -0.114 % | -0.131 % | -0.381 % | not met at ff_hot, open |
+| ratio_source_mismatch, sigma of 20 samples, arrays as written (at most 0.37 %) | 0.29 % | | | met |
+| ratio_sink_mismatch_1k, _10k and _100k, sigma of the model bench's 20 samples, sink drawn unit by unit (at most 0.37 %) | 0.19 / 0.28 / 0.27 % | 0.20 / 0.31 / 0.32 % | 0.19 / 0.25 / 0.27 % | met |
+| ratio_sink_aim_1k, _10k and _100k, stretch, the same samples against the architecture's aim (at most 0.30 %) | met | 0.31 and 0.32 % at 10 and 100 kOhm | met | missed at ss_cold, gates nothing |
 | sink_views, sink array as written against its per-unit view without mismatch (at most 0.01 %) | 0.000 % | 0.000 % | 0.000 % | met |
 | hysteresis, project row (5 to 9 mV) | 8.7 mV | | 5.2 mV at 1.08 V | met |
 | window_upper and window_lower, stretch (14 to 26 mV, 20 samples at tt) | 20.4 to 21.5 mV | | | met |
 | logic_reset, unknown controller outputs after reset (0) | 0 | | | met |
 
-The closed-loop step of every loop bench overshoots by at most 13.3 %, at the
-coarse loop's 62.4-degree point. The sink gate line sits at 0.249 V at 100 kOhm
+The closed-loop step of every tracking-state loop row overshoots by at most
+16.3 %, at the coarse loop's 58.4-degree point (1 kOhm ff_hot, Rs/R0 = 4);
+the search-state and low-supply rows are judged by the return
+ratio alone, and `make loop-steps` runs their step outside CI. The sink gate line sits at 0.249 V at 100 kOhm
 ff_hot with 0.104 V of margin to its op-amp's first stage (flatness bench). The
 coarse DAC's own configuration, signoff/coarse_dac.toml, shows zero DRC errors
 in the kit's deck, an LVS match for both cells, the flatness row met on the
@@ -135,27 +137,27 @@ LVS: SIGNOFF PASS. The array measures 119.2 by 330.6 um and the op-amp 63.0 by
 46.1 um.
 
 The table below gives the start-up of the gate lines from the supply ramp,
-with codes at zero (startup bench, `signoff sim` on 2026-12-23, schematic blocks
-with the extracted coarse DAC), which sets the controller's start and ready
-counts. At code 0 the sink reference is diode-connected, so the sink gate line
-no longer sets the ready count.
+with codes at zero (startup bench, `signoff sim` at each corner on 2026-12-24,
+schematic blocks with the extracted coarse DAC), which sets the controller's
+start and ready counts. At code 0 the sink reference is diode-connected, so
+the sink gate line does not set the ready count. The splitter's NMOS mirrors
+carry 2.25 times the gate area that they had, which slowed the coarse gate
+line at 100 kOhm ss_cold from 273 to 348 us, so the start and ready counts at
+100 kOhm went from 56 to 72 clocks (design failures, section 2.11).
 
 | R0 | coarse, tt / ss_cold / ff_hot | source, tt / ss_cold / ff_hot | sink, tt / ss_cold / ff_hot |
 |---|---|---|---|
-| 1 kOhm | 20 / 20 / 20 us | 13 / 14 / 19 us | 10 / 11 / 10 us |
-| 10 kOhm | 42 / 60 / 33 us | 30 / 42 / 33 us | 15 / 17 / 15 us |
-| 100 kOhm | 170 / 273 / 55 us | 116 / 183 / 49 us | 72 / 87 / 55 us |
+| 1 kOhm | 20 / 20 / 20 us | 14 / 14 / 19 us | 10 / 11 / 11 us |
+| 10 kOhm | 43 / 58 / 31 us | 31 / 41 / 19 us | 17 / 17 / 18 us |
+| 100 kOhm | 179 / 348 / 63 us | 125 / 262 / 61 us | 73 / 86 / 62 us |
 
-With coarse code 144, track low and the sensor at R0, the same bench settled VS
-at 0.699 to 0.706 V, except 0.713 V at 100 kOhm ff_hot. Metering every current
-into VS there traced 10 mV of it to the bench's 100 MOhm resistor on the
-reference pin, which drew 1.4 % of IREF; with 1 GOhm, as a cascoded reference
-has, VS settles at 0.6993, 0.7000 and 0.7044 V at 100 kOhm (tt, ss_cold,
-ff_hot; startup bench, `signoff sim` on 2026-12-24, schematic blocks with the
-extracted coarse DAC), and the coarse gate line starts in 173, 275 and 56 us,
-as before. What is left at ff_hot is the coarse DAC's own full scale (+0.39 %)
-and 7.8 nA of junction leakage from the source DAC's switches into VS, which
-the model now takes from its block runs (design failures, section 5.9).
+With coarse code 144, track low and the sensor at R0, the same runs settle VS
+at 0.6989, 0.6999 and 0.7011 V at 100 kOhm (tt, ss_cold, ff_hot). With the
+benches' former 100 MOhm on the reference pin it had settled at 0.713 V at
+100 kOhm ff_hot; that resistor drew 1.4 % of IREF, and a cascoded reference
+has 1 GOhm. Junction leakage of the source DAC's switches into VS at 85 C
+(7.8 nA) is taken by the model from its block runs (design failures, section
+5.9).
 
 The table below gives the rows of the real-number model, the controller and
 its OpenROAD flow from the same run. The model bench (model/, bhanose/model.py)
@@ -178,46 +180,48 @@ errors, which the rows ratio_sink_mismatch_1k, _10k and _100k judge. The
 model's worst cases sit at 100 kOhm, Rs/R0 = 4, where the sink-to-coarse ratio
 is multiplied by three. The controller testbench runs every sequence at the three
 decades, and again with the window edges at 14 and 26 mV and the hysteresis at
-5 and 9 mV; its 20 listed misses (benches/controller_misses.txt) are all at
-100 kOhm: R0 = 180 kOhm (coarse code 80, above the specification's range), a
-one-clock spike that is two samples long there, and a two-sample step that
-lands in the settle clocks after a window's coarse-offset change.
+5 and 9 mV; its 4 listed misses (benches/controller_misses.txt) are all at
+100 kOhm and coarse code 80, which is R0 = 180 kOhm, above the specification's
+range: with the window edges at 14 mV and the hysteresis at 9 mV the fine
+search restarts while tracking at Rs/R0 = 4, and with the edges at 26 mV and
+the hysteresis at 5 mV the dither never leaves the window, so that run cannot
+show an extreme being ignored.
 
 | Row (limit) | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|
-| error_model, worst Rs/R0 error of the model over 20 samples (at most 5 %) | 2.50 % | 2.86 % | 4.38 % | met |
-| model_agreement, model error less transistor error at 10 kOhm (at most 1 pp) | 0.09 pp | 0.00 pp | 0.09 pp | met |
-| logic_bench, failed checks of the controller testbench around the model (0) | 0 of 2,864, 20 listed misses | | | met |
+| error_model, worst Rs/R0 error of the model over 20 samples (at most 5 %) | 2.87 % | 3.61 % | 4.38 % | met |
+| model_agreement, model error less transistor error at 10 kOhm (at most 1 pp) | 0.35 pp | 0.00 pp | 0.00 pp | met |
+| logic_bench, failed checks of the controller testbench around the model (0) | 0 of 2,891, 4 listed misses | | | met |
 | flow_setup, worst setup slack, slow and fast Liberty with 5 % derate (at least 0) | 4994.9 ns | | | met |
-| flow_hold, worst hold slack (at least 0) | 0.113 ns | | | met |
+| flow_hold, worst hold slack (at least 0) | 0.101 ns | | | met |
 | flow_violations, routed DRC and antenna violations (0) | 0 | | | met |
 
 The controller was placed and routed by the kit's OpenROAD flow scripts
-(`make flow`, flow/), at START_CLOCKS = READY_CLOCKS = 56, the widest counters:
-1,223 cells, 18,802 um2 of cell area on a die of 266.8 um square. The flow's
+(`make flow`, flow/), at START_CLOCKS = READY_CLOCKS = 72, the widest counters:
+1,307 cells and 19,787 um2 of cell area after synthesis, 1,479 instances
+after routing, on a die of 272.8 um square. The flow's
 own `make lvs` fails as installed and is left out, so the routed controller has
 no LVS.
 
-The steps of `make records` were run one by one on 2026-12-24 (model, from
-nominal block runs with the extracted coarse DAC; datasheet, section 5.7).
-Over Rs/R0 of 0.25 to 4 the model's worst error is 0.70 % at tt, 0.35 % at
-ss_cold and 2.50 % at ff_hot, where the source DAC's switch leakage into VS at
-85 C now enters the model. Rs swept in 0.05 % steps around 40 kOhm at
-R0 = 10 kOhm moves the result by at most 0.31 pp between neighbours (design
-review R6). Over each of the five IREF settings' bands, 0.58 to 1.834 R0nom,
-every point reads within 2.5 % except the 100 kOhm setting's top edge
-(183 kOhm, Rs/R0 = 4), which gives no reading, and a slow drift of R0 in hold
-and responses that reverse are followed within 0.70 % once settled. The
-1000-run sample record at 100 kOhm, ss_cold, Rs/R0 = 4 (design review R4),
-from the 20 samples of the model bench with each sample's bits drawn again 50
-times, has a mean of +0.19 %, a sigma of 1.23 % and a worst of 4.76 %, with no
-run beyond 5 %. The sink_unit_spread bench (128 separate sink units of the
-per-unit view, 20 samples at each corner) gives one unit a spread of 0.75 to
-0.82 % at 1 kOhm, 1.24 to 1.51 % at 10 kOhm and 1.39 to 1.99 % at 100 kOhm,
-and groups of 1 to 64 units spread as independent units do (datasheet,
-section 5.7). The bits bench and `make ratio-samples` were not run again;
-their sink figures come from the sink array as written, whose units share
-their draws, and overstate the sink's spread.
+`make records` was run on 2026-12-24 on this design (model, from block runs
+with the extracted coarse DAC; datasheet, section 5.7), less its `make units`
+step, since no sink netlist changed and the model checks the unit-spread
+files' digests. Over Rs/R0 of 0.25 to 4 the model's worst error is 0.70 % at
+tt, 0.44 % at ss_cold and 1.41 % at ff_hot. Rs swept in 0.05 % steps around
+40 kOhm at R0 = 10 kOhm moves the result by at most 0.31 pp between neighbours
+(design review R6). Over each of the five IREF settings' bands, 0.58 to 1.834
+R0nom, every point reads, within 1.28 % at tt, 1.11 % at ss_cold and 2.25 % at
+ff_hot, and a slow drift of R0 in hold and responses that reverse are followed
+within 0.35 % once settled. The 1000-run sample record at 100 kOhm, ss_cold,
+Rs/R0 = 4 (design review R4), from the 20 samples of the model bench with each
+sample's bits drawn again 50 times, has a mean of +0.22 %, a sigma of 1.18 %
+and a worst of 3.62 %, with no run beyond 5 %. The bits bench gave the coarse
+and source bit spreads of the model's files again (20 samples at each corner).
+The sink_unit_spread bench (128 separate sink units of the per-unit view, 20
+samples at each corner, 2026-12-24; the bench holds no splitter) gives one unit a
+spread of 0.75 to 0.82 % at 1 kOhm, 1.24 to 1.51 % at 10 kOhm and 1.39 to
+1.99 % at 100 kOhm, and groups of 1 to 64 units spread as independent units do
+(datasheet, section 5.7). `make ratio-samples` was not run again.
 
 Every open item is listed with its reason in `signoff/pending`, which CI prints.
 

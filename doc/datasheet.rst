@@ -210,7 +210,7 @@ DAC, and one that reaches 255 and must rise stays at 255 and raises overrange.
 ============================
 
 The figures in this section come from the whole run `make test` of .ci/run on
-a fresh clone on 2026-12-24 (commit CI_COMMIT) unless a table names another run.
+a fresh clone on 2026-12-24 (commit 5691b89; that run failed on one loop point, see the README) unless a table names another run.
 The coarse array and coarse op-amp are drawn, so every bench simulates their
 extracted netlist (capacitance only); the other blocks are schematic with
 junction areas from the kit's device models and estimated wire loads. The corners are tt (1.2 V, 25 C),

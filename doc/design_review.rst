@@ -94,19 +94,19 @@ run that covers it, with its status in the present design.
      - serious
      - VS is sensed only inside the window: the controller raises track only after VS is found inside the window at the final code, and in hold and tracking track follows the window samples, so it falls on the first sample outside; a window exit during the dither restarts the coarse search (architecture, sections 5 and 7). The in-circuit gate of the sense select was tried and taken out (section 2 below).
      - channel bench at 1, 10 and 100 kOhm, rows error_decades and baseline_code; controller event testbench in Icarus for the restart, the window check and track in hold with VS outside the window
-     - Fixed: in hold the controller first kept track high with VS outside the window, which was the cause of the three 100 kOhm runs without a result (doc/failures.rst, section 5.7). See the README for the channel runs at every decade.
+     - Fixed: in hold the controller first kept track high with VS outside the window, which was the cause of the three 100 kOhm runs without a result (design failures, section 5.7). See the README for the channel runs at every decade.
    * - S3
      - Search against unsettled DACs at 100 kOhm ss_cold: every trial read low and the search ended at code 255.
      - serious
      - A start count before the coarse search and a ready count before the first fine search, each twice the slowest gate-line start-up of its R0 decade (startup bench), set with IREF.
      - startup bench at every corner and decade; channel bench at every decade
-     - Fixed. At code 0 the sink reference is diode-connected, so the sink gate line settles in 87 us at 100 kOhm ss_cold instead of 6.0 ms, and the coarse line (273 us) is the slowest at every decade (startup bench, schematic blocks with the extracted coarse DAC). The sink search at 100 kOhm ss_cold with Rs/R0 = 4 ended at code 255 because track stayed high in hold (doc/failures.rst, section 5.7), not because of the count.
+     - Fixed. At code 0 the sink reference is diode-connected, so the sink gate line settles in 86 us at 100 kOhm ss_cold instead of 6.0 ms, and the coarse line (348 us since the splitter of design failures, section 2.11) is the slowest at every decade (startup bench, schematic blocks with the extracted coarse DAC, 2026-12-24). The sink search at 100 kOhm ss_cold with Rs/R0 = 4 ended at code 255 because track stayed high in hold (design failures, section 5.7), not because of the count.
    * - S4
      - Bias splitter at 100 kOhm ff_hot: coarse +38.8 %, sink-to-coarse -22.4 %, from NMOS mirrors near triode.
      - serious
-     - PMOS line at 31 squares of 10/10 um for each IREF, NMOS mirrors of stacked 8.4/8.4 um devices, wide-swing input cascode, amplifier pair of W/L = 2 (doc/failures.rst, sections 2.7 and 2.8).
+     - PMOS line at 31 squares of 10/10 um for each IREF, NMOS mirrors of stacked 8.4/8.4 um devices, wide-swing input cascode, amplifier pair of W/L = 2 (design failures, sections 2.7 and 2.8).
      - splitter bench; ratio bench with rows ratio_source, ratio_sink and their 20-sample sigma rows
-     - Coarse within 0.4 % at every corner and decade. Sink-to-coarse within 0.05 % except at ff_hot (-0.15 % at 1 kOhm, -0.37 % at 100 kOhm), so ratio_sink stays open (splitter and ratio benches, schematic).
+     - Coarse within 0.5 % at every corner and decade. Sink-to-coarse within 0.08 % at tt and ss_cold at 1.08 V, and with ff transistors at 85 C -0.22 % (1 kOhm) and -0.11 % (100 kOhm) at 1.08 V, -0.08 and -0.13 % at 1.32 V (splitter bench, schematic, 2026-12-24). Through the DACs the ratio is -0.381 % at 100 kOhm ff_hot, so ratio_sink stays open (ratio bench).
    * - S5
      - Sink units of W/L near 55 leave the sink gate line at 0.071 V at 100 kOhm ff_hot, below the op-amp's range.
      - serious
@@ -128,7 +128,7 @@ run that covers it, with its status in the present design.
    * - S8
      - Comparator hysteresis of 4.0 to 9.7 mV over IREF and corners.
      - minor
-     - Input pair of W/L = 52, loads of W/L = 21, cross ratio 40/32 (doc/failures.rst, section 3.2).
+     - Input pair of W/L = 52, loads of W/L = 21, cross ratio 40/32 (design failures, section 3.2).
      - rows hysteresis and hysteresis_ff_low_vdd on the comparator bench
      - 5.2 to 8.7 mV over three corners, four crossings and three decades (comparator bench, schematic).
    * - S9

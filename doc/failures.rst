@@ -504,6 +504,13 @@ nominal figures moved by under 0.001 %. A point that finds no operating point
 gives no value in the loop benches; in the bits bench it can still give a
 wrong one.
 
+This is not closed: the whole run at commit 5691b89 found no operating point
+for the coarse loop bench at 100 kOhm ff_hot, Rs/R0 = 0.25, vref sensed, a
+point that had solved before. Each value of shunt and guess so far has moved
+the failure to another point. A reference source with a real output stage
+(kit NMOS mirror) solved every point but moved IREF by up to 64 %; an
+accurate one (cascoded, or at matched drain voltages) has not been built.
+
 5 Channel bench
 ===============
 

@@ -48,7 +48,7 @@ at coarse offsets of 0, 1 and 2 are averaged.
 ## 2 Results
 
 The figures below come from the whole run `make test` in `.ci/run` on a fresh
-clone on 2026-12-24 (commit CI_COMMIT), on this design, unless a row says
+clone on 2026-12-24 (commit 5691b89, which failed on one loop point; see the end of this section), on this design, unless a row says
 otherwise. The coarse
 array and coarse op-amp are drawn, so every bench simulates their extracted
 netlist (capacitance only, the array's parallel units merged); every other
@@ -235,7 +235,10 @@ Rs/R0 of 0.25 and 4. The sink loop fell to 54.4 degrees at 1 kOhm, Rs/R0 = 4,
 ff_hot_low_vdd, so its Miller capacitor was raised from 1.9 to 2.2 pF and the
 case kept as the row pm_sink_ff_low_vdd; the sink loop, coarse loop and
 start-up parts were then run again. The table below gives the worst figure of
-each bench over the four crossings and three decades.
+each bench over the four crossings and three decades. Only its start-up row
+was run again on the splitter of this design (`signoff sim` of the startup
+bench at the four crossings, 100 and 10 kOhm, 2026-12-24); `make crossings`
+was not run again, so the other rows are those of the splitter before.
 
 | Bench, figure | Worst at the crossings | Where |
 |---|---|---|
@@ -250,13 +253,14 @@ each bench over the four crossings and three decades.
 | ratio, source-to-coarse full scale | -0.133 to +0.015 % | |
 | ratio, sink-to-coarse full scale | -0.604 to -0.069 % | ff_slow_rc, 100 kOhm |
 | splitter, sink-to-coarse | -0.366 to -0.025 % | |
-| startup, slowest gate line (coarse) | 276 us, twice within the start count of 56 clocks | ss_fast_rc, 100 kOhm |
+| startup, slowest gate line (coarse) | 348 us, twice within the start count of 72 clocks | ss_fast_rc, 100 kOhm |
 
 The sink-to-coarse ratio misses its 0.15 % at the fast crossings as it does at
 ff_hot (row ratio_sink, open). Every other figure stays within its row's limit.
 
 `make mismatch` ran the channel at typical, R0 = 10 kOhm, over five fixed
-seeds on 2026-12-23 (schematic blocks with the extracted coarse DAC), once with
+seeds on 2026-12-23, before the splitter and sink reference of this design, and
+was not run again (schematic blocks with the extracted coarse DAC), once with
 the sink Miller capacitor at 1.9 pF and again at its final 2.2 pF, with the
 same figures. The table below gives each run's Rs/R0 error; every run found
 coarse code 143.
@@ -270,22 +274,21 @@ With mismatch, Rs/R0 = 4 reaches 4.35 %, over the 3 % that the specification
 sets at typical without mismatch and within the 5 % of the corners. These
 transient runs use the sink array as written, whose units share the kit's
 length and width draws, so they overstate the sink's spread: with independent
-units the sink-to-coarse sigma at tt is 0.17 to 0.36 % over the three decades
+units the sink-to-coarse sigma at tt is now 0.19 to 0.28 % over the three decades
 (model bench), against 0.40 to 0.69 % on the array as written, and Rs/R0 = 4
 multiplies it by three.
 
-`.ci/run` on a fresh clone with an empty HOME took 38 min 45 s of wall time on
-8 cores on 2026-12-24 (commit 16b9d47), over the 30 minutes that the
-specification aims at. The coarse DAC's configuration gave SIGNOFF PASS and
-the channel's SIGNOFF OPEN, with its three planted faults caught: every row
-that failed is on the open list. The run at 100 kOhm, tt, Rs/R0 = 4, which
-searches without end, took 16 minutes up to its 3.5 ms bound, starting 15
-minutes in, and the three sink_views runs (2.6 minutes each) came last in the
-order of the rows, at 34.5 minutes. The run before, at commit 762eed8 with
-the bound at 6 ms, took 40 min 5 s and failed, because those three rows were
-not yet on the open list; its figures are those of the tables above. The last
-run before this work took 24 min 45 s (2026-12-23). The channel is not signed
-off.
+`.ci/run` on a fresh clone with an empty HOME took 43 min 42 s of wall time on
+8 cores on 2026-12-24 (commit 5691b89) and failed: the coarse DAC's
+configuration gave SIGNOFF PASS, the channel's SIGNOFF FAIL, because the coarse
+loop bench found no operating point at 100 kOhm ff_hot, Rs/R0 = 0.25, vref
+sensed (row pm_coarse_search, one of 18 runs without a value; design failures,
+section 4.17). Every other row that failed is on the open list, and the three
+planted faults were caught. The sink_views run at ss_cold took about 18
+minutes and started some 20 minutes in, so the run is over the 30 minutes that
+the specification aims at. The run before, at commit 1b5a769, took 35 min 48 s
+and failed in the same way at the sink loop's 100 kOhm ss_cold, Rs/R0 = 0.25
+point. The channel is not signed off.
 
 ## 3 Building and testing
 

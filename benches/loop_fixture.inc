@@ -33,7 +33,9 @@ vrefsrc vref  0 0.70
 * the benches found no operating point at one to four of eight points
 * (100 kOhm with Rs/R0 = 0.25 and 4 at ss_cold and ff_hot, in both sense
 * states, and two step transients at 1 kOhm), while both together solve all
-* eight (design failures, section 4.17).
+* eight. In the whole run at commit 5691b89 the coarse bench still found no
+* operating point at 100 kOhm ff_hot, Rs/R0 = 0.25, vref sensed (design
+* failures, section 4.17, not closed).
 .option rshunt=1e13
 iref_in iref 0 {iref}
 .nodeset v(iref)={vdd - 0.35}

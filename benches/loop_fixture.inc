@@ -27,18 +27,16 @@ vrefsrc vref  0 0.70
 
 * references and op-amp biases from the bias splitter, fed by the bench
 * reference current, so that each vr sees the splitter's real output
-* A 10 TOhm shunt from every node to ground (under 0.1 pA) and a starting
-* guess for the splitter's diode node, 0.35 V below VDD, which the solver drops
-* once it has a solution: with neither, with the shunt alone, or with 100 TOhm,
-* the benches found no operating point at one to four of eight points
-* (100 kOhm with Rs/R0 = 0.25 and 4 at ss_cold and ff_hot, in both sense
-* states, and two step transients at 1 kOhm), while both together solve all
-* eight. In the whole run at commit 5691b89 the coarse bench still found no
-* operating point at 100 kOhm ff_hot, Rs/R0 = 0.25, vref sensed (design
-* failures, section 4.17, not closed).
-.option rshunt=1e13
-iref_in iref 0 {iref}
-.nodeset v(iref)={vdd - 0.35}
+* The reference current has a compliance, as the output device of a real
+* reference has: it falls to nothing as its node nears ground (tanh over
+* 25 mV about 0.1 V; at the splitter's diode, 0.4 V or more above ground at
+* every corner and decade, it is IREF to 1e-9). An ideal source had let the
+* solver drive the diode node far below ground while the cascodes were still
+* off, and the benches found no operating point at one to four of 132 points,
+* which points depending on the node shunt and the starting guess tried
+* (design failures, section 4.17). With the compliance and neither shunt nor
+* guess, all 132 points of the four loop benches at the three corners solve.
+biref   iref 0 i = {iref} * 0.5 * (1 + tanh((v(iref) - 0.1) / 0.025))
 xbias   vdd 0 iref vr_c vr_s vr_k ibc ibs ibk ibw ibm split_out split_in bias_splitter
 * The splitter's amplifier is closed by a wire, which the splitter's own loop
 * bench opens to probe it.

@@ -25,9 +25,15 @@ set num_threads=1
 * the views must agree to 0.01 %, well inside the default tolerance
 option reltol=1e-6
 
-* The per-unit view's first operating point needs gmin stepping, so the gate
-* rises from weak inversion in small steps, each starting from the one before.
-dc vgate 0.15 0.85 0.005
+* The gate line falls from strong inversion, where the 0.13 um segments of a
+* unit sit in their linear region and the per-unit view's first operating
+* point solves by dynamic gmin stepping alone, in 20 mV steps, each starting
+* from the one before. Rising from 0.15 V in 5 mV steps, the first point at
+* ss_cold went through gmin and source stepping to the transient operating
+* point, and the run took 15 to 18 minutes against 3 minutes now (design
+* failures, section 4.18). The views are compared at the same gate voltage,
+* so the coarser grid moves only where each decade's point is read.
+dc vgate 0.75 0.21 -0.02
 let ref_m  = i(vm_ref)
 let full_m = i(vm_out)
 let ref_u  = i(vu_ref)

@@ -277,6 +277,30 @@ coarse loop has 63.9, 66.6 and 58.4 degrees at worst (tt, ss_cold, ff_hot, from
 (loop benches, `signoff sim` on 2026-12-24). The coarse loop's loss has not
 been traced to a device.
 
+2.13 Sink-to-coarse spread at 100 kOhm ss_cold
+----------------------------------------------
+
+The sink-to-coarse sigma misses the 0.30 % aim at ss_cold: 0.31 % at 10 kOhm
+and 0.32 % at 100 kOhm (model bench, 20 samples). After the sink reference of
+128 units (section 2.10) and the splitter's larger NMOS mirrors (section
+2.11), a third step was weighed on the model before it was drawn: the sink
+reference at 256 units, which halves its spread against the array. The model
+bench at ss_cold with the sink reference's drawn spread divided by the root of
+256 instead of 128, the rest of the deck as it stands, gave 0.185, 0.280 and
+0.313 % at 1, 10 and 100 kOhm (signoff sim, a scratch copy; not committed).
+So the step would meet the aim at 10 kOhm and not at 100 kOhm. Split over the
+20 samples at 100 kOhm, the part that the ngspice deck simulates with mismatch
+(the splitter's outputs and the extracted coarse DAC against its reference)
+is 0.293 % on its own, and the model's drawn sink bits and reference add
+0.109 %. The splitter's NMOS mirrors gave 0.217 % over 100 samples before
+they grew 2.25 times, so with its PMOS mirrors' 0.096 % the splitter holds
+about 0.17 % now (estimated), which leaves about 0.24 % to the coarse DAC's reference
+against its array at 100 kOhm and -20 C, deep in weak inversion. That is the
+drawn layout of the coarse array (a larger reference in its common-centroid
+core), which was not redrawn. The 256-unit sink reference was therefore not
+built, and the aim stays missed at ss_cold; the stretch rows ratio_sink_aim_10k
+and _100k print it.
+
 3 Hysteresis comparator
 =======================
 
@@ -504,12 +528,46 @@ nominal figures moved by under 0.001 %. A point that finds no operating point
 gives no value in the loop benches; in the bits bench it can still give a
 wrong one.
 
-This is not closed: the whole run at commit 5691b89 found no operating point
-for the coarse loop bench at 100 kOhm ff_hot, Rs/R0 = 0.25, vref sensed, a
-point that had solved before. Each value of shunt and guess so far has moved
-the failure to another point. A reference source with a real output stage
-(kit NMOS mirror) solved every point but moved IREF by up to 64 %; an
-accurate one (cascoded, or at matched drain voltages) has not been built.
+The whole run at commit 5691b89 then found no operating point for the coarse
+loop bench at 100 kOhm ff_hot, Rs/R0 = 0.25, vref sensed, a point that had
+solved before: each value of shunt and guess had moved the failure to another
+point. A reference source with a real output stage (kit NMOS mirror) solved
+every point but moved IREF by up to 64 %.
+
+Cause: the ideal current source on the splitter's diode node. While the
+cascodes are off in an early iterate, nothing carries IREF, and the solver
+drives the node far below ground, where the PMOS line's junctions and the
+cascode biases take over. Fix: the loop benches' reference current now has a
+compliance, as a real reference's output device has, IREF times
+(1 + tanh((V - 0.1 V) / 25 mV)) / 2. At the diode node, 0.44 V at 1 kOhm
+ss_cold and higher elsewhere (operating points of the splitter loop bench),
+it gives IREF to within 1e-9; below ground it gives nothing. With it, and
+with neither shunt nor starting guess, all 132 loop points of the whole run at
+5691b89 (the four loop benches, every corner, decade, ratio and sense state)
+found their operating points when run again with ngspice, and every phase
+margin came out within 0.04 degree of that run's where both had one. The
+tracking rows' closed-loop step gave overshoots within 0.5 point of it, and
+at one point no figure: at 100 kOhm ff_hot, Rs/R0 = 0.25 (sink DAC idle), the
+transient without the step and the one with it found their operating points
+by different methods (gmin stepping and the transient operating point), and
+the two differed before the step by five steps, so the bench's own check that
+the run starts at rest printed loop_error. No row reads the overshoot; the
+phase margin of that point stands. A step four times as large missed the same
+check there, so the step was kept.
+
+4.18 Per-unit view's bench at ss_cold
+-------------------------------------
+
+The sink_views bench took 15 to 18 minutes at ss_cold and 10 at tt, the last
+runs of the whole sign-off run, since its first operating point, with the gate
+line at 0.15 V, failed gmin and source stepping and went to the transient
+operating point, and 141 points followed. The sweep now starts at 0.75 V,
+where the 0.13 um segments sit in their linear region and dynamic gmin stepping
+solves the first point, and falls in 20 mV steps to 0.21 V: 3 minutes at
+ss_cold on a loaded machine. The two views are compared at the same gate
+voltage, so the grid only moves where each decade's point is read (the
+100 kOhm gate at ss_cold read 0.4727 V against 0.4734 V); the views still
+agree to 0 %.
 
 5 Channel bench
 ===============

@@ -148,9 +148,11 @@ save v(xchannel.xcoarse.gate) v(xchannel.xsource.gate) v(xchannel.xsink.gate)
 
 * tstop only bounds a run that never latches its third window. A print step
 * of 200 ns, which also caps the time step, gave the same codes and power as
-* 20 ns at 3.5 times the speed, since the clock edges are breakpoints anyway.
+* 20 ns at 3.5 times the speed, since the clock edges are breakpoints anyway;
+* 500 ns gave the same codes, errors, power and model deltas as 200 ns at tt
+* in all six runs of the decade rows, in 0.85 of the time at 10 and 100 kOhm.
 stop when v(done) gt 0.5
-tran 200n $&tstop_s
+tran 500n $&tstop_s
 let sim_end = time[length(time) - 1]
 print sim_end
 

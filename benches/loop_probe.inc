@@ -79,9 +79,10 @@ if $loop_ok = 1
     * closed-loop step: the current returned by the first stage settles to the
     * injected step with the overshoot of T / (1 + T)
     let loop_tstop = 6 / loop_ugf + 2 * @iloop_z[pulse][2]
-    * 1000 steps: the coarse loop at 1 kOhm ff_hot, Rs/R0 = 4, overshoots by
-    * 13.308 % against 13.313 % with 2000 steps, in 0.56 of the time
-    let loop_tmax  = loop_tstop / 1000
+    * 500 steps: the coarse loop at 1 kOhm ff_hot, Rs/R0 = 4, overshoots by
+    * 16.33 % against 16.31 % with 1000 steps, in 0.6 to 0.9 of the time
+    * (three loop points run alone with ngspice)
+    let loop_tmax  = loop_tstop / 500
     let loop_amp   = @iloop_z[pulse][1]
     let loop_td    = @iloop_z[pulse][2]
     let loop_edge  = @iloop_z[pulse][3]

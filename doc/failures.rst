@@ -964,6 +964,22 @@ coarse draws of the sample after it, and neighbouring seeds gave nearly the
 same first draw of Icarus's generator. Each DAC of each sample now starts
 65537 states further along the generator's one cycle (tests/test_model_draws.py).
 
+7.19 CI over 30 minutes again
+-----------------------------
+
+The whole runs at commits 1b5a769 and 5691b89 took 35 min 48 s and 43 min
+42 s. The run folders of the second give 243 CPU-minutes to the channel
+specification check, 8 runs at a time and packed closely: the channel 115,
+the sink_views bench 31 (section 4.18), the model 25, the four loop benches
+53, and the rest 19. A list schedule of those runs in their order and with
+their times gives 41.0 minutes, as the run took; with the sink_views bench at
+3 minutes a run it gives 27.8 minutes, which with the 2.7 minutes outside the
+specification check was still over 30. Two more cuts were taken: the closed-
+loop step of the loop benches at 500 time steps a transient (section 7.13
+took it from 2000 to 1000), and the channel run's print step, which caps its
+time step, at 500 ns instead of 200 ns, which gave the same codes, errors,
+power and model deltas at tt in all six decade runs.
+
 8 Per-unit view of the sink array
 =================================
 

@@ -13,7 +13,7 @@
 
 .param r0=10000 ratio=4
 .param iref={16*0.7/(144*r0)}
-.param tramp=10u trst=32u tresp=20u tstop=6000u
+.param tramp=10u trst=32u tresp=20u tstop=6000u tprint=200n
 
 * ------------------------------------------------------------------------------
 * supply and references
@@ -135,6 +135,7 @@ rtrack track_o track 200
 * run
 * ------------------------------------------------------------------------------
 .csparam tstop_s={tstop}
+.csparam tprint_s={tprint}
 
 .control
 * one thread a run: the command bench starts ngspice itself
@@ -148,11 +149,13 @@ save v(xchannel.xcoarse.gate) v(xchannel.xsource.gate) v(xchannel.xsink.gate)
 
 * tstop only bounds a run that never latches its third window. A print step
 * of 200 ns, which also caps the time step, gave the same codes and power as
-* 20 ns at 3.5 times the speed, since the clock edges are breakpoints anyway;
-* 500 ns gave the same codes, errors, power and model deltas as 200 ns at tt
-* in all six runs of the decade rows, in 0.85 of the time at 10 and 100 kOhm.
+* 20 ns at 3.5 times the speed, since the clock edges are breakpoints anyway.
+* The runner sets tprint for each decade: 500 ns at 100 kOhm, where VS
+* settles ten times slower, gave the same codes, errors, power and model
+* deltas as 200 ns at every corner in 0.9 of the time; at 10 kOhm ss_cold,
+* Rs/R0 = 4, it stopped on a time step too small in fine tracking.
 stop when v(done) gt 0.5
-tran 500n $&tstop_s
+tran $&tprint_s $&tstop_s
 let sim_end = time[length(time) - 1]
 print sim_end
 

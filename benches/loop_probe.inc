@@ -79,16 +79,21 @@ if $loop_ok = 1
     * closed-loop step: the current returned by the first stage settles to the
     * injected step with the overshoot of T / (1 + T)
     let loop_tstop = 6 / loop_ugf + 2 * @iloop_z[pulse][2]
-    * 500 steps: the coarse loop at 1 kOhm ff_hot, Rs/R0 = 4, overshoots by
-    * 16.33 % against 16.31 % with 1000 steps, in 0.6 to 0.9 of the time
-    * (three loop points run alone with ngspice)
+    * Time steps of at most a 500th of the run: the coarse loop at 1 kOhm
+    * ff_hot, Rs/R0 = 4, overshoots by 16.33 % against 16.31 % with a 1000th,
+    * in 0.6 to 0.9 of the time (three loop points run alone with ngspice).
+    * The print step stays at a 1000th, since the first time step follows it:
+    * with both at a 500th the source loop at 1 kOhm ff_hot, Rs/R0 = 0.25,
+    * stopped on a time step too small at 77 ps.
     let loop_tmax  = loop_tstop / 500
+    let loop_tprint = loop_tstop / 1000
     let loop_amp   = @iloop_z[pulse][1]
     let loop_td    = @iloop_z[pulse][2]
     let loop_edge  = @iloop_z[pulse][3]
     * vectors stay in this plot, so the transients read them as variables
     set loop_tstop = $&loop_tstop
     set loop_tmax  = $&loop_tmax
+    set loop_tprint = $&loop_tprint
     set loop_amp   = $&loop_amp
     set loop_td    = $&loop_td
     set loop_edge  = $&loop_edge
@@ -98,12 +103,12 @@ if $loop_ok = 1
     * subtracted, because the operating point of a DAC bench drifts by tens
     * of steps over the run.
     alter @iloop_z[pulse] = [ 0 0 $loop_td $loop_edge $loop_edge 1 2 ]
-    tran $loop_tmax $loop_tstop 0 $loop_tmax
+    tran $loop_tprint $loop_tstop 0 $loop_tmax
     linearize i(vloop_a)
     let loop_rest = i(vloop_a)
     set loop_rest_plot = $curplot
     alter @iloop_z[pulse] = [ 0 $loop_amp $loop_td $loop_edge $loop_edge 1 2 ]
-    tran $loop_tmax $loop_tstop 0 $loop_tmax
+    tran $loop_tprint $loop_tstop 0 $loop_tmax
     linearize i(vloop_a)
 
     * the first stage already supplies the gate leakage at rest

@@ -32,6 +32,9 @@ TIMES = ("sim_end", "coarse_start_us", "source_start_us", "sink_start_us",
 # time step too small in fine tracking, and 1e-3 above, five times faster
 RELTOL = {"r1k": ".option reltol=1e-4", "r10k": ".option reltol=1e-3", "r100k": ".option reltol=1e-3"}
 
+# Print step of each decade, which also caps the time step (benches/channel.sp)
+PRINT_STEP = {"r1k": 200e-9, "r10k": 200e-9, "r100k": 500e-9}
+
 
 def kick():
     """Rs step of a window-exit run, as (factor, time in s), or None."""
@@ -57,7 +60,8 @@ def write_deck(folder, r0, ratio, step=None):
     # 1.7 ms at 100 kOhm, where a run that searches without end takes 5 CPU
     # minutes a millisecond
     stop = {"r1k": 3e-3, "r10k": 5e-3, "r100k": 3.5e-3}[band(r0)]
-    lines += kept + [f".param r0={r0:g}", f".param ratio={ratio:g}", f".param tstop={stop:g}"]
+    lines += kept + [f".param r0={r0:g}", f".param ratio={ratio:g}", f".param tstop={stop:g}",
+                     f".param tprint={PRINT_STEP[band(r0)]:g}"]
     if step:
         lines += [f".param kick={step[0]:g}", f".param tkick={step[1]:g}"]
     lines += [".end"]

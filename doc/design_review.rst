@@ -166,7 +166,7 @@ run that covers it, with its status in the present design.
      - serious
      - One per-unit operating point was timed first (4 min 40 s at ss_cold against 5 s as written), so the per-unit view runs only in the sink_views and sink_unit_spread benches, and the model takes the unit spread (design failures, section 8.1). The measured parts at 100 kOhm, ss_cold: sink reference against its array 0.28 %, splitter 0.25 % (100 samples), coarse reference against its array about 0.20 % (estimated from the kit's threshold coefficient at gm/I near 35 per volt).
      - rows error_model and ratio_sink_mismatch_1k, _10k, _100k; CI time in the README
-     - error_model met: 2.87 % (tt), 3.61 % (ss_cold), 4.38 % (ff_hot). The sink reference now has 128 units (design failures, section 2.10) and the splitter's NMOS input and coarse mirrors 2.25 times the area (section 2.11), and the sink-to-coarse sigma at 100 kOhm is 0.27, 0.32 and 0.27 % (tt, ss_cold, ff_hot; model bench, 20 samples a corner, signoff sim on 2026-12-24), so ratio_sink_mismatch_100k is met at every corner. The 0.30 % aim is missed at ss_cold, 0.31 % at 10 kOhm and 0.32 % at 100 kOhm (stretch rows ratio_sink_aim_10k and _100k). The parts at 100 kOhm ss_cold: the sink reference against its array about 0.22 % (one unit 1.99 % over 128 and 255 units), the splitter about 0.17 % (its NMOS mirrors' 0.217 % over 100 samples scaled by the root of 2.25, with its PMOS mirrors' 0.096 %; estimated, not run again) and the coarse reference against its array about 0.20 %. CI time is in the README.
+     - error_model met: 2.87 % (tt), 3.61 % (ss_cold), 4.38 % (ff_hot). The sink reference now has 128 units (design failures, section 2.10) and the splitter's NMOS input and coarse mirrors 2.25 times the area (section 2.11), and the sink-to-coarse sigma at 100 kOhm is 0.27, 0.32 and 0.27 % (tt, ss_cold, ff_hot; model bench, 20 samples a corner, signoff sim on 2026-12-24), so ratio_sink_mismatch_100k is met at every corner. The 0.30 % aim is missed at ss_cold, 0.31 % at 10 kOhm and 0.32 % at 100 kOhm (stretch rows ratio_sink_aim_10k and _100k). The parts at 100 kOhm ss_cold: the sink reference against its array about 0.22 % (one unit 1.99 % over 128 and 255 units), the splitter about 0.17 % (its NMOS mirrors' 0.217 % over 100 samples scaled by the root of 2.25, with its PMOS mirrors' 0.096 %; estimated, not run again) and the coarse reference against its array about 0.24 %. A sink reference of 256 units was weighed on the model at ss_cold before it was drawn (design failures, section 2.13): 0.185, 0.280 and 0.313 % at 1, 10 and 100 kOhm, since the splitter and the extracted coarse DAC alone give 0.293 % at 100 kOhm over the 20 samples; it was not built, and the remaining part is the drawn coarse array's reference. CI time is in the README.
 
 2 Changes to the architecture
 =============================

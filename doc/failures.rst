@@ -975,10 +975,21 @@ the sink_views bench 31 (section 4.18), the model 25, the four loop benches
 their times gives 41.0 minutes, as the run took; with the sink_views bench at
 3 minutes a run it gives 27.8 minutes, which with the 2.7 minutes outside the
 specification check was still over 30. Two more cuts were taken: the closed-
-loop step of the loop benches at 500 time steps a transient (section 7.13
-took it from 2000 to 1000), and the channel run's print step, which caps its
-time step, at 500 ns instead of 200 ns, which gave the same codes, errors,
-power and model deltas at tt in all six decade runs.
+loop step of the loop benches at time steps of at most a 500th of the run
+(section 7.13 took it from 2000 to 1000), and the channel run's print step,
+which caps its time step, at 500 ns instead of 200 ns. The whole run at
+commit ab99762 took 28 min 4 s and failed on both: with the print step of the
+closed-loop step at a 500th too, the first time step doubled and the source
+loop at 1 kOhm ff_hot, Rs/R0 = 0.25 stopped on a time step too small at 77 ps,
+and at 500 ns the channel at 10 kOhm ss_cold, Rs/R0 = 4 stopped on a time step
+too small in fine tracking at 778 us. The loop step's print step is back at a
+1000th, its time-step cap stays at a 500th, and all 72 tracking-state loop
+points of that run then gave their step (71 with an overshoot; the sink loop
+at 100 kOhm ff_hot, Rs/R0 = 0.25, fails its start at rest as in section
+4.17). The channel's print step is now set for each decade: 200 ns at 1 and
+10 kOhm, and 500 ns at 100 kOhm, where all six runs of that whole run gave
+the codes, errors, power and model deltas of the run at 5691b89, in 0.9 of
+the time, and where 500 ns only cut the time much.
 
 8 Per-unit view of the sink array
 =================================

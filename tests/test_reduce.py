@@ -275,10 +275,11 @@ def test_deck_carries_the_kick(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     lines = channel.write_deck(tmp_path, 1e5, 4, (0.9, 4e-4)).read_text().splitlines()
-    assert lines[-6:] == [".param r0=100000", ".param ratio=4", ".param tstop=0.0035",
-                          ".param kick=0.9", ".param tkick=0.0004", ".end"]
+    assert lines[-7:] == [".param r0=100000", ".param ratio=4", ".param tstop=0.0035",
+                          ".param tprint=5e-07", ".param kick=0.9", ".param tkick=0.0004", ".end"]
     plain = channel.write_deck(tmp_path, 1e3, 0.25).read_text().splitlines()
-    assert plain[-4:] == [".param r0=1000", ".param ratio=0.25", ".param tstop=0.003", ".end"]
+    assert plain[-5:] == [".param r0=1000", ".param ratio=0.25", ".param tstop=0.003",
+                          ".param tprint=2e-07", ".end"]
 
 
 def test_deck_tolerance_follows_the_decade(tmp_path, monkeypatch):

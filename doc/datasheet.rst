@@ -210,7 +210,7 @@ DAC, and one that reaches 255 and must rise stays at 255 and raises overrange.
 ============================
 
 The figures in this section come from the whole run `make test` of .ci/run on
-a fresh clone on 2026-12-24 (commit 5691b89; that run failed on one loop point, see the README) unless a table names another run.
+a fresh clone on 2026-12-24 (commit a36c99b; see the README) unless a table names another run.
 The coarse array and coarse op-amp are drawn, so every bench simulates their
 extracted netlist (capacitance only); the other blocks are schematic with
 junction areas from the kit's device models and estimated wire loads. The corners are tt (1.2 V, 25 C),
@@ -349,8 +349,10 @@ With ff transistors at 1.08 V and 85 C the sink loop keeps 75.2 degrees while
 tracking, at 1 kOhm with Rs/R0 = 4.
 
 A closed-loop small step at the break overshoots by at most 16.3 %, at the coarse loop's 58.4-degree point, in
-the tracking rows; the search-state and low-supply rows are judged by the
-return ratio alone in CI.
+the tracking rows (71 of 72 runs; the sink loop's step at 100 kOhm ff_hot,
+Rs/R0 = 0.25, with the sink DAC idle, gives no figure, since its run fails the
+bench's check that it starts at rest); the search-state and low-supply rows
+are judged by the return ratio alone in CI.
 
 .. image:: figures/loop_coarse.png
 

@@ -34,7 +34,7 @@ run that covers it, with its status in the present design.
      - serious
      - Break at the first-stage output by Tian's method, Miller capacitor on the gate-line side, gate line as the dominant pole, about 1 pF of Miller capacitance, 5 pF of MIM on VS.
      - loop_coarse, loop_source and loop_sink print pm_deg and a positive dc_gain_db; tests/test_loop_method.py measures a textbook two-stage amplifier against its analytic margin and checks the step overshoot
-     - Met: 58.4 degrees or more for every DAC loop in both sense states at every corner and decade (the coarse loop at 1 kOhm ff_hot, Rs/R0 = 4, on the extracted netlist), and 75.2 degrees for the sink loop at the fast, hot, low-supply crossing (loop benches in the whole sign-off run of 2026-12-24). The closed-loop step runs in the tracking rows, less a run without the step, and overshoots by at most 16.3 %; the search-state and low-supply rows are judged by the return ratio alone, and `make loop-steps` runs their step outside CI.
+     - Met: 58.4 degrees or more for every DAC loop in both sense states at every corner and decade (the coarse loop at 1 kOhm ff_hot, Rs/R0 = 4, on the extracted netlist), and 75.2 degrees for the sink loop at the fast, hot, low-supply crossing (loop benches in the whole sign-off run of 2026-12-24). The closed-loop step runs in the tracking rows, less a run without the step, and overshoots by at most 16.3 % in 71 of their 72 runs (the sink loop at 100 kOhm ff_hot, Rs/R0 = 0.25, gives no figure: design failures, section 4.17); the search-state and low-supply rows are judged by the return ratio alone, and `make loop-steps` runs their step outside CI.
    * - R3
      - 255 units and 64 reference units need 319 sites, more than a 16 by 16 array.
      - serious

@@ -989,7 +989,9 @@ at 100 kOhm ff_hot, Rs/R0 = 0.25, fails its start at rest as in section
 4.17). The channel's print step is now set for each decade: 200 ns at 1 and
 10 kOhm, and 500 ns at 100 kOhm, where all six runs of that whole run gave
 the codes, errors, power and model deltas of the run at 5691b89, in 0.9 of
-the time, and where 500 ns only cut the time much.
+the time, and where 500 ns only cut the time much. The whole run at commit
+a36c99b then passed in 28 min 54 s, with 208 CPU-minutes in the channel's
+specification check (channel 113, model 26, loop benches 41, sink_views 7).
 
 8 Per-unit view of the sink array
 =================================

@@ -48,7 +48,7 @@ at coarse offsets of 0, 1 and 2 are averaged.
 ## 2 Results
 
 The figures below come from the whole run `make test` in `.ci/run` on a fresh
-clone on 2026-12-24 (commit 5691b89, which failed on one loop point; see the end of this section), on this design, unless a row says
+clone on 2026-12-24 (commit a36c99b; see the end of this section), on this design, unless a row says
 otherwise. The coarse
 array and coarse op-amp are drawn, so every bench simulates their extracted
 netlist (capacitance only, the array's parallel units merged); every other
@@ -119,16 +119,21 @@ the row says so).
 | ratio_sink, sink-to-coarse full-scale ratio (+/-0.15 %) | -0.114 % | -0.131 % | -0.381 % | not met at ff_hot, open |
 | ratio_source_mismatch, sigma of 20 samples, arrays as written (at most 0.37 %) | 0.29 % | | | met |
 | ratio_sink_mismatch_1k, _10k and _100k, sigma of the model bench's 20 samples, sink drawn unit by unit (at most 0.37 %) | 0.19 / 0.28 / 0.27 % | 0.20 / 0.31 / 0.32 % | 0.19 / 0.25 / 0.27 % | met |
-| ratio_sink_aim_1k, _10k and _100k, stretch, the same samples against the architecture's aim (at most 0.30 %) | met | 0.31 and 0.32 % at 10 and 100 kOhm | met | missed at ss_cold, gates nothing |
+| ratio_sink_aim_1k, _10k and _100k, stretch, the same samples against the architecture's aim (at most 0.30 %) | met | 0.31 and 0.32 % at 10 and 100 kOhm | met | missed at ss_cold, gates nothing; design failures, section 2.13 |
 | sink_views, sink array as written against its per-unit view without mismatch (at most 0.01 %) | 0.000 % | 0.000 % | 0.000 % | met |
 | hysteresis, project row (5 to 9 mV) | 8.7 mV | | 5.2 mV at 1.08 V | met |
 | window_upper and window_lower, stretch (14 to 26 mV, 20 samples at tt) | 20.4 to 21.5 mV | | | met |
 | logic_reset, unknown controller outputs after reset (0) | 0 | | | met |
 
-The closed-loop step of every tracking-state loop row overshoots by at most
-16.3 %, at the coarse loop's 58.4-degree point (1 kOhm ff_hot, Rs/R0 = 4);
-the search-state and low-supply rows are judged by the return
-ratio alone, and `make loop-steps` runs their step outside CI. The sink gate line sits at 0.249 V at 100 kOhm
+The closed-loop step of the tracking-state loop rows overshoots by at most
+16.3 %, at the coarse loop's 58.4-degree point (1 kOhm ff_hot, Rs/R0 = 4), in
+71 of their 72 runs; in the sink loop's run at 100 kOhm ff_hot, Rs/R0 = 0.25,
+with the sink DAC idle, the runs with and without the step start from
+operating points that ngspice found by different methods, the bench's check
+that the step starts at rest fails, and the step gives no figure (design
+failures, section 4.17); no row reads it. The search-state and low-supply
+rows are judged by the return ratio alone, and `make loop-steps` runs their
+step outside CI. The sink gate line sits at 0.249 V at 100 kOhm
 ff_hot with 0.104 V of margin to its op-amp's first stage (flatness bench). The
 coarse DAC's own configuration, signoff/coarse_dac.toml, shows zero DRC errors
 in the kit's deck, an LVS match for both cells, the flatness row met on the
@@ -278,17 +283,19 @@ units the sink-to-coarse sigma at tt is now 0.19 to 0.28 % over the three decade
 (model bench), against 0.40 to 0.69 % on the array as written, and Rs/R0 = 4
 multiplies it by three.
 
-`.ci/run` on a fresh clone with an empty HOME took 43 min 42 s of wall time on
-8 cores on 2026-12-24 (commit 5691b89) and failed: the coarse DAC's
-configuration gave SIGNOFF PASS, the channel's SIGNOFF FAIL, because the coarse
-loop bench found no operating point at 100 kOhm ff_hot, Rs/R0 = 0.25, vref
-sensed (row pm_coarse_search, one of 18 runs without a value; design failures,
-section 4.17). Every other row that failed is on the open list, and the three
-planted faults were caught. The sink_views run at ss_cold took about 18
-minutes and started some 20 minutes in, so the run is over the 30 minutes that
-the specification aims at. The run before, at commit 1b5a769, took 35 min 48 s
-and failed in the same way at the sink loop's 100 kOhm ss_cold, Rs/R0 = 0.25
-point. The channel is not signed off.
+`.ci/run` on a fresh clone with an empty HOME took 28 min 54 s of wall time on
+8 cores on 2026-12-24 (commit a36c99b) and passed: the coarse DAC's
+configuration gave SIGNOFF PASS, and the channel's SIGNOFF OPEN, with 30 of its
+31 specification items met and the one that failed, ratio_sink, on the open
+list; the three planted faults were caught. The channel is not signed off.
+Every loop point found its operating point, since the loop benches' reference
+current now has a compliance (design failures, section 4.17); the runs before,
+at commits 1b5a769 and 5691b89, had each lost one loop point and taken 35 min
+48 s and 43 min 42 s. The sink_views bench now takes about 2 minutes a corner
+(section 4.18), and the closed-loop steps and the 100 kOhm channel runs take
+fewer time steps (section 7.19). The run at commit ab99762, with those steps
+cut further, took 28 min 4 s and failed on a time step too small in one
+channel and one loop run (section 7.19).
 
 ## 3 Building and testing
 

@@ -231,37 +231,40 @@ spread of 0.75 to 0.82 % at 1 kOhm, 1.24 to 1.51 % at 10 kOhm and 1.39 to
 Every open item is listed with its reason in `signoff/pending`, which CI prints.
 
 The block benches were also run at the crossings of the ranges
-(benches/crossings.toml, `make crossings` on 2026-12-23, schematic blocks with
-the extracted coarse DAC): ss transistors at 1.08 V and -20 C with typical
+(benches/crossings.toml, the two `signoff sim` commands of `make crossings`,
+at 8 runs at a time, on 2026-12-24 on this design, schematic blocks with the
+extracted coarse DAC): ss transistors at 1.08 V and -20 C with typical
 passives (ss_cold_typ_rc), ff transistors at 1.08 V and 85 C (ff_hot_low_vdd),
 ss transistors with the fast passives (ss_fast_rc) and ff transistors with the
 slow ones (ff_slow_rc), each at R0 of 1, 10 and 100 kOhm and the loops at
-Rs/R0 of 0.25 and 4. The sink loop fell to 54.4 degrees at 1 kOhm, Rs/R0 = 4,
-ff_hot_low_vdd, so its Miller capacitor was raised from 1.9 to 2.2 pF and the
-case kept as the row pm_sink_ff_low_vdd; the sink loop, coarse loop and
-start-up parts were then run again. The table below gives the worst figure of
-each bench over the four crossings and three decades. Only its start-up row
-was run again on the splitter of this design (`signoff sim` of the startup
-bench at the four crossings, 100 and 10 kOhm, 2026-12-24); `make crossings`
-was not run again, so the other rows are those of the splitter before.
+Rs/R0 of 0.25 and 4. An earlier design's sink loop fell to 54.4 degrees at
+1 kOhm, Rs/R0 = 4, ff_hot_low_vdd, so its Miller capacitor was raised from 1.9
+to 2.2 pF and the case kept as the row pm_sink_ff_low_vdd. The table below
+gives the worst figure of each bench over the four crossings and three
+decades; every run gave its figures, except the closed-loop step of the sink
+loop at 100 kOhm, Rs/R0 = 0.25 (sink DAC idle) at ff_hot_low_vdd and
+ff_slow_rc, which failed the bench's check that it starts at rest, as at
+ff_hot (design failures, section 4.17).
 
 | Bench, figure | Worst at the crossings | Where |
 |---|---|---|
-| loop_coarse, phase margin | 64.8 deg | ff_slow_rc, 1 kOhm, Rs/R0 = 4 |
+| loop_coarse, phase margin | 59.3 deg | ff_hot_low_vdd, 1 kOhm, Rs/R0 = 4 |
 | loop_source, phase margin | 74.4 deg | ff_slow_rc, 10 kOhm, Rs/R0 = 0.25 |
-| loop_sink, phase margin | 57.8 deg | ff_hot_low_vdd, 1 kOhm, Rs/R0 = 4 |
-| loop_splitter, phase margin | 58.9 deg | ff_hot_low_vdd, 1 kOhm |
+| loop_sink, phase margin | 73.2 deg | ss_fast_rc, 1 kOhm, Rs/R0 = 4 |
+| loop_splitter, phase margin | 58.6 deg | ff_hot_low_vdd, 1 kOhm, Rs/R0 = 4 |
+| loops, closed-loop step overshoot | 14.1 % | loop_coarse, ff_hot_low_vdd, 1 kOhm, Rs/R0 = 4 |
 | comparator, hysteresis | 5.2 to 8.1 mV | |
 | window, upper and lower threshold | 20.1 to 23.8 mV | |
 | flatness, coarse full-scale shift | 0.063 % at most | ff_hot_low_vdd, 1 kOhm |
-| flatness, coarse and sink gate-line margin | 0.069 V and 0.104 V at least | |
-| ratio, source-to-coarse full scale | -0.133 to +0.015 % | |
-| ratio, sink-to-coarse full scale | -0.604 to -0.069 % | ff_slow_rc, 100 kOhm |
-| splitter, sink-to-coarse | -0.366 to -0.025 % | |
+| flatness, coarse and sink gate-line margin | 0.069 V and 0.104 V at least | ff_slow_rc, 100 kOhm |
+| ratio, source-to-coarse full scale | -0.132 to +0.016 % | |
+| ratio, sink-to-coarse full scale | -0.410 to -0.086 % | ff_hot_low_vdd, 1 kOhm |
+| splitter, sink-to-coarse | -0.216 to +0.017 % | |
 | startup, slowest gate line (coarse) | 348 us, twice within the start count of 72 clocks | ss_fast_rc, 100 kOhm |
 
-The sink-to-coarse ratio misses its 0.15 % at the fast crossings as it does at
-ff_hot (row ratio_sink, open). Every other figure stays within its row's limit.
+The sink-to-coarse ratio misses its 0.15 % at the fast, hot crossings as it
+does at ff_hot (row ratio_sink, open). Every other figure stays within its
+row's limit.
 
 `make mismatch` ran the channel at typical, R0 = 10 kOhm, over five fixed
 seeds on 2026-12-23, before the splitter and sink reference of this design, and

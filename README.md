@@ -286,8 +286,9 @@ units the sink-to-coarse sigma at tt is now 0.19 to 0.28 % over the three decade
 (model bench), against 0.40 to 0.69 % on the array as written, and Rs/R0 = 4
 multiplies it by three.
 
-`.ci/run` on a fresh clone with an empty HOME took 28 min 54 s of wall time on
-8 cores on 2026-12-24 (commit a36c99b) and passed: the coarse DAC's
+`.ci/run` on a fresh clone with an empty HOME took 28 min 12 s of wall time on
+8 cores on 2026-12-24 (commit 559955b; 28 min 54 s at a36c99b, with the same
+figures) and passed: the coarse DAC's
 configuration gave SIGNOFF PASS, and the channel's SIGNOFF OPEN, with 30 of its
 31 specification items met and the one that failed, ratio_sink, on the open
 list; the three planted faults were caught. The channel is not signed off.

@@ -153,7 +153,8 @@ save v(xchannel.xcoarse.gate) v(xchannel.xsource.gate) v(xchannel.xsink.gate)
 * The runner sets tprint for each decade: 500 ns at 100 kOhm, where VS
 * settles ten times slower, gave the same codes, errors, power and model
 * deltas as 200 ns at every corner in 0.9 of the time; at 10 kOhm ss_cold,
-* Rs/R0 = 4, it stopped on a time step too small in fine tracking.
+* Rs/R0 = 4, it stopped on a time step too small in fine tracking (whole runs
+* at 5691b89 and ab99762, schematic blocks with the extracted coarse DAC).
 stop when v(done) gt 0.5
 tran $&tprint_s $&tstop_s
 let sim_end = time[length(time) - 1]

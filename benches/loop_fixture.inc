@@ -29,13 +29,16 @@ vrefsrc vref  0 0.70
 * reference current, so that each vr sees the splitter's real output
 * The reference current has a compliance, as the output device of a real
 * reference has: it falls to nothing as its node nears ground (tanh over
-* 25 mV about 0.1 V; at the splitter's diode, 0.4 V or more above ground at
-* every corner and decade, it is IREF to 1e-9). An ideal source had let the
+* 25 mV about 0.1 V; at the splitter's diode, 0.44 V at 1 kOhm ss_cold, its
+* lowest of the four operating points read (0.61 V at 1 kOhm tt, 0.70 V at
+* 100 kOhm ss_cold, 1.12 V at 100 kOhm ff_hot), it is IREF to 1e-9). An
+* ideal source had let the
 * solver drive the diode node far below ground while the cascodes were still
 * off, and the benches found no operating point at one to four of 132 points,
 * which points depending on the node shunt and the starting guess tried
 * (design failures, section 4.17). With the compliance and neither shunt nor
-* guess, all 132 points of the four loop benches at the three corners solve.
+* guess, all 132 points of the four loop benches at the three corners solve
+* (schematic blocks with the extracted coarse DAC, whole run at 559955b).
 biref   iref 0 i = {iref} * 0.5 * (1 + tanh((v(iref) - 0.1) / 0.025))
 xbias   vdd 0 iref vr_c vr_s vr_k ibc ibs ibk ibw ibm split_out split_in bias_splitter
 * The splitter's amplifier is closed by a wire, which the splitter's own loop

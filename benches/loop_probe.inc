@@ -81,7 +81,8 @@ if $loop_ok = 1
     let loop_tstop = 6 / loop_ugf + 2 * @iloop_z[pulse][2]
     * Time steps of at most a 500th of the run: the coarse loop at 1 kOhm
     * ff_hot, Rs/R0 = 4, overshoots by 16.33 % against 16.31 % with a 1000th,
-    * in 0.6 to 0.9 of the time (three loop points run alone with ngspice).
+    * in 0.6 to 0.9 of the time (three loop points of the whole run at 5691b89
+    * run alone with ngspice; schematic blocks with the extracted coarse DAC).
     * The print step stays at a 1000th, since the first time step follows it:
     * with both at a 500th the source loop at 1 kOhm ff_hot, Rs/R0 = 0.25,
     * stopped on a time step too small at 77 ps.

@@ -292,12 +292,20 @@ So the step would meet the aim at 10 kOhm and not at 100 kOhm. Split over the
 20 samples at 100 kOhm, the part that the ngspice deck simulates with mismatch
 (the splitter's outputs and the extracted coarse DAC against its reference)
 is 0.293 % on its own, and the model's drawn sink bits and reference add
-0.109 %. The splitter's NMOS mirrors gave 0.217 % over 100 samples before
+0.109 %. The model draws the sink unit by unit from the per-unit view's
+unit spread; the coarse DAC in the deck is the extracted array with its
+parallel units merged with m, which share the kit's length and width draws,
+so its part is overstated, by about 0.08 % of current a merged bit as the
+merge script's header estimates from the kit's sigmas (not measured).
+The splitter's NMOS mirrors gave 0.217 % over 100 samples before
 they grew 2.25 times, so with its PMOS mirrors' 0.096 % the splitter holds
 about 0.17 % now (estimated), which leaves about 0.24 % to the coarse DAC's reference
-against its array at 100 kOhm and -20 C, deep in weak inversion. That is the
-drawn layout of the coarse array (a larger reference in its common-centroid
-core), which was not redrawn. The 256-unit sink reference was therefore not
+against its array at 100 kOhm and -20 C, deep in weak inversion, some of
+which may be the merged units' shared draws. The next steps are therefore an
+unmerged view of the extracted coarse array in the DC mismatch decks, which
+would show how much of it the silicon has, and then the drawn layout of the
+coarse array (a larger reference in its common-centroid core); neither was
+done. The 256-unit sink reference was therefore not
 built, and the aim stays missed at ss_cold; the stretch rows ratio_sink_aim_10k
 and _100k print it.
 
@@ -543,8 +551,8 @@ compliance, as a real reference's output device has, IREF times
 ss_cold and higher elsewhere (operating points of the splitter loop bench),
 it gives IREF to within 1e-9; below ground it gives nothing. With it, and
 with neither shunt nor starting guess, all 132 loop points of the whole run at
-5691b89 (the four loop benches, every corner, decade, ratio and sense state)
-found their operating points when run again with ngspice, and every phase
+5691b89 (the four loop benches, every corner, decade, ratio and sense state;
+schematic blocks with the extracted coarse DAC) found their operating points when run again with ngspice, and every phase
 margin came out within 0.04 degree of that run's where both had one. The
 tracking rows' closed-loop step gave overshoots within 0.5 point of it, and
 at one point no figure: at 100 kOhm ff_hot, Rs/R0 = 0.25 (sink DAC idle), the
@@ -564,7 +572,9 @@ line at 0.15 V, failed gmin and source stepping and went to the transient
 operating point, and 141 points followed. The sweep now starts at 0.75 V,
 where the 0.13 um segments sit in their linear region and dynamic gmin stepping
 solves the first point, and falls in 20 mV steps to 0.21 V: 3 minutes at
-ss_cold on a loaded machine. The two views are compared at the same gate
+ss_cold on a loaded machine (the deck of the whole run at 5691b89, run again
+with ngspice; schematic), and 98 to 166 s a corner in the whole run at
+559955b. The two views are compared at the same gate
 voltage, so the grid only moves where each decade's point is read (the
 100 kOhm gate at ss_cold read 0.4727 V against 0.4734 V); the views still
 agree to 0 %.

@@ -13,8 +13,10 @@ vaux     vdda  0  {vdd}
 icmp_in  vdda  ibc  {iref}
 iwin_in  vdda  ibw  {iref}
 
-* sensor node: swept in DC, stepped in the transient
-vsense   src   0     dc 0.70 pulse(0.69 0.72 2u 5n 5n 50u 1)
+* sensor node: swept in DC; bhanose/model.py gives it the transient's steps
+* after the DC sweeps, since at a DC point ngspice can take a time function's
+* value instead of the swept one
+vsense   src   0     dc 0.70
 r_vs     src   vs    1k
 c_vs     vs    0     1p
 

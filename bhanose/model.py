@@ -102,17 +102,20 @@ VS_POINTS = {"full": V_MID, "full_high": V_HIGH}
 HALF_STEPS = {"r3k": 4, "r31k": 8}
 
 
+# VS is the inner sweep: with IREF inside, the first V_HIGH point started
+# from the last 100 kOhm point, a step of IREF a hundred times over, and one
+# ss_cold sample landed there on a wrong operating point.
 def sweep_lines(label, stop, step):
-    lines = [f"dc iref_in {IREF_1K:.9e} {stop:.9e} {step:.9e} vforce {V_MID:g} {V_HIGH:g} {V_HIGH - V_MID:g}",
+    lines = [f"dc vforce {V_MID:g} {V_HIGH:g} {V_HIGH - V_MID:g} iref_in {IREF_1K:.9e} {stop:.9e} {step:.9e}",
              "let ic = -i(vc_meas)", "let is = -i(vs_meas)", "let ik = i(vk_meas)", "let ir = i(vk_ref)",
              "let points = length(ic)", f"echo model_points {label} $&points"]
     return lines
 
 
-def point_lines(decade, index, points):
+def point_lines(decade, index):
     lines = []
     for name, vs in VS_POINTS.items():
-        row = index + points * (1 if vs == V_HIGH else 0)
+        row = len(VS_POINTS) * index + (1 if vs == V_HIGH else 0)
         lines += [f"let ic{row} = ic[{row}]", f"let is{row} = is[{row}]", f"let ik{row} = ik[{row}]",
                   f"let ir{row} = ir[{row}]",
                   f"echo model_point {decade} {name} $&ic{row} $&is{row} $&ik{row} $&ir{row}"]
@@ -120,7 +123,7 @@ def point_lines(decade, index, points):
 
 
 def write_dac_deck(folder, extra=()):
-    """All three DACs at code 255 with track high, in one DC sweep of IREF inside one of VS,
+    """All three DACs at code 255 with track high, in one DC sweep of VS inside one of IREF,
     and one more sweep for each half-decade setting in extra."""
     lines = deck_head("model_dacs", LEVELS)
     body = (ROOT / "benches" / "model_dacs.sp").read_text().split("\n")
@@ -130,11 +133,11 @@ def write_dac_deck(folder, extra=()):
     stop = IREF_1K * (1 - 0.09 * (IREF_POINTS - 1))
     lines += [".control", "set num_threads=1"] + sweep_lines("decades", stop, -0.09 * IREF_1K)
     for decade, index in DECADE_POINT.items():
-        lines += point_lines(decade, index, IREF_POINTS)
+        lines += point_lines(decade, index)
     for name in extra:
         steps = HALF_STEPS[name]
         target = 16 * 0.7 / (144 * SETTINGS[name])
-        lines += sweep_lines(name, target, -(IREF_1K - target) / steps) + point_lines(name, steps, steps + 1)
+        lines += sweep_lines(name, target, -(IREF_1K - target) / steps) + point_lines(name, steps)
 
     # every code at 0 (and track low) for the off switches' leakage into VS
     lines += ["alter vhigh dc = 0",
@@ -225,8 +228,8 @@ def dac_parameters(log, extra=()):
         for index, dac in enumerate(DACS):
             full = points[(decade, "full")][index]
             high = points[(decade, "full_high")][index]
-            if not full > 0:
-                raise RunError(f"{dac} full scale at {decade} is {full:g} A")
+            if not full > 0 or not high > 0:
+                raise RunError(f"{dac} full scale at {decade} is {full:g} A, and {high:g} A at {V_HIGH:g} V")
             values[f"{dac}_full_{decade}"] = full
             values[f"{dac}_slope_{decade}"] = (high - full) / (V_HIGH - V_MID) / full
     return values, references
@@ -310,7 +313,15 @@ STEPS = (("cmp_rise", 162e-6, 0.7135), ("above_rise", 182e-6, 0.7315),
 DETECTOR_NAMES = ("cmp_up", "cmp_down", "above_on", "above_off", "below_on", "below_off")
 
 
-def write_detector_deck(folder, vdd, extra=()):
+# One deck for each IREF setting, with its DC sweeps before the sensor source
+# gets its steps. At one point of a DC sweep ngspice took the source's time
+# function at its last value, 0.6685 V, instead of the swept one (the logs of
+# those sweeps show gmin and source stepping), so at 100 kOhm 4 of 240
+# mismatch samples read a window trip 4 to 27 mV off, interpolated towards
+# that point (design failures, section 7.20). A pure DC source cannot do
+# this, and once it holds the steps, no DC sweep may follow in the same deck.
+# Every deck draws the same mismatch from the seed.
+def write_detector_deck(folder, vdd, name):
     lines = deck_head("model_detectors", [])
     body = (ROOT / "benches" / "model_detectors.sp").read_text().split("\n")
     lines += [line for line in body[1:] if line.strip().lower() != ".end"]
@@ -320,24 +331,23 @@ def write_detector_deck(folder, vdd, extra=()):
         level = target
     pwl = " ".join(points) + f" 240e-6 {level:g}"
     half = vdd / 2
-    lines += [".control", "set num_threads=1", f"alter @vsense[pwl] = [ {pwl} ]"]
-    for name in list(DECADES) + list(extra):
-        current = 16 * 0.7 / (144 * SETTINGS[name])
-        lines += [f"alter icmp_in dc = {current:.6e}", f"alter iwin_in dc = {current:.6e}"]
-        lines += ["dc vsense 0.67 0.73 0.0002",
-                  f"meas dc above_on_{name} find v(vs) when v(above_buf)={half:g} rise=1",
-                  f"meas dc below_off_{name} find v(vs) when v(below_buf)={half:g} fall=1",
-                  "dc vsense 0.73 0.67 -0.0002",
-                  f"meas dc above_off_{name} find v(vs) when v(above_buf)={half:g} fall=1",
-                  f"meas dc below_on_{name} find v(vs) when v(below_buf)={half:g} rise=1"]
-        lines += ["tran 100n 240u",
-                  f"meas tran cmp_up_{name} find v(vs) when v(cmp_buf)={half:g} rise=1",
-                  f"meas tran cmp_down_{name} find v(vs) when v(cmp_buf)={half:g} fall=1 from=80u"]
-        for step, time, _ in STEPS:
-            node, edge = step.split("_")
-            lines.append(f"meas tran {step}_{name} when v({node}_buf)={half:g} {edge}=1 from={time:g}")
+    lines += [".control", "set num_threads=1"]
+    current = 16 * 0.7 / (144 * SETTINGS[name])
+    lines += [f"alter icmp_in dc = {current:.6e}", f"alter iwin_in dc = {current:.6e}"]
+    lines += ["dc vsense 0.67 0.73 0.0002",
+              f"meas dc above_on_{name} find v(vs) when v(above_buf)={half:g} rise=1",
+              f"meas dc below_off_{name} find v(vs) when v(below_buf)={half:g} fall=1",
+              "dc vsense 0.73 0.67 -0.0002",
+              f"meas dc above_off_{name} find v(vs) when v(above_buf)={half:g} fall=1",
+              f"meas dc below_on_{name} find v(vs) when v(below_buf)={half:g} rise=1"]
+    lines += [f"alter @vsense[pwl] = [ {pwl} ]", "tran 100n 240u",
+              f"meas tran cmp_up_{name} find v(vs) when v(cmp_buf)={half:g} rise=1",
+              f"meas tran cmp_down_{name} find v(vs) when v(cmp_buf)={half:g} fall=1 from=80u"]
+    for step, time, _ in STEPS:
+        node, edge = step.split("_")
+        lines.append(f"meas tran {step}_{name} when v({node}_buf)={half:g} {edge}=1 from={time:g}")
     lines += [".endc", ".end"]
-    deck = folder / "model_detectors.sp"
+    deck = folder / f"model_detectors_{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
 
@@ -387,7 +397,8 @@ def block_parameters(folder, extra=(), gains=None):
         units = sink_reference_units()
         gains.update({name: dacs[f"sink_full_{name}"] / (references[name] * 255 / units) - 1 for name in settings})
     values.update(sink_units(setting("corner"), bool(seed), settings, dacs, references))
-    values.update(detector_parameters(ngspice(folder, write_detector_deck(folder, vdd, extra)), extra))
+    log = "".join(ngspice(folder, write_detector_deck(folder, vdd, name)) for name in settings)
+    values.update(detector_parameters(log, extra))
     return values
 
 

@@ -481,15 +481,21 @@ shared length and width draws add at most 0.03 % to a ratio's spread
 
 The worst cases sit at 100 kOhm, Rs/R0 = 4, where the sink-to-coarse ratio is
 multiplied by three, and each corner's worst is its sample 12, whose splitter
-and coarse DAC draw the ratio 0.5 % below the corner's mean. With 128 sink
-reference units the sink reference against its array gives about 0.22 % of
-the sink ratio's spread at 100 kOhm ss_cold, the splitter with its mirrors of
-2.25 times the area about 0.17 %, and the coarse reference against its array
-about 0.20 %, so the 0.30 % that the budget aims at is still missed at
-ss_cold, by 0.01 and 0.02 % at 10 and 100 kOhm (stretch rows
-ratio_sink_aim_10k and _100k). Drawn as the sink array is written, with shared
-draws, the model read 5.48 to 5.89 % (design failures, sections 7.11 and
-7.12).
+and coarse DAC draw the ratio 0.5 % below the corner's mean. At 100 kOhm
+ss_cold the sink reference against its array gives about 0.22 % of the sink
+ratio's spread (128 units), the splitter 0.20 % and the coarse reference
+against its array 0.20 % (80 seeds of the DAC deck with the kit's mismatch
+switched off group by group; design failures, section 2.13), about 0.36 %
+together. Over 80 samples the model bench reads 0.161, 0.257 and 0.343 % at
+1, 10 and 100 kOhm at ss_cold, 0.157, 0.212 and 0.320 % at ff_hot and 0.156,
+0.233 and 0.292 % at tt (signoff sim, schematic blocks with the extracted
+coarse DAC; design failures, section 7.20), where the rows' 20 samples read
+0.20, 0.31 and 0.32 % at ss_cold. So the 0.30 % that the budget aims at is
+missed at 100 kOhm at ss_cold and ff_hot; the stretch rows ratio_sink_aim_10k
+and _100k print the 20-sample figures. Over the 80 samples error_model reads
+2.87, 3.61 and 4.40 % at tt, ss_cold and ff_hot. Drawn as the sink array is
+written, with shared draws, the model read 5.48 to 5.89 % (design failures,
+sections 7.11 and 7.12).
 
 5.6 Controller
 --------------
@@ -686,7 +692,9 @@ of the specification's table is met.
   100 kOhm), against 0.15 % (row ratio_sink).
 - The design's aim of 0.30 % for the sink-to-coarse ratio's sigma, missed at
   ss_cold with 0.31 % at 10 kOhm and 0.32 % at 100 kOhm (rows
-  ratio_sink_aim_10k and _100k); the row's limit of 0.37 % is met.
+  ratio_sink_aim_10k and _100k, 20 samples), and over 80 samples with
+  0.343 % at 100 kOhm ss_cold and 0.320 % at 100 kOhm ff_hot; the row's
+  limit of 0.37 % is met.
 
 Listed misses of the controller testbench, which do not count as failures,
 are in benches/controller_misses.txt (section 5.6). The routed controller has

@@ -136,7 +136,7 @@ run that covers it, with its status in the present design.
      - serious
      - A per-unit view, sink_array_units with the cell sink_unit, written from sink_array.spice by python3 -m bhanose.units and listed under names of its own. The sink's mismatch is taken from it: the sink_unit_spread bench measures one unit's spread over 128 separate units, and the model draws the sink's bits and reference as independent units with it, about a full scale that carries the sample's reference current and the nominal array gain (architecture, section 6.3).
      - row sink_views (the two views without mismatch, reference and array gain at each decade, at most 0.01 %); tests/test_units.py (the generator's output is current, units per bit, segments per unit and sizes, every other line); sink_unit_spread bench (make records); rows ratio_sink_mismatch_1k, _10k and _100k on the model bench
-     - The views agree to 0.000 % at ss_cold and ff_hot (sink_views bench, signoff sim on 2026-12-24, schematic). One unit spreads 0.75 to 0.82 % at 1 kOhm, 1.24 to 1.51 % at 10 kOhm and 1.39 to 1.99 % at 100 kOhm, and groups of 1 to 64 units spread as independent units do (20 samples at each corner, datasheet, section 5.7). The coarse and source arrays and the splitter were measured the same way (unit_draws bench): their shared draws add 0.008 to 0.03 % to a 0.30 % budget, so they keep their m form, and merging the extracted coarse array costs 0.01 to 0.02 %.
+     - The views agree to 0.000 % at ss_cold and ff_hot (sink_views bench, signoff sim on 2026-12-24, schematic). One unit spreads 0.75 to 0.82 % at 1 kOhm, 1.24 to 1.51 % at 10 kOhm and 1.39 to 1.99 % at 100 kOhm, and groups of 1 to 64 units spread as independent units do (20 samples at each corner, datasheet, section 5.7). The coarse and source arrays and the splitter were measured the same way (unit_draws bench): their shared draws add 0.008 to 0.03 % to a 0.30 % budget, so they keep their m form, and merging the extracted coarse array costs 0.01 to 0.02 % (0.011 to 0.035 % on the coarse gain's sigma over 80 seeds at ss_cold; design failures, section 2.13).
    * - S10
      - Splitter NMOS mirror drains at 68 mV at 100 kOhm ff_hot, so each mV of amplifier offset moves the sink-to-coarse ratio about 0.4 %: -0.604 % there.
      - serious
@@ -166,7 +166,7 @@ run that covers it, with its status in the present design.
      - serious
      - One per-unit operating point was timed first (4 min 40 s at ss_cold against 5 s as written), so the per-unit view runs only in the sink_views and sink_unit_spread benches, and the model takes the unit spread (design failures, section 8.1). The measured parts at 100 kOhm, ss_cold: sink reference against its array 0.28 %, splitter 0.25 % (100 samples), coarse reference against its array about 0.20 % (estimated from the kit's threshold coefficient at gm/I near 35 per volt).
      - rows error_model and ratio_sink_mismatch_1k, _10k, _100k; CI time in the README
-     - error_model met: 2.87 % (tt), 3.61 % (ss_cold), 4.38 % (ff_hot). The sink reference now has 128 units (design failures, section 2.10) and the splitter's NMOS input and coarse mirrors 2.25 times the area (section 2.11), and the sink-to-coarse sigma at 100 kOhm is 0.27, 0.32 and 0.27 % (tt, ss_cold, ff_hot; model bench, 20 samples a corner, signoff sim on 2026-12-24), so ratio_sink_mismatch_100k is met at every corner. The 0.30 % aim is missed at ss_cold, 0.31 % at 10 kOhm and 0.32 % at 100 kOhm (stretch rows ratio_sink_aim_10k and _100k). The parts at 100 kOhm ss_cold: the sink reference against its array about 0.22 % (one unit 1.99 % over 128 and 255 units), the splitter about 0.17 % (its NMOS mirrors' 0.217 % over 100 samples scaled by the root of 2.25, with its PMOS mirrors' 0.096 %; estimated, not run again) and the coarse reference against its array about 0.24 %. A sink reference of 256 units was weighed on the model at ss_cold before it was drawn (design failures, section 2.13): 0.185, 0.280 and 0.313 % at 1, 10 and 100 kOhm, since the splitter and the extracted coarse DAC alone give 0.293 % at 100 kOhm over the 20 samples; it was not built, and the remaining part is the drawn coarse array's reference. CI time is in the README.
+     - error_model met: 2.87 % (tt), 3.61 % (ss_cold), 4.38 % (ff_hot). The sink reference now has 128 units (design failures, section 2.10) and the splitter's NMOS input and coarse mirrors 2.25 times the area (section 2.11), and the sink-to-coarse sigma at 100 kOhm is 0.27, 0.32 and 0.27 % (tt, ss_cold, ff_hot; model bench, 20 samples a corner, signoff sim on 2026-12-24), so ratio_sink_mismatch_100k is met at every corner. The 0.30 % aim is missed at ss_cold, 0.31 % at 10 kOhm and 0.32 % at 100 kOhm (stretch rows ratio_sink_aim_10k and _100k). The parts at 100 kOhm ss_cold, measured over 80 seeds of the DAC deck with the kit's mismatch switched off group by group (design failures, section 2.13): the splitter 0.20 %, the coarse reference against its merged array 0.20 % (0.19 % unmerged), and the sink reference against its array about 0.22 % (one unit 1.99 % over 128 and 255 units), about 0.36 % together; the model bench over 80 samples reads 0.161, 0.257 and 0.343 % at 1, 10 and 100 kOhm. Four steps were weighed and none kept: a 256-unit sink reference (0.313 % at 100 kOhm on the model), an unmerged view of the coarse array (no better over 20 samples), and coarse units of 1.5 to 2.25 times the area, which took the coarse loop from 61.9 to between 56.7 and 37.8 degrees at 1 kOhm ff_hot, Rs/R0 = 4 (schematic) and slowed its start-up. The aim needs the three parts about halved in variance, with the coarse op-amp compensated again for the larger gate line. CI time is in the README.
 
 2 Changes to the architecture
 =============================

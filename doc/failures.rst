@@ -288,26 +288,80 @@ reference at 256 units, which halves its spread against the array. The model
 bench at ss_cold with the sink reference's drawn spread divided by the root of
 256 instead of 128, the rest of the deck as it stands, gave 0.185, 0.280 and
 0.313 % at 1, 10 and 100 kOhm (signoff sim, a scratch copy; not committed).
-So the step would meet the aim at 10 kOhm and not at 100 kOhm. Split over the
-20 samples at 100 kOhm, the part that the ngspice deck simulates with mismatch
+So the step would meet the aim at 10 kOhm and not at 100 kOhm: over the
+rows' 20 samples at 100 kOhm, the part that ngspice simulates with mismatch
 (the splitter's outputs and the extracted coarse DAC against its reference)
-is 0.293 % on its own, and the model's drawn sink bits and reference add
-0.109 %. The model draws the sink unit by unit from the per-unit view's
-unit spread; the coarse DAC in the deck is the extracted array with its
-parallel units merged with m, which share the kit's length and width draws,
-so its part is overstated, by about 0.08 % of current a merged bit as the
-merge script's header estimates from the kit's sigmas (not measured).
-The splitter's NMOS mirrors gave 0.217 % over 100 samples before
-they grew 2.25 times, so with its PMOS mirrors' 0.096 % the splitter holds
-about 0.17 % now (estimated), which leaves about 0.24 % to the coarse DAC's reference
-against its array at 100 kOhm and -20 C, deep in weak inversion, some of
-which may be the merged units' shared draws. The next steps are therefore an
-unmerged view of the extracted coarse array in the DC mismatch decks, which
-would show how much of it the silicon has, and then the drawn layout of the
-coarse array (a larger reference in its common-centroid core); neither was
-done. The 256-unit sink reference was therefore not
-built, and the aim stays missed at ss_cold; the stretch rows ratio_sink_aim_10k
-and _100k print it.
+is 0.293 % on its own. The 256-unit sink reference was not built.
+
+A fourth step looked at the coarse DAC. Its extracted array has its parallel
+units merged with m, which share the kit's length and width draws, so its
+part could have been overstated.
+
+- Unmerged view. The model bench at ss_cold with the extracted array as Magic
+  writes it, one kit device a unit (signoff sim with
+  -D array_netlist=build/extracted/coarse_array.spice, 20 samples), gave
+  0.157, 0.332 and 0.378 % at 1, 10 and 100 kOhm, against 0.199, 0.308 and
+  0.318 % merged: no better at 10 and 100 kOhm, within what 20 samples
+  resolve (about a sixth of the figure).
+- Parts. A scratch copy of the model bench's DAC deck with a meter on the
+  coarse reference, run with ngspice over 80 fixed seeds at ss_cold, with the
+  kit's mismatch switched off group by group (mm_ok=0; not committed), split
+  the part that ngspice simulates; the model adds the sink DAC's draws.
+  Switching groups off changes which draws the rest take, so the rows are
+  separate sets of 80 samples, each good to about 8 % of its figure.
+
+  =============================================  =======  =======  ========
+  sigma over 80 seeds at ss_cold                 1 kOhm   10 kOhm  100 kOhm
+  =============================================  =======  =======  ========
+  sink reference over coarse, merged array       0.128 %  0.199 %  0.284 %
+  the same, unmerged array                       0.093 %  0.173 %  0.261 %
+  splitter alone                                 0.081 %  0.131 %  0.199 %
+  coarse gain, merged array                      0.096 %  0.147 %  0.197 %
+  coarse gain, unmerged array                    0.061 %  0.128 %  0.186 %
+  coarse units alone, unmerged array             0.067 %  0.153 %  0.224 %
+  =============================================  =======  =======  ========
+
+  Merging adds 0.035, 0.019 and 0.011 % to the coarse gain's sigma. At
+  100 kOhm the splitter's NMOS mirrors give 0.162 %, its PMOS line 0.094 %
+  and its drain amplifier 0.011 %, and one 10/3 um coarse unit spreads about
+  1.5 %. With the sink reference against its array, 0.22 % (one unit 1.99 %
+  over 128 and 255 units), the parts add to about 0.36 % at 100 kOhm
+  ss_cold. The model bench over 80 samples reads 0.161, 0.257 and 0.343 %
+  there (section 7.20), so the rows' 20 samples lie below the expected
+  figure at 100 kOhm and above it at 10 kOhm.
+- Coarse units of more area, on the schematic (loop_coarse bench at ff_hot,
+  signoff sim --schematic, scratch copies; pm_coarse is 61.9 degrees at its
+  worst point, 1 kOhm, Rs/R0 = 4, with the 10/3 um units):
+
+  - 15/4.5 um, 2.25 times the area at the same W/L: 45.8 degrees. With the
+    Miller capacitor at 2.1, 3.0 and 3.75 pF instead of 0.94 pF: 46.5, 48.2
+    and 49.9 degrees. With the op-amp's output mirrors at 1/8 (2.1 pF), 1/12
+    and 1/4 (0.94 pF): 47.5, 43.5 and 51.5 degrees. With an ideal 20, 60 or
+    150 kOhm resistor in series with the capacitor: 46.6, 48.3 and
+    51.5 degrees, and 54.6 degrees with 60 kOhm and mirrors of 1/4, where the
+    run at 1 kOhm, Rs/R0 = 0.25 stopped on a time step too small and gave no
+    margin.
+  - 10/6.75 um, 2.25 times by length: 37.8 degrees.
+  - By width at L = 3 um: 15/3 um (1.5 times) 56.7, 17.5/3 um (1.75 times)
+    54.8 and 20/3 um (twice) 53.1 degrees; 12.25/3.675 um (1.5 times at the
+    same W/L) 53.9 degrees.
+  - The 20/3 um units slow the coarse gate line's start-up at ss_cold from
+    57 to 90 us at 10 kOhm and from 276 to 480 us at 100 kOhm (startup bench,
+    schematic), past half of the start counts of 12 and 72 clocks.
+
+  The tracking loop's margin falls with the reference's gate capacitance,
+  most with its length, so without a new compensation of the coarse op-amp
+  the array can grow by width alone, to about 1.5 times its area. That
+  takes the coarse part from about 0.20 to 0.16 %, and with the 256-unit
+  sink reference the sum stays near 0.31 % at 100 kOhm. The layout of
+  15/4.5 um units passed DRC and LVS in a scratch copy (array 150 by
+  431 um).
+
+None of the four steps was kept. The aim at 100 kOhm ss_cold needs each of
+the three parts, the splitter, the coarse reference against its array and
+the sink reference against its array, about halved in variance, with the
+coarse op-amp compensated again for the larger gate line; it stays missed,
+and the stretch rows ratio_sink_aim_10k and _100k print it.
 
 3 Hysteresis comparator
 =======================
@@ -1002,6 +1056,46 @@ the codes, errors, power and model deltas of the run at 5691b89, in 0.9 of
 the time, and where 500 ns only cut the time much. The whole run at commit
 a36c99b then passed in 28 min 54 s, with 208 CPU-minutes in the channel's
 specification check (channel 113, model 26, loop benches 41, sink_views 7).
+
+7.20 Model bench beyond its 20 samples
+--------------------------------------
+
+The model bench over 80 samples at each corner (signoff sim of the model
+bench with --samples 80, schematic blocks with the extracted coarse DAC) lost
+one sample at each corner, none of them among the rows' 20, each to a wrong
+operating point in its block decks:
+
+- ss_cold sample 65. The DAC deck swept IREF inside VS, so its first point at
+  VS = 0.75 V started from the last 100 kOhm point, a step of IREF a hundred
+  times over. Gmin and source stepping failed there, and the point landed at
+  a coarse full scale of 0.34 mA against 1.24 mA at 0.70 V and a sink current
+  of -9 nA. The sink slope came out at -20 per volt, the model's VS ran to the
+  supply in the sink search at 1 kOhm, Rs/R0 = 4, and the sample gave no
+  window set. VS is now the inner sweep, so that each point starts from a
+  neighbour, and a full scale at 0.75 V that is not positive fails the run.
+- ff_hot sample 34 and tt sample 58. The detector deck's sensor source
+  carried the transient's steps as a time function during the window's DC
+  sweeps, and at one point of a sweep ngspice took that function's last
+  value, 0.6685 V, instead of the swept one (the logs show gmin and source
+  stepping in those sweeps). A trip interpolated towards that point came out
+  4 to 27 mV off. At ff_hot sample 34 the upper trip read -4.0 mV going up
+  against +23.3 mV going down, so at 100 kOhm the dither left the window at
+  once and the coarse search restarted without end; at tt sample 58 the lower
+  trip read -17.6 mV going down against -21.9 mV going up, so at 100 kOhm,
+  Rs/R0 = 4 the tracking left the third window and the fine search restarted
+  without end. ss_cold samples 50 and 75 read their lower trip at -17.3 mV in
+  the same way and gave figures. The source is now DC only while the sweeps
+  run and takes its steps for the transient afterwards, in a deck of its own
+  for each IREF setting; the decks of the two failing samples then read
+  +23.3 and -21.9 mV both ways, with the same comparator figures.
+
+With both mends (tests/test_model_decks.py) every one of the 240 samples
+gives a value, and every other sample's figures are unchanged (at most
+0.0008 pp after the first mend, none after the second). Over 80 samples
+error_model reads 2.87, 3.61 and 4.40 % at tt, ss_cold and ff_hot (20
+samples: 2.87, 3.61 and 4.38 %), and the sink-to-coarse sigma 0.156, 0.233
+and 0.292 % at tt, 0.161, 0.257 and 0.343 % at ss_cold and 0.157, 0.212 and
+0.320 % at ff_hot, at 1, 10 and 100 kOhm.
 
 8 Per-unit view of the sink array
 =================================

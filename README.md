@@ -228,6 +228,17 @@ spread of 0.75 to 0.82 % at 1 kOhm, 1.24 to 1.51 % at 10 kOhm and 1.39 to
 1.99 % at 100 kOhm, and groups of 1 to 64 units spread as independent units do
 (datasheet, section 5.7). `make ratio-samples` was not run again.
 
+The model bench was also run over 80 samples at each corner (`signoff sim
+signoff/bhanose.toml model --corner C --samples 80`, 2026-12-24, on this
+design; model from block runs with the extracted coarse DAC). Every sample
+gives a value once two block-deck faults that lost one sample a corner were
+mended (design failures, section 7.20). error_model reads 2.87, 3.61 and
+4.40 % at tt, ss_cold and ff_hot, and the sink-to-coarse sigma at 1, 10 and
+100 kOhm 0.156 / 0.233 / 0.292 % at tt, 0.161 / 0.257 / 0.343 % at ss_cold
+and 0.157 / 0.212 / 0.320 % at ff_hot: against the 0.30 % aim, 80 samples
+miss it at 100 kOhm ss_cold and ff_hot, where the rows' 20 samples miss it at
+10 and 100 kOhm ss_cold (design failures, section 2.13).
+
 Every open item is listed with its reason in `signoff/pending`, which CI prints.
 
 The block benches were also run at the crossings of the ranges

@@ -48,8 +48,8 @@ at coarse offsets of 0, 1 and 2 are averaged.
 ## 2 Results
 
 The figures below come from the whole run `make test` in `.ci/run` on a fresh
-clone on 2026-12-24 (commit a36c99b; see the end of this section), on this design, unless a row says
-otherwise. The coarse
+clone on 2026-12-24 (commit 9258cc3, whose rows' worst figures equal those of
+the run at a36c99b; see the end of this section), on this design, unless a row says otherwise. The coarse
 array and coarse op-amp are drawn, so every bench simulates their extracted
 netlist (capacitance only, the array's parallel units merged); every other
 block is schematic with estimated wire loads. The corners are tt (1.2 V,
@@ -297,9 +297,13 @@ units the sink-to-coarse sigma at tt is now 0.19 to 0.28 % over the three decade
 (model bench), against 0.40 to 0.69 % on the array as written, and Rs/R0 = 4
 multiplies it by three.
 
-`.ci/run` on a fresh clone with an empty HOME took 28 min 12 s of wall time on
-8 cores on 2026-12-24 (commit 559955b; 28 min 54 s at a36c99b, with the same
-figures) and passed: the coarse DAC's
+`.ci/run` on a fresh clone with an empty HOME took 12 min 23 s of wall time on
+8 cores on 2026-12-24 (commit 9258cc3, after the model bench's deck mends of
+design failures, section 7.20) and passed, with the worst figure of every row
+as this section quotes it from the runs at 559955b and a36c99b, which had
+taken 28 min 12 s and 28 min 54 s. No bench's
+time step or tolerance changed between them; the machine was restarted, and
+each simulation took about half its former time. The coarse DAC's
 configuration gave SIGNOFF PASS, and the channel's SIGNOFF OPEN, with 30 of its
 31 specification items met and the one that failed, ratio_sink, on the open
 list; the three planted faults were caught. The channel is not signed off.

@@ -9,9 +9,10 @@ IVERILOG ?= iverilog
 RTL      := rtl/controller.sv
 # One controller image for each R0 decade: its start and ready counts are set
 # with IREF, as twice the slowest gate-line start-up of that decade (startup
-# bench, the three gate lines from the supply ramp). Since the sink reference
-# is diode-connected at code 0, the coarse gate line is the slowest at every
-# decade, so the fine DACs are ready once the search may start.
+# bench, the three gate lines from the supply ramp). The sink DAC's reference
+# current comes from the coarse DAC, so the sink gate line settles with the
+# coarse one, a few us after it at most, and the ready count equals the start
+# count: the fine DACs are ready once the search may start.
 # At 100 kOhm tracking steps every other clock: at Rs/R0 = 4 VS settles with
 # 2.8 us and the comparator answers in 1.7 us at tt, so a sample half a clock
 # after a step still saw the code before it, and one step a clock swung the
@@ -20,8 +21,8 @@ BANDS    := r1k r10k r100k
 START_r1k   := 8
 READY_r1k   := 8
 STEP_r1k    := 1
-START_r10k  := 12
-READY_r10k  := 12
+START_r10k  := 14
+READY_r10k  := 14
 STEP_r10k   := 1
 START_r100k := 72
 READY_r100k := 72

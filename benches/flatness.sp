@@ -32,15 +32,10 @@ vk_meas fk    vs_k 0
 * ------------------------------------------------------------------------------
 * DACs at full scale, references from bench currents
 * ------------------------------------------------------------------------------
-* The sink reference comes through a kit PMOS mirror, so that vr_k cannot
-* be driven past VDD while the solver searches.
-ik_in   k_a   0    {6 * iref}
-xk_mi   k_a   k_a  vdd  vdd sg13_lv_pmos w=10u l=2u ng=1 m=128
-xk_mo   vr_k  k_a  vdd  vdd sg13_lv_pmos w=10u l=2u ng=1 m=128
-
 ic_ref  vr_c  0    {4 * iref}
 ic_bias vdd   ibc  {iref}
-xcoarse vdd 0 vs_c vr_c vref trk trkn ibc b b b b b b b b bn bn bn bn bn bn bn bn dac_coarse
+* the coarse DAC feeds the sink reference, as in the channel
+xcoarse vdd 0 vs_c vr_c vref trk trkn ibc vr_k b b b b b b b b bn bn bn bn bn bn bn bn dac_coarse
 
 is_ref  vr_s  0    {9 * iref}
 is_bias vdd   ibs  {iref}

@@ -28,7 +28,10 @@ vc_meas fc    vs_c 0
 * ------------------------------------------------------------------------------
 ic_ref  vr_c  0    {4 * iref}
 ic_bias vdd   ibc  {iref}
-xcoarse vdd 0 vs_c vr_c vref trk trkn ibc b b b b b b b b bn bn bn bn bn bn bn bn dac_coarse
+* The sink reference feed ends on a copy of VS, where the sink DAC's op-amp
+* holds it in the channel.
+efeed   feed_c 0 vs_c 0 1
+xcoarse vdd 0 vs_c vr_c vref trk trkn ibc feed_c b b b b b b b b bn bn bn bn bn bn bn bn dac_coarse
 
 .control
 dc vforce 0.65 0.75 0.005

@@ -11,7 +11,7 @@
 * DACs
 * ------------------------------------------------------------------------------
 * coarse DAC, opened between the first-stage output and the gate line
-xarray vdd 0 loop_gate vr_c vs cb0 cb0 cb0 cb0 cb1 cb0 cb0 cb1 cbn0 cbn0 cbn0 cbn0 cbn1 cbn0 cbn0 cbn1 coarse_array
+xarray vdd 0 loop_gate vr_c vs vr_k cb0 cb0 cb0 cb0 cb1 cb0 cb0 cb1 cbn0 cbn0 cbn0 cbn0 cbn1 cbn0 cbn0 cbn1 coarse_array
 xamp   vdd 0 vr_c vs vref trk trkn loop_out loop_gate ibc coarse_opamp
 
 * the other two DACs, closed

@@ -40,7 +40,7 @@ vrefsrc vref  0 0.70
 * guess, all 132 points of the four loop benches at the three corners solve
 * (schematic blocks with the extracted coarse DAC, whole run at 559955b).
 biref   iref 0 i = {iref} * 0.5 * (1 + tanh((v(iref) - 0.1) / 0.025))
-xbias   vdd 0 iref vr_c vr_s vr_k ibc ibs ibk ibw ibm split_out split_in bias_splitter
+xbias   vdd 0 iref vr_c vr_s ibc ibs ibk ibw ibm split_out split_in bias_splitter
 * The splitter's amplifier is closed by a wire, which the splitter's own loop
 * bench opens to probe it.
 .param split_open = 0

@@ -99,6 +99,16 @@ if $loop_ok = 1
     set loop_td    = $&loop_td
     set loop_edge  = $&loop_edge
     alter @lloop_h[inductance] = 1e3
+    * A shunt of 1 TOhm on every node for the transients alone, 1 pA a volt
+    * against a DAC unit's 49 nA at 100 kOhm. With the sink
+    * reference fed from the coarse DAC, the source loop at 1 kOhm tt,
+    * Rs/R0 = 0.25, stopped on a time step too small at 31 ps and the coarse
+    * loop at 1 kOhm ss_cold, Rs/R0 = 0.25, at 4.4 us, both at the splitter's
+    * coarse mirror drain; halving both time steps moved the stop to other
+    * points. With the shunt both run, and their overshoots move by 0.006 and
+    * 0.0005 points (run alone with ngspice; schematic blocks with the
+    * extracted coarse DAC).
+    option rshunt=1e12
 
     * The same transient without the step comes first, and its current is
     * subtracted, because the operating point of a DAC bench drifts by tens

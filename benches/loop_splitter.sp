@@ -17,7 +17,7 @@ vsplit_z split_in  loop_gate 0
 * ------------------------------------------------------------------------------
 * DACs, closed, at their codes
 * ------------------------------------------------------------------------------
-xcoarse vdd 0 vs vr_c vref trk trkn ibc cb0 cb0 cb0 cb0 cb1 cb0 cb0 cb1 cbn0 cbn0 cbn0 cbn0 cbn1 cbn0 cbn0 cbn1 dac_coarse
+xcoarse vdd 0 vs vr_c vref trk trkn ibc vr_k cb0 cb0 cb0 cb0 cb1 cb0 cb0 cb1 cbn0 cbn0 cbn0 cbn0 cbn1 cbn0 cbn0 cbn1 dac_coarse
 xsource vdd 0 vs vr_s vref trk trkn ibs cb0 cb0 cb0 cb0 sb1 cb0 cb0 sb1 cbn0 cbn0 cbn0 cbn0 sbn1 cbn0 cbn0 sbn1 dac_source
 xsink   vdd 0 vs vr_k vref trk trkn ibk cb0 cb0 cb0 cb0 kb1 cb0 cb0 kb1 cbn0 cbn0 cbn0 cbn0 kbn1 cbn0 cbn0 kbn1 dac_sink
 

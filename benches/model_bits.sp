@@ -19,7 +19,7 @@
 vsupply vdd   0 {vdd}
 vrefsrc vref  0 0.70
 iref_in iref  0 {iref}
-xsplit  vdd 0 iref vr_c vr_s ref_k ibc ibs ibk ibw ibm amp_c amp_c bias_splitter
+xsplit  vdd 0 iref vr_c vr_s ibc ibs ibk ibw ibm amp_c amp_c bias_splitter
 xbw     ibw ibw 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=4
 xbm     ibm ibm 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=4
 
@@ -54,12 +54,13 @@ vc_meas force vs_c 0
 vs_meas force vs_s 0
 vk_meas force vs_k 0
 
-* sink reference current, for the sink full scale of a mismatch sample
+* sink reference current from the coarse DAC's feed, for the sink full scale
+* of a mismatch sample
 vk_ref  ref_k vr_k 0
 
 * ------------------------------------------------------------------------------
 * DACs
 * ------------------------------------------------------------------------------
-xcoarse vdd 0 vs_c vr_c vref trk trkn ibc b0 b1 b2 b3 b4 b5 b6 b7 n0 n1 n2 n3 n4 n5 n6 n7 dac_coarse
+xcoarse vdd 0 vs_c vr_c vref trk trkn ibc ref_k b0 b1 b2 b3 b4 b5 b6 b7 n0 n1 n2 n3 n4 n5 n6 n7 dac_coarse
 xsource vdd 0 vs_s vr_s vref trk trkn ibs b0 b1 b2 b3 b4 b5 b6 b7 n0 n1 n2 n3 n4 n5 n6 n7 dac_source
 xsink   vdd 0 vs_k vr_k vref trk trkn ibk b0 b1 b2 b3 b4 b5 b6 b7 n0 n1 n2 n3 n4 n5 n6 n7 dac_sink

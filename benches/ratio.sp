@@ -17,7 +17,7 @@
 vsupply vdd   0 {vdd}
 vrefsrc vref  0 0.70
 iref_in iref  0 {iref}
-xsplit  vdd 0 iref vr_c vr_s vr_k ibc ibs ibk ibw ibm amp_c amp_c bias_splitter
+xsplit  vdd 0 iref vr_c vr_s ibc ibs ibk ibw ibm amp_c amp_c bias_splitter
 xbw     ibw ibw 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=4
 xbm     ibm ibm 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=4
 
@@ -37,7 +37,7 @@ vk_meas force vs_k 0
 * ------------------------------------------------------------------------------
 * DACs at full scale
 * ------------------------------------------------------------------------------
-xcoarse vdd 0 vs_c vr_c vref trk trkn ibc b b b b b b b b bn bn bn bn bn bn bn bn dac_coarse
+xcoarse vdd 0 vs_c vr_c vref trk trkn ibc vr_k b b b b b b b b bn bn bn bn bn bn bn bn dac_coarse
 xsource vdd 0 vs_s vr_s vref trk trkn ibs b b b b b b b b bn bn bn bn bn bn bn bn dac_source
 xsink   vdd 0 vs_k vr_k vref trk trkn ibk b b b b b b b b bn bn bn bn bn bn bn bn dac_sink
 

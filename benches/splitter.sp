@@ -6,17 +6,15 @@
 vsupply  vdd   0  {vdd}
 iref_in  iref  0  {16 * 0.7 / (144 * r0)}
 
-xsplit vdd 0 iref ref_coarse ref_source ref_sink bias_coarse bias_source
+xsplit vdd 0 iref ref_coarse ref_source bias_coarse bias_source
 + bias_sink bias_window bias_cmp amp amp bias_splitter
 
 * reference outputs at the sensor voltage
 vhold    hold  0           dc 0.70 ac 1
 r_coarse hold  m_coarse    10
 r_source hold  m_source    10
-r_sink   hold  m_sink      10
 v_coarse m_coarse ref_coarse 0
 v_source m_source ref_source 0
-v_sink   m_sink   ref_sink   0
 
 * bias outputs at a diode voltage
 vdiode   diode 0           0.40
@@ -33,24 +31,19 @@ dc vhold 0.65 0.75 0.05
 let iu        = @iref_in[dc]
 let ic        = i(v_coarse)
 let is        = i(v_source)
-let ik        = -i(v_sink)
-let ratio_kc  = (ik / ic) / 1.5
+let ratio_sc  = (is / ic) / 2.25
 let err_c     = 100 * (ic[1] / (4 * iu) - 1)
 let err_s     = 100 * (is[1] / (9 * iu) - 1)
-let err_k     = 100 * (ik[1] / (6 * iu) - 1)
-let err_kc    = 100 * (ratio_kc[1] - 1)
+let err_sc    = 100 * (ratio_sc[1] - 1)
 let shift_c   = 100 * (ic[2] - ic[0]) / ic[1]
 let shift_s   = 100 * (is[2] - is[0]) / is[1]
-let shift_k   = 100 * (ik[2] - ik[0]) / ik[1]
-let shift_kc  = 100 * (ratio_kc[2] - ratio_kc[0]) / ratio_kc[1]
+let shift_sc  = 100 * (ratio_sc[2] - ratio_sc[0]) / ratio_sc[1]
 echo coarse_ratio_err_pct = $&err_c
 echo source_ratio_err_pct = $&err_s
-echo sink_ratio_err_pct = $&err_k
-echo sink_to_coarse_err_pct = $&err_kc
+echo source_to_coarse_err_pct = $&err_sc
 echo coarse_shift_pct = $&shift_c
 echo source_shift_pct = $&shift_s
-echo sink_shift_pct = $&shift_k
-echo sink_to_coarse_shift_pct = $&shift_kc
+echo source_to_coarse_shift_pct = $&shift_sc
 
 * bias outputs and supply current at 0.70 V
 let err_bc    = 100 * (i(v_bcoar)[1] / iu - 1)
@@ -59,7 +52,7 @@ let err_bk    = 100 * (i(v_bsink)[1] / iu - 1)
 let err_bw    = 100 * (i(v_bwin)[1] / iu - 1)
 let err_bh    = 100 * (i(v_bcmp)[1] / iu - 1)
 let idd       = -1e6 * i(vsupply)[1]
-let delivered = 1e6 * (iu + ik[1] + i(v_bcoar)[1] + i(v_bsrc)[1] + i(v_bsink)[1] + i(v_bwin)[1] + i(v_bcmp)[1])
+let delivered = 1e6 * (iu + i(v_bcoar)[1] + i(v_bsrc)[1] + i(v_bsink)[1] + i(v_bwin)[1] + i(v_bcmp)[1])
 let own_idd   = idd - delivered
 echo bias_coarse_err_pct = $&err_bc
 echo bias_source_err_pct = $&err_bs
@@ -73,15 +66,11 @@ echo own_idd_ua = $&own_idd
 ac lin 1 1 1
 let rout_c    = 1e-6 / abs(i(v_coarse))
 let rout_s    = 1e-6 / abs(i(v_source))
-let rout_k    = 1e-6 / abs(i(v_sink))
 let early_c   = 1e6 * rout_c * dc1.ic[1]
 let early_s   = 1e6 * rout_s * dc1.is[1]
-let early_k   = 1e6 * rout_k * dc1.ik[1]
 echo coarse_rout_mohm = $&rout_c
 echo source_rout_mohm = $&rout_s
-echo sink_rout_mohm = $&rout_k
 echo coarse_early_v = $&early_c
 echo source_early_v = $&early_s
-echo sink_early_v = $&early_k
 .endc
 .end

@@ -37,7 +37,7 @@ vref2   vref2 0 0.70
 * supply ramp like the rest of the channel
 iref2_in iref2 0 pwl(0 0 10u {iref})
 riref2   iref2 0 1g
-xsplit2  vdd2 0 iref2 vr2_c vr2_s vr2_k ibc2 ibs2 ibk2 ibw2 ibm2 amp2 amp2 bias_splitter
+xsplit2  vdd2 0 iref2 vr2_c vr2_s ibc2 ibs2 ibk2 ibw2 ibm2 amp2 amp2 bias_splitter
 xbw2     ibw2 ibw2 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=4
 xbm2     ibm2 ibm2 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=4
 
@@ -47,7 +47,7 @@ xcvs2   vs2 0 cap_cmim w=40.8u l=40.8u
 rsensor vs2 0 {rnom}
 csensor vs2 0 2p
 
-xcoarse2 vdd2 0 vs2 vr2_c vref2 trk2 trkn2 ibc2 lo2 lo2 lo2 lo2 sb2 lo2 lo2 sb2 lon2 lon2 lon2 lon2 sbn2 lon2 lon2 sbn2 dac_coarse
+xcoarse2 vdd2 0 vs2 vr2_c vref2 trk2 trkn2 ibc2 vr2_k lo2 lo2 lo2 lo2 sb2 lo2 lo2 sb2 lon2 lon2 lon2 lon2 sbn2 lon2 lon2 sbn2 dac_coarse
 xsource2 vdd2 0 vs2 vr2_s vref2 trk2 trkn2 ibs2 lo2 lo2 lo2 lo2 lo2 lo2 lo2 lo2 lon2 lon2 lon2 lon2 lon2 lon2 lon2 lon2 dac_source
 xsink2   vdd2 0 vs2 vr2_k vref2 trk2 trkn2 ibk2 lo2 lo2 lo2 lo2 lo2 lo2 lo2 lo2 lon2 lon2 lon2 lon2 lon2 lon2 lon2 lon2 dac_sink
 

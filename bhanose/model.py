@@ -28,7 +28,7 @@ LEVELS = ["dac_coarse", "dac_source", "dac_sink"]
 # Start, ready and tracking step counts of each decade's controller image
 # (Makefile). A half-decade setting takes those of the decade above, whose
 # smaller IREF starts more slowly.
-CLOCKS = {"r1k": (8, 8, 1), "r3k": (12, 12, 1), "r10k": (12, 12, 1), "r31k": (72, 72, 2), "r100k": (72, 72, 2)}
+CLOCKS = {"r1k": (8, 8, 1), "r3k": (14, 14, 1), "r10k": (14, 14, 1), "r31k": (72, 72, 2), "r100k": (72, 72, 2)}
 
 # VS node: 2 pF of sensor, two 2.5 pF MIM plates and the 50 fF wire estimate
 C_VS = 7.05e-12

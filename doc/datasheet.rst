@@ -30,7 +30,11 @@ Each DAC is a current-steering array whose mirror reference drain is forced to
 the sensed voltage by a two-stage Miller op-amp with an NMOS input pair. The
 second stage of the op-amp is the mirror reference transistor itself. Every unit
 and the reference therefore see the same drain-source voltage wherever VS sits,
-which removes the channel-length error of a plain mirror DAC.
+which removes the channel-length error of a plain mirror DAC. The bias
+splitter gives the coarse and source DACs their reference currents; the sink
+DAC's reference current comes from 96 more units on the coarse DAC's gate
+line, so that the sink-to-coarse ratio passes no mirror that only one of its
+sides passes.
 
 2 Pins
 ======
@@ -138,7 +142,7 @@ Track is high while it dithers, holds and tracks.
      - Clocks
      - Action
    * - reset and start
-     - 8, 12 or 56
+     - 8, 14 or 72
      - all codes 0, track low, until the coarse gate line has settled
    * - coarse search
      - 16
@@ -162,9 +166,12 @@ Track is high while it dithers, holds and tracks.
 The start count and a ready count, before which no fine search begins, are
 set with IREF for each R0 decade as twice the slowest gate-line start-up from
 the supply ramp (startup bench, `signoff sim` at every corner and at the
-crossings, schematic blocks with the extracted coarse DAC, 2026-12-24). At code 0 the sink reference is
-diode-connected, so the coarse gate line is the slowest at every decade and
-the ready count equals the start count. At 100 kOhm tracking takes one step
+crossings, schematic blocks with the extracted coarse DAC, 2026-12-25). The
+sink DAC's reference current comes from 96 units of the coarse array, so the
+sink gate line settles with the coarse one, at most 5 us after it, and the
+ready count equals the start count. The slowest start-up of each decade is
+22.5 us at 1 kOhm (ff_hot_low_vdd crossing), 65.5 us at 10 kOhm and 320 us at
+100 kOhm (ss_fast_rc crossing). At 100 kOhm tracking takes one step
 every other clock, since VS and the comparator there take longer than the
 half clock between a step and the next sample (design failures, section
 5.10). The table below gives the counts.
@@ -176,26 +183,26 @@ half clock between a step and the next sample (design failures, section
      - Start count
      - Ready count
      - Clocks a tracking step
-     - Coarse gate line, slowest (ss_cold)
+     - Coarse gate line, tt / ss_cold / ff_hot
      - Sink gate line, tt / ss_cold / ff_hot
    * - 1 kOhm
      - 8
      - 8
      - 1
-     - 20 us
-     - 10 / 11 / 11 us
+     - 19 / 22 / 21 us
+     - 19 / 22 / 21 us
    * - 10 kOhm
-     - 12
-     - 12
+     - 14
+     - 14
      - 1
-     - 58 us
-     - 17 / 17 / 18 us
+     - 47 / 64 / 28 us
+     - 48 / 64 / 28 us
    * - 100 kOhm
      - 72
      - 72
      - 2
-     - 348 us
-     - 73 / 86 / 62 us
+     - 184 / 308 / 50 us
+     - 188 / 308 / 53 us
 
 VS outside the window during the baseline dither lowers track and restarts the
 coarse search. In hold and tracking, track follows the window samples, so the
@@ -404,11 +411,12 @@ mismatch samples at typical (window bench), against the stretch goal of
 5.4 Layout
 ----------
 
-The coarse array (255 units and 64 reference units in an 18 by 18
-common-centroid core inside a ring of dummies) measures 119.2 by 330.6 um and
-the coarse op-amp 63.0 by 46.1 um. Both show zero DRC errors in the kit's deck
-and an LVS match (signoff/coarse_dac.toml, SIGNOFF PASS). The figure below is
-drawn by layout/plot_layout.py.
+The coarse array (255 units, 64 reference units and the 96 units that feed
+the sink DAC's reference, in a 20 by 21 common-centroid core with five dummies
+inside a ring of dummies) measures 135.2 by 366.2 um, and the coarse op-amp,
+with its 40 by 40 um Miller capacitor, 78.0 by 61.1 um. Both show zero DRC
+errors in the kit's deck and an LVS match (signoff/coarse_dac.toml, SIGNOFF
+PASS, 2026-12-25). The figure below is drawn by layout/plot_layout.py.
 
 .. image:: figures/coarse_layout.png
 

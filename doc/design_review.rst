@@ -38,9 +38,9 @@ run that covers it, with its status in the present design.
    * - R3
      - 255 units and 64 reference units need 319 sites, more than a 16 by 16 array.
      - serious
-     - 18 by 18 core with five dummies in spare sites, inside a dummy ring, reference in common centroid.
+     - 18 by 18 core with five dummies in spare sites, inside a dummy ring, reference in common centroid; with the 96 units that now feed the sink reference (design failures, section 2.14), a 20 by 21 core, still with five dummies.
      - LVS of coarse_array in a configuration of kind analog; flatness and pm_coarse on the extracted netlist
-     - Met: the 18 by 18 core is drawn with its dummy ring, with zero DRC errors and an LVS match (signoff/coarse_dac.toml, SIGNOFF PASS); flatness and pm_coarse are judged on the extracted netlist.
+     - Met: the 20 by 21 core is drawn with its dummy ring, with zero DRC errors and an LVS match (signoff/coarse_dac.toml, SIGNOFF PASS); flatness and pm_coarse are judged on the extracted netlist.
    * - R4
      - The model row at 100 kOhm, ss_cold, Rs/R0 = 4 reaches 5.7 to 6.9 % with the first mismatch allocation.
      - serious

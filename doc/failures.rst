@@ -360,8 +360,67 @@ part could have been overstated.
 None of the four steps was kept. The aim at 100 kOhm ss_cold needs each of
 the three parts, the splitter, the coarse reference against its array and
 the sink reference against its array, about halved in variance, with the
-coarse op-amp compensated again for the larger gate line; it stays missed,
-and the stretch rows ratio_sink_aim_10k and _100k print it.
+coarse op-amp compensated again for the larger gate line. Section 2.14
+takes the splitter's and the coarse side's parts out of the ratio instead.
+
+2.14 Sink reference fed from the coarse DAC
+-------------------------------------------
+
+The sink DAC's reference current came from the splitter's PMOS line, a path
+that only the sink side of the sink-to-coarse ratio passed: its PMOS mirror
+and cascode, and against them the NMOS input and coarse mirrors on the coarse
+side, were the splitter's 0.20 % of the ratio's spread at 100 kOhm ss_cold
+(section 2.13), and its cascode's gate-edge leakage part of the -0.381 % at
+100 kOhm ff_hot (section 2.12). The reference current now comes from 96
+units of the coarse array (10/3 um, 6 IREF) on the coarse gate line, each with
+an always-on replica switch, whose drain is the sink reference drain that the
+sink op-amp holds at VS. The splitter, the coarse reference and the coarse
+op-amp's offset are then common to both sides of the ratio, and the splitter's
+sink output (186 PMOS squares and 150 cascodes) is gone. The array's core is
+now 20 by 21 sites (255 units, 64 reference units, 96 feed units, five
+dummies) inside the dummy ring, 135.2 by 366.2 um (from 119.2 by 330.6 um),
+with zero DRC errors and an LVS match (signoff/coarse_dac.toml, SIGNOFF PASS).
+
+Three figures failed with it:
+
+- The coarse tracking loop lost margin: 52.8 degrees at 10 kOhm ff_hot,
+  Rs/R0 = 4 (from 62.3) and 60.9 at 100 kOhm ff_hot, Rs/R0 = 4 (from 72.4),
+  against 55 (loop_coarse bench at the three corners, schematic blocks with
+  the extracted coarse DAC). The gate line now also moves the sink DAC's
+  reference, and with the sink DAC tracking that is a second path to VS,
+  which raised the crossover from 237 to 278 kHz. A scratch deck that passed
+  the feed's DC to the sink reference through 1 MH and sent its AC to ground
+  through 1 F read 58.1 degrees: 5.3 degrees came from the sink path and the
+  rest from the 96 units' gate capacitance. A 100 kOhm resistor between the
+  gate line and the feed's gates gave 58.8 degrees, but the feed's gate
+  current at 1 kOhm ff_hot, 8.5 nA, dropped 0.85 mV on it, about 0.6 % of the
+  feed current, so it was not kept. The coarse op-amp's Miller capacitor went
+  from 25 by 25 um (0.94 pF) to 40 by 40 um (2.4 pF), which took that
+  crossover to 174 kHz: the least margin is now 59.9 degrees tracking and
+  67.7 degrees searching,
+  both at 1 kOhm ff_hot, Rs/R0 = 4 (loop benches at the three corners). The
+  op-amp now measures 78.0 by 61.1 um.
+- The closed-loop step of two loop runs stopped on a time step too small at
+  the splitter's coarse mirror drain (the source loop at 1 kOhm tt,
+  Rs/R0 = 0.25, at 31 ps; the coarse loop at 1 kOhm ss_cold, Rs/R0 = 0.25, at
+  4.4 us). Halving both time-step limits moved the stop to three other
+  points. The transients now run with a 1 TOhm shunt on every node, which
+  moves the two overshoots by 0.006 and 0.0005 points, and all 144 loop runs
+  at the three corners give their margins; of the 72 closed-loop steps only
+  the known sink step at 100 kOhm ff_hot, Rs/R0 = 0.25 gives none
+  (section 4.17).
+- The 96 units slow the coarse gate line, and the sink gate line now follows
+  it: the slowest start-up at 10 kOhm is 65.5 us (ss_fast_rc crossing), so
+  the start and ready counts at 10 kOhm are now 14 clocks (from 12). At
+  1 kOhm the slowest is 22.5 us and at 100 kOhm 320 us, within 8 and 72
+  clocks (startup bench at the three corners and the four crossings).
+
+One model-bench run outside CI failed. Over 80 samples at ss_cold, with the
+feed drawn and the splitter's sink output still in place, sample 44 found no
+first operating point of the DAC deck (gmin and source stepping failed) and
+read a sink full scale of -11 nA at 1 kOhm, which the model refuses. The
+rows' 20 samples solve; the 80-sample run was not repeated on the final
+design, and the deck's start was not mended.
 
 3 Hysteresis comparator
 =======================
@@ -1096,6 +1155,16 @@ error_model reads 2.87, 3.61 and 4.40 % at tt, ss_cold and ff_hot (20
 samples: 2.87, 3.61 and 4.38 %), and the sink-to-coarse sigma 0.156, 0.233
 and 0.292 % at tt, 0.161, 0.257 and 0.343 % at ss_cold and 0.157, 0.212 and
 0.320 % at ff_hot, at 1, 10 and 100 kOhm.
+
+7.21 Loop figure from two runs
+------------------------------
+
+doc/plots.py stopped on the datasheet's loop figure: it asked signoff for
+loop_coarse at 10 kOhm, Rs/R0 = 4, track high, and the rows pm_coarse and
+pm_coarse_search, whose run points differ in loop_transient, each ran that
+point into a folder of its own, so two return-ratio files were found. The
+script now asks for loop_transient = 0 as well, so both rows run one point;
+the figure is the return ratio alone.
 
 8 Per-unit view of the sink array
 =================================

@@ -105,7 +105,8 @@ def flatness():
 # coarse loop return ratio
 # ------------------------------------------------------------------------------
 def loop():
-    columns = table(simulate("loop_coarse", "r0=10000", "ratio=4", "track=1"), "loop_ac.txt")
+    # the return ratio alone, so that both loop_coarse rows run the same point
+    columns = table(simulate("loop_coarse", "r0=10000", "ratio=4", "track=1", "loop_transient=0"), "loop_ac.txt")
     frequency, gain, phase = columns[0], columns[1], columns[2]
     fig, axes = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     axes[0].semilogx(frequency, gain)

@@ -188,41 +188,55 @@ def channel(canvas, nets, start, step, x0, x1):
 # ------------------------------------------------------------------------------
 # coarse array
 # ------------------------------------------------------------------------------
-CORE    = 18
-SITES   = CORE + 2
-SITE_X  = 4.4
-UNIT_W  = 10.0
-UNIT_L  = 3.0
-SD_NETS = ["vdd", "dref", "d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0"]
-SD_GAP  = PITCH * (len(SD_NETS) + 1)
-GATE_GAP = 2.32
+# The core keeps an even number of rows: rows pair up on their source-drain
+# channels, and a site's mirror must fall in a row of the other parity so that
+# the half-site shift of the odd rows cancels in every pair.
+CORE_ROWS    = 20
+CORE_COLUMNS = 21
+ROWS         = CORE_ROWS + 2
+COLUMNS      = CORE_COLUMNS + 2
+SITE_X       = 4.4
+UNIT_W       = 10.0
+UNIT_L       = 3.0
+UNITS        = [("d1", 2), ("d2", 4), ("d3", 8), ("d4", 16), ("d5", 32), ("d6", 64), ("dref", 64), ("dfeed", 96),
+                ("d7", 128)]
+SD_NETS      = ["vdd", "dref", "dfeed", "d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0"]
+SD_GAP       = PITCH * (len(SD_NETS) + 1)
+GATE_GAP     = 2.32
 
 
 def centroid_plan():
-    """Net of each core site. Every bit and the reference sit on pairs of sites mirrored through the centre,
-    and each picks its pairs as far as it can from its own."""
-    mirror = lambda site: (CORE - 1 - site[0], CORE - 1 - site[1])
+    """Net of each core site. Every bit, the reference and the feed sit on pairs of sites mirrored through the
+    centre, and each picks its pairs as far as it can from its own."""
+    assert CORE_ROWS % 2 == 0, "the core needs an even number of rows"
+    mirror = lambda site: (CORE_ROWS - 1 - site[0], CORE_COLUMNS - 1 - site[1])
+    middle = ((CORE_ROWS - 1) / 2, (CORE_COLUMNS - 1) / 2)
     row_pitch = UNIT_W + (SD_GAP + GATE_GAP) / 2
-    free = {(r, c) for r in range(CORE // 2, CORE) for c in range(CORE)}
+    free = {(r, c) for r in range(CORE_ROWS // 2, CORE_ROWS) for c in range(CORE_COLUMNS)}
 
     # The LSB has no partner, so it takes the site nearest the centre and a dummy its mirror.
-    centre = min(sorted(free), key=lambda s: (s[0] - 8.5) ** 2 + (s[1] - 8.5) ** 2)
+    centre = min(sorted(free), key=lambda s: (s[0] - middle[0]) ** 2 + (s[1] - middle[1]) ** 2)
     free.remove(centre)
     plan = {centre: "d0", mirror(centre): "dummy"}
 
-    for net, count in [("d1", 1), ("d2", 2), ("d3", 4), ("d4", 8), ("d5", 16), ("dummy", 2), ("d6", 32), ("dref", 32)]:
+    # spare pairs go in as dummies ahead of the large groups
+    spare = len(free) - sum(count for _, count in UNITS) // 2
+    assert spare >= 0, "the core is too small for its units"
+    order = [(net, count // 2) for net, count in UNITS]
+    order.insert([net for net, _ in order].index("d6"), ("dummy", spare))
+    for net, count in order[:-1]:
         taken = []
         for _ in range(count):
             def room(site):
                 y, x = site[0] * row_pitch, site[1] * SITE_X
                 near = min(((y - r * row_pitch) ** 2 + (x - c * SITE_X) ** 2 for r, c in taken), default=0.0)
-                return (near, -abs(site[0] - 8.5) - abs(site[1] - 8.5), site)
+                return (near, -abs(site[0] - middle[0]) - abs(site[1] - middle[1]), site)
             site = max(free, key=room)
             free.remove(site)
             taken += [site, mirror(site)]
             plan[site] = plan[mirror(site)] = net
     for site in free:
-        plan[site] = plan[mirror(site)] = "d7"
+        plan[site] = plan[mirror(site)] = order[-1][0]
     return plan
 
 
@@ -230,25 +244,25 @@ def draw_array(layout):
     canvas = Canvas(layout, "coarse_array")
     plan = centroid_plan()
     unit = canvas.device("pmos", UNIT_W, UNIT_L)
-    width = SITES * SITE_X + SITE_X / 2
+    width = COLUMNS * SITE_X + SITE_X / 2
     left, right = -1.0, width
 
     # pairs of rows share a source-drain channel, and neighbouring pairs
     # a gate channel with its well tie
     rows, y = [], 1.6
-    for r in range(SITES):
+    for r in range(ROWS):
         rows.append(y)
         y += UNIT_W + (SD_GAP if r % 2 == 0 else GATE_GAP)
     bottom_tie = rows[0] - 1.16
     top_tie = rows[-1] + UNIT_W + 1.16
 
     spans = {}
-    for r in range(0, SITES, 2):
+    for r in range(0, ROWS, 2):
         spans[r] = spans[r + 1] = channel(canvas, SD_NETS, rows[r] + UNIT_W + PITCH, PITCH, left, right)
-    for r in range(-1, SITES, 2):
+    for r in range(-1, ROWS, 2):
         below = rows[r] + UNIT_W if r >= 0 else None
-        above = rows[r + 1] if r + 1 < SITES else None
-        if below is not None and r < SITES - 1:
+        above = rows[r + 1] if r + 1 < ROWS else None
+        if below is not None and r < ROWS - 1:
             canvas.bus("gate", below + 0.40, left, right)
         tie = below + 1.16 if below is not None else above - 1.16
         canvas.bus("vdd", tie, left, right)
@@ -261,9 +275,9 @@ def draw_array(layout):
     for r, y in enumerate(rows):
         shift = SITE_X / 2 if r % 2 else 0.0
         sd_side = 1 if r % 2 == 0 else -1
-        canvas.box("psd", shift - 0.18, y - 0.3, shift + (SITES - 1) * SITE_X + 3.86, y + UNIT_W + 0.3)
-        for c in range(SITES):
-            inner = 0 < r < SITES - 1 and 0 < c < SITES - 1
+        canvas.box("psd", shift - 0.18, y - 0.3, shift + (COLUMNS - 1) * SITE_X + 3.86, y + UNIT_W + 0.3)
+        for c in range(COLUMNS):
+            inner = 0 < r < ROWS - 1 and 0 < c < COLUMNS - 1
             net = plan[(r - 1, c - 1)] if inner else "dummy"
             strips, fingers, active = canvas.place(unit, c * SITE_X + shift, y)
             nets = ["vdd", "vdd"] if net == "dummy" else ["vdd", net]
@@ -289,12 +303,14 @@ def draw_array(layout):
         gates = [f"bn{bit}" if k % 4 in (0, 3) else f"b{bit}" for k in range(2 * count)]
         return (2.0, 0.13, 2 * count, strips, gates)
 
-    replica = (2.0, 0.13, 64, ["dref" if k % 2 == 0 else "vr" for k in range(65)], ["vss"] * 64)
+    def replica(drain, output, count):
+        return (2.0, 0.13, count, [drain if k % 2 == 0 else output for k in range(count + 1)], ["vss"] * count)
+
     switch_rows = [
         [pairs(7, 64), pairs(4, 16)],
         [pairs(7, 64), pairs(3, 8), pairs(2, 4), pairs(1, 2), pairs(0, 1)],
-        [pairs(6, 64)],
-        [pairs(5, 32), replica],
+        [pairs(6, 64), pairs(5, 32)],
+        [replica("dref", "vr", 64), replica("dfeed", "feed", 96)],
     ]
     top = bottom_tie - 1.6
     for devices in switch_rows:
@@ -317,23 +333,23 @@ def draw_array(layout):
     canvas.tap("p", 0.0, width - 0.3, top - 0.3)
     top -= 0.9
 
-    ports = ["vdd", "vss", "gate", "vr", "vs"] + [f"b{k}" for k in range(8)] + [f"bn{k}" for k in range(8)]
+    ports = ["vdd", "vss", "gate", "vr", "vs", "feed"] + [f"b{k}" for k in range(8)] + [f"bn{k}" for k in range(8)]
     # columns on both sides, sized for their currents
-    shared = [("vdd", 2.0), ("gate", 0.6), ("dref", 1.0), ("d7", 1.0), ("d6", 1.0), ("d5", 0.6), ("d4", 0.3),
-              ("d3", 0.3), ("d2", 0.3), ("d1", 0.3), ("d0", 0.3)]
+    shared = [("vdd", 2.0), ("gate", 0.6), ("dref", 1.0), ("dfeed", 1.0), ("d7", 1.0), ("d6", 1.0), ("d5", 0.6),
+              ("d4", 0.3), ("d3", 0.3), ("d2", 0.3), ("d1", 0.3), ("d0", 0.3)]
     placed = canvas.columns(shared + [("vs", 1.0), ("vss", 0.6), ("b7", 0.3), ("bn7", 0.3)], left - 0.4, -1, top, top_tie + 0.3)
     right_side = canvas.columns(shared, right + 0.4, +1, top, top_tie + 0.3)
     canvas.check_joined(placed, right_side)
     canvas.ports(ports, placed, (top + top_tie) / 2)
 
     # Metal4 supply straps over the source-drain channels
-    for r in range(0, SITES, 2):
+    for r in range(0, ROWS, 2):
         low, high = spans[r]
         vdd_y = canvas.bus_y("vdd", *spans[r])
         x0 = placed["vdd"][0] - 1.0
         x1 = right_side["vdd"][0] + 1.0
         canvas.box("m4", x0, low - 0.14, x1, high + 0.14)
-        for c in range(SITES):
+        for c in range(COLUMNS):
             x = c * SITE_X + 1.25
             canvas.box("m3", x - 0.15, vdd_y - 0.15, x + 0.6, vdd_y + 0.15)
             canvas.via("via2", x, vdd_y)
@@ -395,10 +411,11 @@ def draw_opamp(layout):
     canvas.box("psd", 0.3 - 0.18, y_p - 0.3, end_p - 0.6 + 0.18, y_p + 4.3)
 
     # Miller capacitor, top plate on gate, bottom plate on vr
-    cap = layout.create_cell("cmim", "SG13_dev", {"w": "25u", "l": "25u"})
+    side = 40.0
+    cap = layout.create_cell("cmim", "SG13_dev", {"w": f"{side:g}u", "l": f"{side:g}u"})
     cx, cy = 28.0, tie
     canvas.cell.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(cx, cy)))
-    canvas.label("tm1", "gate", cx + 12.5, cy + 12.5)
+    canvas.label("tm1", "gate", cx + side / 2, cy + side / 2)
     vr_y = canvas.bus_y("vr", *gate_n)
     x = cx - 1.5
     canvas.box("m3", x - 0.3, vr_y - 0.3, x + 0.3, cy + 1.0)

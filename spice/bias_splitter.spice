@@ -1,20 +1,20 @@
 * ------------------------------------------------------------------------------
 * bias_splitter.spice  cascode splitter of the reference current
 * ------------------------------------------------------------------------------
-.subckt bias_splitter vdd vss iref ref_coarse ref_source ref_sink bias_coarse
+.subckt bias_splitter vdd vss iref ref_coarse ref_source bias_coarse
 + bias_source bias_sink bias_window bias_cmp amp_out amp_in
 
 * ------------------------------------------------------------------------------
 * PMOS line
 * ------------------------------------------------------------------------------
 * 31 squares per IREF: 25 nA a square at 100 kOhm, so the gates sit 0.2 V
-* below VDD at ff_hot, and 2.5 uA a square at 1 kOhm, where the sink output
-* still fits above 0.75 V at 1.08 V. 3100 um2 per IREF for 0.1 % sigma.
+* below VDD at ff_hot, and 2.5 uA a square at 1 kOhm, where a cascoded
+* output still fits above 0.75 V at 1.08 V. 3100 um2 per IREF for 0.1 % sigma.
+* The sink DAC's reference current comes from the coarse DAC, not from here.
 * The input is cascoded like the outputs, so that every mirror device sees
 * the same drain voltage.
 xp_in     pin_s    iref     vdd      vdd  sg13_lv_pmos w=10u l=10u ng=1 m=31
 xp_feed   feed_s   iref     vdd      vdd  sg13_lv_pmos w=10u l=10u ng=1 m=124  $ 4 IREF
-xp_sink   sink_s   iref     vdd      vdd  sg13_lv_pmos w=10u l=10u ng=1 m=186  $ 6 IREF, for 128 sink reference units
 xp_aux    aux      iref     vdd      vdd  sg13_lv_pmos w=10u l=10u ng=1 m=31   $ IREF, uncascoded so that pcas always starts
 xp_tail   tail     iref     vdd      vdd  sg13_lv_pmos w=10u l=10u ng=1 m=2    $ IREF/15.5, density of the second stage
 xp_amp_2  ncas     iref     vdd      vdd  sg13_lv_pmos w=10u l=10u ng=1 m=31   $ IREF, for a second pole well above the first
@@ -26,22 +26,22 @@ xp_amp_2  ncas     iref     vdd      vdd  sg13_lv_pmos w=10u l=10u ng=1 m=31   $
 * W/L of the 10/2 um cascodes that came before: the gate-edge junction leakage
 * of a cascode's drain grows with its width, and at 100 kOhm ff_hot the feed
 * cascode, whose drain sits on the NMOS gate line near 70 mV, leaked 0.51 % of
-* its current against 0.17 % for the sink cascode at 0.70 V (splitter bench,
-* operating point at 1.08 V). Half the width moved the sink-to-coarse ratio
-* there from -0.58 to -0.38 % (ratio bench).
+* its current at 10/2 um (splitter bench, operating point at 1.08 V). Its
+* leakage enters the NMOS input, which the coarse and source outputs share.
 xp_inc    iref     pcas     pin_s    vdd  sg13_lv_pmos w=10u l=1u ng=1 m=25
 xp_feedc  feed     pcas     feed_s   vdd  sg13_lv_pmos w=10u l=1u ng=1 m=100
-xp_sinkc  ref_sink pcas     sink_s   vdd  sg13_lv_pmos w=10u l=1u ng=1 m=150
 xp_pcas   pcas     pcas     vdd      vdd  sg13_lv_pmos w=15u l=1u ng=2 m=1
 
 * ------------------------------------------------------------------------------
 * NMOS line
 * ------------------------------------------------------------------------------
 * Unit: three 8.4/8.4 devices in series, W/L of a third. Eighteen units
-* carry IREF. The input and coarse mirrors set most of the sink-to-coarse
-* spread, so the units are three devices long rather than two, at the same
-* W/L and gate voltage. The input is a wide-swing cascode whose gate sits near
-* 0.65 V at 1 kOhm ss_cold and near 0.26 V at 100 kOhm ff_hot, so its drain
+* carry IREF. The units are three devices long rather than two, at the same
+* W/L and gate voltage, from when the sink reference came from the PMOS line
+* and the input and coarse mirrors set most of the sink-to-coarse spread;
+* the input, coarse and source mirrors now set the source-to-coarse spread.
+* The input is a wide-swing cascode whose gate sits near 0.65 V at 1 kOhm
+* ss_cold and near 0.26 V at 100 kOhm ff_hot, so its drain
 * in_s leaves room for the output cascodes at 1 kOhm and lies close to the
 * gate line at 100 kOhm. The amplifier below copies in_s onto the output
 * mirrors.

@@ -5,11 +5,12 @@
 + track cmp above below
 
 * bias
-xbias vdd vss iref vr_coarse vr_source vr_sink bias_coarse bias_source bias_sink
+xbias vdd vss iref vr_coarse vr_source bias_coarse bias_source bias_sink
 + bias_window bias_cmp bias_amp bias_amp bias_splitter
 
 * current DACs
-xcoarse vdd vss vs vr_coarse vref sense sense_n bias_coarse
+* the coarse DAC feeds the sink DAC's reference
+xcoarse vdd vss vs vr_coarse vref sense sense_n bias_coarse vr_sink
 + cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 cbn0 cbn1 cbn2 cbn3 cbn4 cbn5 cbn6 cbn7 dac_coarse
 xsource vdd vss vs vr_source vref sense sense_n bias_source
 + pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pbn0 pbn1 pbn2 pbn3 pbn4 pbn5 pbn6 pbn7 dac_source

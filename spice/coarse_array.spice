@@ -1,13 +1,23 @@
 * ------------------------------------------------------------------------------
 * coarse_array.spice  coarse PMOS current-steering array
 * ------------------------------------------------------------------------------
-.subckt coarse_array vdd vss gate vr vs b0 b1 b2 b3 b4 b5 b6 b7 bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7
+.subckt coarse_array vdd vss gate vr vs feed b0 b1 b2 b3 b4 b5 b6 b7 bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7
 
 * reference, 64 units
 * 30 um2 a unit for 0.18 % sigma at 100 kOhm; L = 3 um lifts the gate line off VDD at ff_hot
 xref  dref gate vdd vdd sg13_lv_pmos w=10u l=3u ng=1 m=64
 * replica of the unit switch, always on, so VR sees the drop of the units
 xrsw  vr   vss  dref vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=64
+
+* sink reference feed, 96 units, 6 IREF: the sink DAC's reference current
+* taken as coarse units off this gate line, so that the sink-to-coarse ratio
+* holds no mirror that only one side passes. The splitter, the coarse
+* reference and the coarse op-amp's offset are common to both sides; the feed
+* against the array is left. The feed's drain is the sink reference drain,
+* which the sink op-amp holds at VS, so the feed sits where the units sit.
+xfeed dfeed gate vdd  vdd sg13_lv_pmos w=10u l=3u ng=1 m=96
+* replica of the unit switch, always on
+xfsw  feed  vss  dfeed vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=96
 
 * binary units
 xu0   d0   gate vdd vdd sg13_lv_pmos w=10u l=3u ng=1 m=1

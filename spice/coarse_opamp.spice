@@ -35,7 +35,11 @@ xsrn  sense track_n vref vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xsrp  sense track   vref vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
 * Miller capacitor
-* 25 x 25 um of MIM, about 0.94 pF
-xcc   gate  vr    cap_cmim w=25u l=25u
+* 40 x 40 um of MIM, about 2.4 pF. The gate line also feeds the sink DAC's
+* reference, whose path through the sink loop back to VS raised the
+* crossover and took the tracking margin to 52.8 degrees at 10 kOhm ff_hot,
+* Rs/R0 = 4, with 25 x 25 um (0.94 pF); at 40 x 40 um the least margin is
+* 59.9 degrees, at 1 kOhm ff_hot, Rs/R0 = 4 (loop_coarse bench).
+xcc   gate  vr    cap_cmim w=40u l=40u
 
 .ends coarse_opamp

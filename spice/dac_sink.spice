@@ -10,8 +10,8 @@ xamp   vdd vss vr vs vref track track_n gate gate ibias sink_opamp
 * idle precharge
 * ------------------------------------------------------------------------------
 * At code 0 no unit reaches VS, so the reference is diode-connected there:
-* the splitter's sink reference current (4.7 uA at 100 kOhm) charges the
-* gate line, where the op-amp's output (IREF/256, 3 nA) took 6.0 ms at
+* the reference current, fed by the coarse DAC (4.7 uA at 100 kOhm), charges
+* the gate line, where the op-amp's output (IREF/256, 3 nA) took 6.0 ms at
 * 100 kOhm ss_cold. The gate line then sits at the reference's gate voltage
 * at VDS = VGS, within the Early effect of a 40-segment stack of its value at
 * VDS = VS, and the op-amp takes over at the first code.

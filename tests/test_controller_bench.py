@@ -69,7 +69,7 @@ def test_failures_must_be_printed():
 # ------------------------------------------------------------------------------
 def test_counts_from_the_makefile():
     text = controller.MAKEFILE.read_text()
-    assert controller.counts(text) == {"r1k": (8, 8, 1), "r10k": (12, 12, 1), "r100k": (72, 72, 2)}
+    assert controller.counts(text) == {"r1k": (8, 8, 1), "r10k": (14, 14, 1), "r100k": (72, 72, 2)}
 
 
 def test_model_takes_the_makefile_counts():

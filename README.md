@@ -26,17 +26,19 @@ at coarse offsets of 0, 1 and 2 are averaged.
 
                     iref (bench)
                         |
-                 +--------------+   DAC reference currents,
-                 | bias_splitter|   op-amp and comparator bias
+                 +--------------+   coarse and source reference
+                 | bias_splitter|   currents, op-amp and comparator bias
                  +--------------+
                    |     |     |
      +-----------+ +-----------+ +-----------+
      | dac_coarse| | dac_source| | dac_sink  |   array + regulating op-amp
      | 8 b PMOS  | | 8 b PMOS  | | 8 b NMOS  |
      | Iu / LSB  | | 3 Iu / LSB| |0.75 Iu/LSB|
-     +-----+-----+ +-----+-----+ +-----+-----+
-           |             |             |
-           +------------ VS -----------+---- 5 pF MIM on chip
+     +--+--+-----+ +-----+-----+ +-----+--+--+
+        |  |             |             |  ^
+        |  +-------------|-------------|--+  feed: 96 coarse units, the
+        |                |             |     sink DAC's reference current
+        +--------------- VS -----------+---- 5 pF MIM on chip
                          |                   Rs || 2 pF (sensor)
             +------------+-------------+
             | window (0.68 / 0.72 V)   |--- above, below
@@ -138,26 +140,28 @@ ff_hot with 0.104 V of margin to its op-amp's first stage (flatness bench). The
 coarse DAC's own configuration, signoff/coarse_dac.toml, shows zero DRC errors
 in the kit's deck, an LVS match for both cells, the flatness row met on the
 extracted netlist (0.025 % at worst), and its planted layout fault caught by
-LVS: SIGNOFF PASS. The array measures 119.2 by 330.6 um and the op-amp 63.0 by
-46.1 um.
+LVS: SIGNOFF PASS. The array, with the 96 units that feed the sink DAC's
+reference in its 20 by 21 core, measures 135.2 by 366.2 um and the op-amp,
+with its 40 by 40 um Miller capacitor, 78.0 by 61.1 um.
 
 The table below gives the start-up of the gate lines from the supply ramp,
-with codes at zero (startup bench, `signoff sim` at each corner on 2026-12-24,
+with codes at zero (startup bench, `signoff sim` at each corner on 2026-12-25,
 schematic blocks with the extracted coarse DAC), which sets the controller's
-start and ready counts. At code 0 the sink reference is diode-connected, so
-the sink gate line does not set the ready count. The splitter's NMOS mirrors
-carry 2.25 times the gate area that they had, which slowed the coarse gate
-line at 100 kOhm ss_cold from 273 to 348 us, so the start and ready counts at
-100 kOhm went from 56 to 72 clocks (design failures, section 2.11).
+start and ready counts as twice the slowest of each decade over the corners
+and the crossings. The sink DAC's reference current comes from 96 units of the
+coarse array, so the sink gate line settles with the coarse one, at most 5 us
+after it. The 96 units slowed the coarse gate line at 10 kOhm to 65.5 us at
+the ss_fast_rc crossing, so the start and ready counts at 10 kOhm went from
+12 to 14 clocks (design failures, section 2.14).
 
 | R0 | coarse, tt / ss_cold / ff_hot | source, tt / ss_cold / ff_hot | sink, tt / ss_cold / ff_hot |
 |---|---|---|---|
-| 1 kOhm | 20 / 20 / 20 us | 14 / 14 / 19 us | 10 / 11 / 11 us |
-| 10 kOhm | 43 / 58 / 31 us | 31 / 41 / 19 us | 17 / 17 / 18 us |
-| 100 kOhm | 179 / 348 / 63 us | 125 / 262 / 61 us | 73 / 86 / 62 us |
+| 1 kOhm | 19 / 22 / 21 us | 13 / 14 / 21 us | 19 / 22 / 21 us |
+| 10 kOhm | 47 / 64 / 28 us | 29 / 38 / 20 us | 48 / 64 / 28 us |
+| 100 kOhm | 184 / 308 / 50 us | 109 / 177 / 45 us | 188 / 308 / 53 us |
 
 With coarse code 144, track low and the sensor at R0, the same runs settle VS
-at 0.6989, 0.6999 and 0.7011 V at 100 kOhm (tt, ss_cold, ff_hot). With the
+at 0.6998, 0.7003 and 0.7033 V at 100 kOhm (tt, ss_cold, ff_hot). With the
 benches' former 100 MOhm on the reference pin it had settled at 0.713 V at
 100 kOhm ff_hot; that resistor drew 1.4 % of IREF, and a cascoded reference
 has 1 GOhm. Junction leakage of the source DAC's switches into VS at 85 C
@@ -167,14 +171,15 @@ has 1 GOhm. Junction leakage of the source DAC's switches into VS at 85 C
 The table below gives the rows of the real-number model, the controller and
 its OpenROAD flow from the same run. The model bench (model/, bhanose/model.py)
 takes its parameters from block runs at the row's corner and mismatch sample:
-the three DACs' full scales through the real splitter at VS of 0.70 and
+the three DACs' full scales through the real splitter (the sink's through the
+coarse DAC's feed) at VS of 0.70 and
 0.75 V, their leakage into VS at code 0, and the comparator and window
 thresholds and delays, at R0 of 1, 10 and 100 kOhm. It then runs the
 controller against the model at Rs/R0 of 0.25, 0.5, 2 and 4 at each decade.
 The coarse and source bits are drawn with the spread that the bits bench
 measured over 20 samples at the corner (model/bit_spread_*.txt). The sink
 array as written shares the kit's length and width draws among the units of a
-bit, so a sample's sink full scale is its reference current from the splitter
+bit, so a sample's sink full scale is its reference current from the coarse DAC's feed
 times the nominal array gain, and the sink's bits and 128-unit reference are
 drawn as independent units with the spread of one unit that the
 sink_unit_spread bench measured on the per-unit view (model/unit_spread_*.txt).
@@ -243,7 +248,7 @@ Every open item is listed with its reason in `signoff/pending`, which CI prints.
 
 The block benches were also run at the crossings of the ranges
 (benches/crossings.toml, the two `signoff sim` commands of `make crossings`,
-at 8 runs at a time, on 2026-12-24 on this design, schematic blocks with the
+at 4 runs at a time, on 2026-12-25 on this design, schematic blocks with the
 extracted coarse DAC): ss transistors at 1.08 V and -20 C with typical
 passives (ss_cold_typ_rc), ff transistors at 1.08 V and 85 C (ff_hot_low_vdd),
 ss transistors with the fast passives (ss_fast_rc) and ff transistors with the
@@ -252,30 +257,33 @@ Rs/R0 of 0.25 and 4. An earlier design's sink loop fell to 54.4 degrees at
 1 kOhm, Rs/R0 = 4, ff_hot_low_vdd, so its Miller capacitor was raised from 1.9
 to 2.2 pF and the case kept as the row pm_sink_ff_low_vdd. The table below
 gives the worst figure of each bench over the four crossings and three
-decades; every run gave its figures, except the closed-loop step of the sink
-loop at 100 kOhm, Rs/R0 = 0.25 (sink DAC idle) at ff_hot_low_vdd and
-ff_slow_rc, which failed the bench's check that it starts at rest, as at
-ff_hot (design failures, section 4.17).
+decades. Every run gave its figures but one sink loop run at 100 kOhm,
+Rs/R0 = 0.25 (sink DAC idle): at ff_slow_rc its closed-loop step failed the
+bench's check that it starts at rest, as at ff_hot (design failures, section
+4.17), and at ff_hot_low_vdd, where it had failed the same check, the
+transient with its 1 TOhm node shunt found no operating point (time step too
+small), so that run printed a margin of 84.2 degrees but counts as failed
+(design failures, section 2.14).
 
 | Bench, figure | Worst at the crossings | Where |
 |---|---|---|
-| loop_coarse, phase margin | 59.3 deg | ff_hot_low_vdd, 1 kOhm, Rs/R0 = 4 |
+| loop_coarse, phase margin | 61.0 deg | ff_hot_low_vdd, 1 kOhm, Rs/R0 = 4 |
 | loop_source, phase margin | 74.4 deg | ff_slow_rc, 10 kOhm, Rs/R0 = 0.25 |
-| loop_sink, phase margin | 73.2 deg | ss_fast_rc, 1 kOhm, Rs/R0 = 4 |
-| loop_splitter, phase margin | 58.6 deg | ff_hot_low_vdd, 1 kOhm, Rs/R0 = 4 |
-| loops, closed-loop step overshoot | 14.1 % | loop_coarse, ff_hot_low_vdd, 1 kOhm, Rs/R0 = 4 |
+| loop_sink, phase margin | 77.6 deg | ss_fast_rc, 100 kOhm, Rs/R0 = 4 |
+| loop_splitter, phase margin | 62.8 deg | ff_hot_low_vdd, 1 kOhm, Rs/R0 = 4 |
+| loops, closed-loop step overshoot | 10.1 % | loop_coarse, ff_hot_low_vdd, 1 kOhm, Rs/R0 = 4 |
 | comparator, hysteresis | 5.2 to 8.1 mV | |
 | window, upper and lower threshold | 20.1 to 23.8 mV | |
-| flatness, coarse full-scale shift | 0.063 % at most | ff_hot_low_vdd, 1 kOhm |
+| flatness, coarse full-scale shift | 0.060 % at most | ff_hot_low_vdd, 1 kOhm |
 | flatness, coarse and sink gate-line margin | 0.069 V and 0.104 V at least | ff_slow_rc, 100 kOhm |
-| ratio, source-to-coarse full scale | -0.132 to +0.016 % | |
-| ratio, sink-to-coarse full scale | -0.410 to -0.086 % | ff_hot_low_vdd, 1 kOhm |
-| splitter, sink-to-coarse | -0.216 to +0.017 % | |
-| startup, slowest gate line (coarse) | 348 us, twice within the start count of 72 clocks | ss_fast_rc, 100 kOhm |
+| ratio, source-to-coarse full scale | -0.125 to +0.016 % | |
+| ratio, sink-to-coarse full scale | -0.263 to -0.031 % | ff_hot_low_vdd, 100 kOhm |
+| splitter, source-to-coarse | -0.019 to +0.001 % | |
+| startup, slowest gate line (coarse and sink) | 320 us, twice within the start count of 72 clocks | ss_fast_rc, 100 kOhm |
 
-The sink-to-coarse ratio misses its 0.15 % at the fast, hot crossings as it
-does at ff_hot (row ratio_sink, open). Every other figure stays within its
-row's limit.
+The sink-to-coarse ratio misses its 0.15 % at the fast, hot crossings at
+100 kOhm and at ff_hot_low_vdd, 1 kOhm (-0.156 %), as it does at ff_hot (row
+ratio_sink, open). Every other figure stays within its row's limit.
 
 `make mismatch` ran the channel at typical, R0 = 10 kOhm, over five fixed
 seeds on 2026-12-23, before the splitter and sink reference of this design, and

@@ -426,8 +426,12 @@ xsru47       sru      g_arr    vdd      vdd  sg13_lv_pmos w=18u l=1.65u ng=2
 xsru48       sru      g_arr    vdd      vdd  sg13_lv_pmos w=18u l=1.65u ng=2
 
 * ------------------------------------------------------------------------------
-* bias splitter outputs as in spice/bias_splitter.spice
+* bias splitter outputs of an earlier splitter
 * ------------------------------------------------------------------------------
+* These are the outputs as spice/bias_splitter.spice wrote them when the bench
+* was run: coarse stacks of two devices, 48 in parallel (now three, 72), and a
+* sink output, which is gone since the sink reference is fed from the coarse
+* array. They are kept as the record of that measurement.
 
 * coarse output stack (xn_coar1, xn_coar2) as written
 xncm1        ncm      g_nfeed  ncm_1    0    sg13_lv_nmos w=8.4u l=8.4u ng=1 m=48

@@ -266,12 +266,23 @@ def write_bits_deck(folder):
     lines += [line for line in body[1:] if line.strip().lower() != ".end"]
     stop = model.IREF_1K * (1 - 0.09 * (model.IREF_POINTS - 1))
     lines += [".control", "set num_threads=1"]
-    # each code by itself, swept down from the 1 kOhm IREF as in the model bench
+    # Each code by itself, swept over the IREF points of the model bench, down
+    # from the 1 kOhm IREF and back up on alternate codes, so that each sweep
+    # starts from the last point of the one before with one code changed.
+    # Every sweep from the 1 kOhm IREF started from the 100 kOhm point before
+    # it, a hundredfold step, and with the sink reference fed from the coarse
+    # DAC two ss_cold samples found no operating point there for bit 1 (gmin
+    # and source stepping failed) and read it from a wrong one.
+    last = model.IREF_POINTS - 1
     for sel in range(9):
-        lines += [f"alter vsel dc = {sel}",
-                  f"dc iref_in {model.IREF_1K:.9e} {stop:.9e} {-0.09 * model.IREF_1K:.9e}",
+        if sel % 2 == 0:
+            sweep = f"dc iref_in {model.IREF_1K:.9e} {stop:.9e} {-0.09 * model.IREF_1K:.9e}"
+        else:
+            sweep = f"dc iref_in {stop:.9e} {model.IREF_1K:.9e} {0.09 * model.IREF_1K:.9e}"
+        lines += [f"alter vsel dc = {sel}", sweep,
                   "let ic = -i(vc_meas)", "let is = -i(vs_meas)", "let ik = i(vk_meas)"]
-        for decade, index in model.DECADE_POINT.items():
+        for decade, point in model.DECADE_POINT.items():
+            index = point if sel % 2 == 0 else last - point
             lines += [f"let ic{index} = ic[{index}]", f"let is{index} = is[{index}]", f"let ik{index} = ik[{index}]",
                       f"echo model_bit {decade} {sel} $&ic{index} $&is{index} $&ik{index}"]
     lines += [".endc", ".end"]

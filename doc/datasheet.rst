@@ -217,7 +217,7 @@ DAC, and one that reaches 255 and must rise stays at 255 and raises overrange.
 ============================
 
 The figures in this section come from the whole run `make test` of .ci/run on
-a fresh clone on 2026-12-24 (commit a36c99b; see the README) unless a table names another run.
+a fresh clone on 2026-12-25 (commit db0d3ac; see the README) unless a table names another run.
 The coarse array and coarse op-amp are drawn, so every bench simulates their
 extracted netlist (capacitance only); the other blocks are schematic with
 junction areas from the kit's device models and estimated wire loads. The corners are tt (1.2 V, 25 C),
@@ -241,14 +241,14 @@ the controller in Icarus through d_cosim, from a supply ramp with reset held
      - Limit
    * - Rs/R0 error
      - 0.25
+     - 0.00 %
      - 0.09 %
-     - 0.00 %
-     - 0.00 %
+     - 0.26 %
      - at most 3 % at tt, 5 % at every corner
    * - Rs/R0 error
      - 4
      - 0.00 %
-     - 0.35 %
+     - 0.00 %
      - 0.35 %
      - at most 3 % at tt, 5 % at every corner
    * - supply power less the sensor current
@@ -277,31 +277,31 @@ run (row error_decades, at most 5 %).
      - ff_hot
    * - 1 kOhm
      - 0.25
-     - 0.09 %, 9.62 mW
-     - 0.09 %, 8.65 mW
-     - 0.09 %, 10.58 mW
+     - 0.00 %, 9.63 mW
+     - 0.00 %, 8.65 mW
+     - 0.09 %, 10.60 mW
    * - 1 kOhm
      - 4
      - 0.00 %
      - 0.00 %
-     - 0.70 %
+     - 0.35 %
    * - 100 kOhm
      - 0.25
-     - 0.61 %, 0.097 mW
+     - 0.26 %, 0.097 mW
      - 0.35 %, 0.087 mW
-     - 0.35 %, 0.109 mW
+     - 0.26 %, 0.109 mW
    * - 100 kOhm
      - 4
-     - 0.70 %
-     - 0.70 %
-     - 2.12 %
+     - 0.35 %
+     - 0.35 %
+     - 1.77 %
 
 Every run finds coarse code 143 and its gas response with one fine search.
 At 100 kOhm tracking takes one step every other clock (section 4), without
 which the sink tracking at tt, Rs/R0 = 4 swung over five codes and searched
 again without end (design failures, section 5.10). Power at 1 kOhm is mostly
-the idle source DAC's dump current. The 2.12 % at 100 kOhm ff_hot with
-Rs/R0 = 4 comes mostly from the sink-to-coarse ratio of -0.38 % there, which
+the idle source DAC's dump current. The 1.77 % at 100 kOhm ff_hot with
+Rs/R0 = 4 comes mostly from the sink-to-coarse ratio of -0.25 % there, which
 Rs/R0 = 4 multiplies by three.
 
 Power is VDD times the supply current less the sensor current, averaged over
@@ -315,8 +315,8 @@ typical with Rs ramped from R0 to 4 R0 eight clocks after the baseline, from
 --------------------------
 
 The coarse DAC's full-scale current is flat against VS because its reference
-drain follows VS. Over VS of 0.65 to 0.75 V it moves by at most 0.020 % (tt),
-0.025 % (ss_cold) and 0.014 % (ff_hot) over R0 of 1, 10 and 100 kOhm, against
+drain follows VS. Over VS of 0.65 to 0.75 V it moves by at most 0.019 % (tt),
+0.024 % (ss_cold) and 0.014 % (ff_hot) over R0 of 1, 10 and 100 kOhm, against
 0.5 % (flatness bench, extracted coarse DAC).
 
 .. image:: figures/dac_flatness.png
@@ -336,26 +336,29 @@ with vref sensed (search). The limit is 55 degrees.
      - ss_cold
      - ff_hot
    * - coarse, tracking and search (extracted)
-     - 63.9 and 66.6 deg
-     - 66.6 and 70.2 deg
-     - 58.4 and 64.7 deg
+     - 67.1 and 72.1 deg
+     - 71.5 and 76.2 deg
+     - 59.9 and 67.7 deg
    * - source, tracking and search
-     - 74.1 and 76.6 deg
-     - 76.8 and 79.6 deg
-     - 72.5 and 74.9 deg
+     - 74.3 and 76.6 deg
+     - 76.9 and 79.6 deg
+     - 72.5 and 74.8 deg
    * - sink, tracking and search
-     - 76.9 and 80.4 deg
-     - 76.4 and 79.1 deg
-     - 76.4 and 80.6 deg
+     - 77.8 and 81.7 deg
+     - 79.4 and 82.9 deg
+     - 79.0 and 80.1 deg
    * - splitter's drain-forcing amplifier
-     - 68.9 deg
-     - 74.3 deg
-     - 58.6 deg
+     - 69.4 deg
+     - 74.4 deg
+     - 63.1 deg
 
-With ff transistors at 1.08 V and 85 C the sink loop keeps 75.2 degrees while
-tracking, at 1 kOhm with Rs/R0 = 4.
+With ff transistors at 1.08 V and 85 C the sink loop keeps 81.0 degrees while
+tracking, at 10 kOhm with Rs/R0 = 4. The coarse op-amp's Miller capacitor is
+40 by 40 um (2.4 pF): the coarse gate line also feeds the sink DAC's
+reference, and with the sink DAC tracking that is a second path to VS, which
+raised the crossover (design failures, section 2.14).
 
-A closed-loop small step at the break overshoots by at most 16.3 %, at the coarse loop's 58.4-degree point, in
+A closed-loop small step at the break overshoots by at most 11.1 %, at the coarse loop's 59.9-degree point, in
 the tracking rows (71 of 72 runs; the sink loop's step at 100 kOhm ff_hot,
 Rs/R0 = 0.25, with the sink DAC idle, gives no figure, since its run fails the
 bench's check that it starts at rest); the search-state and low-supply rows
@@ -379,22 +382,22 @@ section 5.5, with the sink array drawn unit by unit.
      - ff_hot
      - Limit
    * - coarse full scale against nominal
-     - -0.28 %
-     - -0.10 %
-     - -0.37 %
+     - -0.15 %
+     - -0.04 %
+     - -0.21 % and +0.20 %
      - none
    * - source-to-coarse ratio against 3
      - +0.018 %
      - +0.016 %
-     - -0.117 %
+     - -0.119 %
      - +/-0.15 %
    * - sink-to-coarse ratio against 0.75
-     - -0.114 %
-     - -0.131 %
-     - -0.381 %
+     - -0.072 %
+     - -0.038 %
+     - -0.251 %
      - +/-0.15 %
    * - sigma of 20 samples, source ratio (ratio bench, arrays as written)
-     - 0.29 %
+     - 0.32 %
      -
      -
      - 0.37 %
@@ -446,10 +449,8 @@ at R0 of 1, 10 and 100 kOhm (one DC sweep of IREF from the 1 kOhm value down,
 inside one of VS, and one more at code 0), and runs the controller against the
 model at Rs/R0 of 0.25, 0.5, 2 and 4. The table below gives its worst Rs/R0
 error over 20 samples and the spread of its drawn full-scale ratios (model,
-from schematic blocks with the extracted coarse DAC, `signoff sim` of the model
-bench at the three corners on 2026-12-24, with the same figures in the whole
-sign-off run), and its agreement with the channel on transistors (whole
-sign-off run). The coarse and source arrays are written with m there, whose
+from schematic blocks with the extracted coarse DAC, whole sign-off run at
+db0d3ac), and its agreement with the channel on transistors (same run). The coarse and source arrays are written with m there, whose
 shared length and width draws add at most 0.03 % to a ratio's spread
 (unit_draws bench, tt and ss_cold, design review S9).
 
@@ -462,48 +463,42 @@ shared length and width draws add at most 0.03 % to a ratio's spread
      - ff_hot
      - Limit
    * - worst Rs/R0 error of the model, 20 samples
-     - 2.87 %
-     - 3.61 %
-     - 4.38 %
+     - 1.41 %
+     - 1.76 %
+     - 2.48 %
      - at most 5 %
    * - sigma of the sink-to-coarse ratio, 1 / 10 / 100 kOhm
-     - 0.19 / 0.28 / 0.27 %
-     - 0.20 / 0.31 / 0.32 %
-     - 0.19 / 0.25 / 0.27 %
+     - 0.15 / 0.21 / 0.16 %
+     - 0.15 / 0.23 / 0.19 %
+     - 0.14 / 0.19 / 0.13 %
      - at most 0.37 % (aim 0.30 %)
    * - sigma of the source-to-coarse ratio, 1 / 10 / 100 kOhm
-     - 0.18 / 0.23 / 0.29 %
-     - 0.18 / 0.24 / 0.33 %
-     - 0.24 / 0.23 / 0.65 %
+     - 0.15 / 0.24 / 0.32 %
+     - 0.16 / 0.26 / 0.38 %
+     - 0.17 / 0.21 / 0.49 %
      - none
    * - model error less transistor error, 10 kOhm
+     - 0.09 pp
+     - 0.09 pp
      - 0.35 pp
-     - 0.00 pp
-     - 0.00 pp
      - at most 1 pp
    * - model error less transistor error, 1 and 100 kOhm
-     - 0.52 pp
+     - 0.35 pp
      - 0.35 pp
      - 0.71 pp
      - at most 1 pp
 
 The worst cases sit at 100 kOhm, Rs/R0 = 4, where the sink-to-coarse ratio is
-multiplied by three, and each corner's worst is its sample 12, whose splitter
-and coarse DAC draw the ratio 0.5 % below the corner's mean. At 100 kOhm
-ss_cold the sink reference against its array gives about 0.22 % of the sink
-ratio's spread (128 units), the splitter 0.20 % and the coarse reference
-against its array 0.20 % (80 seeds of the DAC deck with the kit's mismatch
-switched off group by group; design failures, section 2.13), about 0.36 %
-together. Over 80 samples the model bench reads 0.161, 0.257 and 0.343 % at
-1, 10 and 100 kOhm at ss_cold, 0.157, 0.212 and 0.320 % at ff_hot and 0.156,
-0.233 and 0.292 % at tt (signoff sim, schematic blocks with the extracted
-coarse DAC; design failures, section 7.20), where the rows' 20 samples read
-0.20, 0.31 and 0.32 % at ss_cold. So the 0.30 % that the budget aims at is
-missed at 100 kOhm at ss_cold and ff_hot; the stretch rows ratio_sink_aim_10k
-and _100k print the 20-sample figures. Over the 80 samples error_model reads
-2.87, 3.61 and 4.40 % at tt, ss_cold and ff_hot. Drawn as the sink array is
-written, with shared draws, the model read 5.48 to 5.89 % (design failures,
-sections 7.11 and 7.12).
+multiplied by three; the worst is sample 12 at ss_cold and ff_hot and sample 9 at tt. The sink
+DAC's reference current comes from 96 units of the coarse array, so the
+splitter, the coarse reference and the coarse op-amp's offset are common to
+both sides of the sink-to-coarse ratio, and its spread is the sink reference
+against its array and the 96 feed units against the coarse array. Before,
+with the reference from the splitter, the ratio spread up to 0.32 % over 20
+samples and 0.34 % over 80 at 100 kOhm ss_cold, and error_model read 2.87,
+3.61 and 4.38 % (design failures, sections 2.13 and 2.14). Drawn as the sink
+array is written, with shared draws, the model read 5.48 to 5.89 % (design
+failures, sections 7.11 and 7.12).
 
 5.6 Controller
 --------------
@@ -525,7 +520,7 @@ hysteresis at 5 mV the dither stays inside the window, so that run does not
 show an extreme being ignored (design failures, sections 5.10 and 7.10). The
 table below gives the testbench and the controller's place and route by the kit's OpenROAD flow
 scripts at the 100 kHz clock, with the slow and fast Liberty and a 5 % derate,
-from the whole sign-off run of .ci/run on 2026-12-24 (the testbench on the
+from the whole sign-off run of .ci/run on 2026-12-25 (the testbench on the
 model, the flow on the routed standard cells).
 
 .. list-table::
@@ -559,13 +554,13 @@ controller has no LVS.
 5.7 Records of the model
 ------------------------
 
-`make records`, run on 2026-12-24 on this design less its `make units` step,
+`make records`, run on 2026-12-25 on this design with its `make units` step,
 ran the model from nominal block runs at each corner (schematic blocks with the
 extracted coarse DAC) at the five IREF settings; the sample record takes the 20
 mismatch samples of the model bench at ss_cold. The coarse and source bit
 spreads come from the bits bench over 20 samples at each corner in the same
-run, and the sink unit spread from the sink_unit_spread bench over 20 samples
-at each corner (2026-12-24; no sink netlist has changed since).
+run (18 samples at ss_cold, see the last table below), and the sink unit
+spread from the sink_unit_spread bench over 20 samples at each corner.
 Every figure in the table below is the model's.
 
 .. image:: figures/model_error.png
@@ -579,49 +574,48 @@ Every figure in the table below is the model's.
      - ff_hot
    * - worst error, Rs/R0 of 0.25 to 4 a quarter octave apart, 1, 10 and 100 kOhm
      - 0.70 %
-     - 0.44 %
-     - 1.41 %
+     - 0.15 %
+     - 1.06 %
    * - Rs swept in 0.05 % steps from 39.2 to 40.8 kOhm at R0 = 10 kOhm (design
        review R6): largest change between neighbours
-     - 0.306 pp
-     - 0.307 pp
      - 0.305 pp
+     - 0.306 pp
+     - 0.306 pp
    * - the same sweep: worst error
-     - 0.43 %
-     - 0.67 %
-     - 0.57 %
+     - 0.31 %
+     - 0.41 %
+     - 0.72 %
    * - R0 from 0.58 to 1.834 R0nom at each of the five settings, Rs/R0 = 0.25
        and 4: worst error, and points without a reading
      - 1.28 %, 0
-     - 1.11 %, 0
-     - 2.25 %, 0
+     - 0.56 %, 0
+     - 1.30 %, 0
    * - R0 drifting up by 10 % over 20 ms in hold, 10 kOhm: worst error of a
        settled window set, and fine searches
      - 0.07 %, 1
      - 0.03 %, 1
-     - 0.01 %, 1
+     - 0.18 %, 1
    * - response from 4 back to 2 over 1 ms, 10 kOhm: worst settled error, fine
        searches
-     - 0.35 %, 3
-     - 0.35 %, 3
-     - 0.35 %, 1
+     - 0.001 %, 3
+     - 0.001 %, 4
+     - 0.70 %, 2
    * - response from 2 to 0.5 over 1 ms, across R0 (sink to source DAC), 10
        kOhm: worst settled error, fine searches
      - 0.001 %, 4
-     - 0.17 %, 4
-     - 0.001 %, 6
+     - 0.001 %, 4
+     - 0.35 %, 4
 
 A window set counts as settled when the true Rs/R0 has not moved over the
-millisecond before it; sets taken while Rs moves lag it (up to 8.6 % in the
-middle of the 4-to-2 reversal). The drift is followed by one fine search: R0
+millisecond before it; sets taken while Rs moves lag it. The drift is followed by one fine search: R0
 leaves the window in hold and the channel then tracks it. The quantisation
 sweep keeps neighbouring results within 0.31 pp, under the 0.5 pp of design
 review R6.
 
 The sample record (design review R4) runs 100 kOhm, ss_cold, Rs/R0 = 4 at each
 of the 20 mismatch samples of the model bench, with the DAC bits drawn again
-with 50 seeds each: 1000 runs, all with a reading, mean +0.22 %, sigma 1.18 %,
-worst 3.62 %, and none beyond 5 %. The coarse and source full scales and the
+with 50 seeds each: 1000 runs, all with a reading, mean +0.10 %, sigma 0.92 %,
+worst 3.20 %, and none beyond 5 %. The coarse and source full scales and the
 sink reference current are those of the 20 block runs, and the bits and the
 sink's reference units are drawn again.
 
@@ -631,7 +625,8 @@ each group's drains held at 0.70 V, with one gate line swept up from weak
 inversion. At each decade the gate is taken where the mean unit carries its
 share of the sink reference current, and each group's current per unit is
 read against the mean of all 128. Over 20 samples at each corner, one unit
-spreads as the table below gives (schematic, signoff sim on 2026-12-24), and
+spreads as the table below gives (schematic, make units on 2026-12-25, with
+the unit spreads of the run of 2026-12-24 to every printed digit), and
 the groups spread close to what independent units give: at 100 kOhm ss_cold, 1.61, 1.23,
 0.92, 0.59, 0.47, 0.34 and 0.15 % for 1 to 64 units, against 1.98, 1.40,
 0.98, 0.68, 0.47, 0.31 and 0.18 % predicted from the unit's spread about the
@@ -659,15 +654,18 @@ mean.
 
 The bits bench (benches/model_bits.sp) sets each bit alone and then code 255,
 each swept down from the 1 kOhm IREF, over 20 mismatch samples at each corner;
-the bits add up to the full scale within 0.23 % (100 kOhm ff_hot, where the
-off units leak). Every sample gives a value at every corner since the bench
-carries a 100 TOhm shunt on each node (design failures, section 4.17); before,
-one or two ss_cold samples found no operating point. The sink array there is
+the bits add up to the full scale within 0.24 % (100 kOhm ff_hot, where the
+off units leak). The bench carries a 100 TOhm shunt on each node (design
+failures, section 4.17). In the run of 2026-12-25 two ss_cold samples read
+bit 1 from a wrong operating point and were refused, so the ss_cold figures
+come from 18 samples; the deck now sweeps every other code back up and
+solves both (design failures, section 7.22), and was not run again at every
+corner. The sink array there is
 written with m, so the units of a sink bit share the kit's length and width
 draws, and its sink figures below are kept as a record of that netlist only:
 the model draws the sink from the unit spread above. The table gives the
 spread of the sink's bits and the coarse DAC's least and most significant bits
-at ss_cold (bits bench, `make records` on 2026-12-24).
+at ss_cold (bits bench, `make records` on 2026-12-25, 18 samples).
 
 .. list-table::
    :header-rows: 1
@@ -677,32 +675,30 @@ at ss_cold (bits bench, `make records` on 2026-12-24).
      - 10 kOhm
      - 100 kOhm
    * - sink, bits 0 to 6
-     - 0.43 to 0.77 %
-     - 0.82 to 1.39 %
-     - 1.06 to 1.80 %
+     - 0.46 to 0.76 %
+     - 0.85 to 1.40 %
+     - 1.10 to 1.83 %
    * - sink, bit 7
-     - 0.22 %
-     - 0.45 %
-     - 0.60 %
+     - 0.23 %
+     - 0.48 %
+     - 0.64 %
    * - coarse, bit 0 and bit 7
-     - 0.40 and 0.04 %
-     - 0.89 and 0.08 %
-     - 1.30 and 0.11 %
+     - 0.39 and 0.05 %
+     - 0.89 and 0.07 %
+     - 1.30 and 0.10 %
 
 6 Open items
 ============
 
-The items below are not met. The first is listed with its reason in
-signoff/pending; the second is a stretch row, which gates nothing. Every row
-of the specification's table is met.
+The item below is not met and is listed with its reason in signoff/pending.
+Every row of the specification's table is met.
 
-- The sink-to-coarse ratio at ff_hot (-0.169 % at 1 kOhm, -0.381 % at
-  100 kOhm), against 0.15 % (row ratio_sink).
-- The design's aim of 0.30 % for the sink-to-coarse ratio's sigma, missed at
-  ss_cold with 0.31 % at 10 kOhm and 0.32 % at 100 kOhm (rows
-  ratio_sink_aim_10k and _100k, 20 samples), and over 80 samples with
-  0.343 % at 100 kOhm ss_cold and 0.320 % at 100 kOhm ff_hot; the row's
-  limit of 0.37 % is met.
+- The sink-to-coarse ratio at 100 kOhm ff_hot, -0.251 %, against 0.15 % (row
+  ratio_sink; -0.103 % at 10 kOhm and -0.090 % at 1 kOhm ff_hot).
+
+The whole run of the sign-off took 54 min 39 s on this machine, over the
+30 minutes that it is held to (README, section 2). The bits bench's record at
+ss_cold holds 18 samples (section 5.7).
 
 Listed misses of the controller testbench, which do not count as failures,
 are in benches/controller_misses.txt (section 5.6). The routed controller has

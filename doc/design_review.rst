@@ -34,7 +34,7 @@ run that covers it, with its status in the present design.
      - serious
      - Break at the first-stage output by Tian's method, Miller capacitor on the gate-line side, gate line as the dominant pole, about 1 pF of Miller capacitance, 5 pF of MIM on VS.
      - loop_coarse, loop_source and loop_sink print pm_deg and a positive dc_gain_db; tests/test_loop_method.py measures a textbook two-stage amplifier against its analytic margin and checks the step overshoot
-     - Met: 58.4 degrees or more for every DAC loop in both sense states at every corner and decade (the coarse loop at 1 kOhm ff_hot, Rs/R0 = 4, on the extracted netlist), and 75.2 degrees for the sink loop at the fast, hot, low-supply crossing (loop benches in the whole sign-off run of 2026-12-24). The closed-loop step runs in the tracking rows, less a run without the step, and overshoots by at most 16.3 % in 71 of their 72 runs (the sink loop at 100 kOhm ff_hot, Rs/R0 = 0.25, gives no figure: design failures, section 4.17); the search-state and low-supply rows are judged by the return ratio alone, and `make loop-steps` runs their step outside CI.
+     - Met: 59.9 degrees or more for every DAC loop in both sense states at every corner and decade (the coarse loop at 1 kOhm ff_hot, Rs/R0 = 4, on the extracted netlist, with the coarse Miller capacitor at 2.4 pF since the gate line feeds the sink reference; design failures, section 2.14), and 81.0 degrees for the sink loop at the fast, hot, low-supply crossing (loop benches in the whole sign-off run of 2026-12-25 at db0d3ac). The closed-loop step runs in the tracking rows, less a run without the step, with a 1 TOhm node shunt, and overshoots by at most 11.1 % in 71 of their 72 runs (the sink loop at 100 kOhm ff_hot, Rs/R0 = 0.25, gives no figure: design failures, section 4.17); the search-state and low-supply rows are judged by the return ratio alone, and `make loop-steps` runs their step outside CI.
    * - R3
      - 255 units and 64 reference units need 319 sites, more than a 16 by 16 array.
      - serious
@@ -46,7 +46,7 @@ run that covers it, with its status in the present design.
      - serious
      - Sink-to-coarse ratio budgeted at 0.37 % sigma (30 um2 PMOS units, 60 um2 NMOS units, 64 reference units, 0.10 % per splitter output); sink-path systematic error at most 0.15 %.
      - error_model row with 20 samples at every corner; a 200-sample ratio run at ss_cold and 100 kOhm
-     - Met for the model row: 2.87 % (tt), 3.61 % (ss_cold) and 4.38 % (ff_hot) over 20 samples (whole sign-off run of 2026-12-24), with the sink drawn unit by unit from the per-unit view (case S9). The sink-to-coarse ratio has 0.19 to 0.20 % sigma at 1 kOhm, 0.25 to 0.31 % at 10 kOhm and 0.27 to 0.32 % at 100 kOhm (rows ratio_sink_mismatch_1k, _10k and _100k, met at every corner). The sample record (make records, 2026-12-24) runs the 20 ss_cold samples with the bits drawn again 50 times each: 1000 runs, sigma 1.18 %, worst 3.62 %, none beyond 5 %. The 200-sample ratio run (make ratio-samples) was not run again; its last figures came from the sink array as written.
+     - Met for the model row: 1.41 % (tt), 1.76 % (ss_cold) and 2.48 % (ff_hot) over 20 samples (whole sign-off run of 2026-12-25 at db0d3ac), with the sink drawn unit by unit from the per-unit view (case S9) and its reference fed from the coarse array (design failures, section 2.14). The sink-to-coarse ratio has 0.14 to 0.15 % sigma at 1 kOhm, 0.19 to 0.23 % at 10 kOhm and 0.13 to 0.19 % at 100 kOhm (rows ratio_sink_mismatch_1k, _10k and _100k, met at every corner). The sample record (make records, 2026-12-25) runs the 20 ss_cold samples with the bits drawn again 50 times each: 1000 runs, sigma 0.92 %, worst 3.20 %, none beyond 5 %. The 200-sample ratio run (make ratio-samples) was not run again; its last figures came from the sink array as written.
    * - R5
      - At Rs/R0 = 4 a dither extreme nears the window edge, and with two clocks of loop delay the controller searches again forever.
      - serious
@@ -100,13 +100,13 @@ run that covers it, with its status in the present design.
      - serious
      - A start count before the coarse search and a ready count before the first fine search, each twice the slowest gate-line start-up of its R0 decade (startup bench), set with IREF.
      - startup bench at every corner and decade; channel bench at every decade
-     - Fixed. At code 0 the sink reference is diode-connected, so the sink gate line settles in 86 us at 100 kOhm ss_cold instead of 6.0 ms, and the coarse line (348 us since the splitter of design failures, section 2.11) is the slowest at every decade (startup bench, schematic blocks with the extracted coarse DAC, 2026-12-24). The sink search at 100 kOhm ss_cold with Rs/R0 = 4 ended at code 255 because track stayed high in hold (design failures, section 5.7), not because of the count.
+     - Fixed. At code 0 the sink reference is diode-connected, so the sink gate line settled in 86 us at 100 kOhm ss_cold instead of 6.0 ms. With the sink reference fed from the coarse array (design failures, section 2.14) the sink gate line settles with the coarse one, at most 5 us after it, 320 us at worst at 100 kOhm (ss_fast_rc crossing), and the counts are 8, 14 and 72 clocks (startup bench, schematic blocks with the extracted coarse DAC, 2026-12-25). The sink search at 100 kOhm ss_cold with Rs/R0 = 4 ended at code 255 because track stayed high in hold (design failures, section 5.7), not because of the count.
    * - S4
      - Bias splitter at 100 kOhm ff_hot: coarse +38.8 %, sink-to-coarse -22.4 %, from NMOS mirrors near triode.
      - serious
      - PMOS line at 31 squares of 10/10 um for each IREF, NMOS mirrors of stacked 8.4/8.4 um devices, wide-swing input cascode, amplifier pair of W/L = 2 (design failures, sections 2.7 and 2.8).
      - splitter bench; ratio bench with rows ratio_source, ratio_sink and their 20-sample sigma rows
-     - Coarse within 0.5 % at every corner and decade. Sink-to-coarse within 0.08 % at tt and ss_cold at 1.08 V, and with ff transistors at 85 C -0.22 % (1 kOhm) and -0.11 % (100 kOhm) at 1.08 V, -0.08 and -0.13 % at 1.32 V (splitter bench, schematic, 2026-12-24). Through the DACs the ratio is -0.381 % at 100 kOhm ff_hot, so ratio_sink stays open (ratio bench).
+     - Coarse within 0.5 % at every corner and decade. Sink-to-coarse within 0.08 % at tt and ss_cold at 1.08 V, and with ff transistors at 85 C -0.22 % (1 kOhm) and -0.11 % (100 kOhm) at 1.08 V, -0.08 and -0.13 % at 1.32 V (splitter bench, schematic, 2026-12-24). The sink reference is now fed from the coarse array, so the splitter is common to both sides of that ratio; through the DACs it is -0.251 % at 100 kOhm ff_hot, so ratio_sink stays open (ratio bench, whole run at db0d3ac; design failures, section 2.14).
    * - S5
      - Sink units of W/L near 55 leave the sink gate line at 0.071 V at 100 kOhm ff_hot, below the op-amp's range.
      - serious
@@ -124,7 +124,7 @@ run that covers it, with its status in the present design.
      - serious
      - Loop benches take track = 0; the splitter amplifier is opened between its ports amp_out and amp_in; the closed-loop step runs in every loop bench.
      - rows pm_coarse_search, pm_source_search, pm_sink (both states) and pm_splitter; overshoot_pct printed by every loop bench
-     - Coarse search-state loop 64.7 degrees or more, source 74.9, sink 79.1 and splitter 58.6 degrees or more (loop benches, schematic; the coarse loop on the extracted coarse DAC in the whole sign-off run of 2026-12-24).
+     - Coarse search-state loop 67.7 degrees or more, source 74.8, sink 80.1 and splitter 63.1 degrees or more (loop benches, schematic; the coarse loop on the extracted coarse DAC in the whole sign-off run of 2026-12-25 at db0d3ac).
    * - S8
      - Comparator hysteresis of 4.0 to 9.7 mV over IREF and corners.
      - minor
@@ -136,25 +136,25 @@ run that covers it, with its status in the present design.
      - serious
      - A per-unit view, sink_array_units with the cell sink_unit, written from sink_array.spice by python3 -m bhanose.units and listed under names of its own. The sink's mismatch is taken from it: the sink_unit_spread bench measures one unit's spread over 128 separate units, and the model draws the sink's bits and reference as independent units with it, about a full scale that carries the sample's reference current and the nominal array gain (architecture, section 6.3).
      - row sink_views (the two views without mismatch, reference and array gain at each decade, at most 0.01 %); tests/test_units.py (the generator's output is current, units per bit, segments per unit and sizes, every other line); sink_unit_spread bench (make records); rows ratio_sink_mismatch_1k, _10k and _100k on the model bench
-     - The views agree to 0.000 % at ss_cold and ff_hot (sink_views bench, signoff sim on 2026-12-24, schematic). One unit spreads 0.75 to 0.82 % at 1 kOhm, 1.24 to 1.51 % at 10 kOhm and 1.39 to 1.99 % at 100 kOhm, and groups of 1 to 64 units spread as independent units do (20 samples at each corner, datasheet, section 5.7). The coarse and source arrays and the splitter were measured the same way (unit_draws bench): their shared draws add 0.008 to 0.03 % to a 0.30 % budget, so they keep their m form, and merging the extracted coarse array costs 0.01 to 0.02 % (0.011 to 0.035 % on the coarse gain's sigma over 80 seeds at ss_cold; design failures, section 2.13).
+     - The views agree to 0.000 % at tt, ss_cold and ff_hot (sink_views bench, whole sign-off run of 2026-12-25 at db0d3ac, schematic). One unit spreads 0.75 to 0.82 % at 1 kOhm, 1.24 to 1.51 % at 10 kOhm and 1.39 to 1.99 % at 100 kOhm, and groups of 1 to 64 units spread as independent units do (20 samples at each corner, datasheet, section 5.7). The coarse and source arrays and the splitter were measured the same way (unit_draws bench): their shared draws add 0.008 to 0.03 % to a 0.30 % budget, so they keep their m form, and merging the extracted coarse array costs 0.01 to 0.02 % (0.011 to 0.035 % on the coarse gain's sigma over 80 seeds at ss_cold; design failures, section 2.13).
    * - S10
      - Splitter NMOS mirror drains at 68 mV at 100 kOhm ff_hot, so each mV of amplifier offset moves the sink-to-coarse ratio about 0.4 %: -0.604 % there.
      - serious
      - Drains lifted to 0.25 V (eight thermal voltages) under matched cascodes, with the amplifier driving the gate line. The ratio went to -0.200 %, but the drains were not the cause, and the variant lost four loop_splitter operating points and took the coarse loop to 47 degrees, so it was not kept (design failures, section 2.9).
      - row ratio_sink at every corner and decade; rows ratio_sink_mismatch_1k, _10k and _100k at every corner
-     - Open, with three more variants recorded (design failures, section 2.12). The operating point traced the splitter's part to the gate-edge junction leakage of its PMOS feed cascode, whose drain sits on the NMOS gate line, against that of the sink cascode at 0.70 V. The cascodes now run at L = 1 um with half the width, and the ratio reads -0.381 % at 100 kOhm ff_hot (from -0.604 %) and -0.169 % at 1 kOhm ff_hot (ratio bench, schematic with the extracted coarse DAC): -0.127 % the splitter's (splitter bench) and -0.254 % the two DACs' own (the sink op-amp's offset under gate-line leakage, the sink switches' gate tunnelling, the coarse array's gain). ratio_sink_mismatch runs at every corner.
+     - Open, with three more variants recorded (design failures, section 2.12) and a fourth step (section 2.14). The operating point traced the splitter's part to the gate-edge junction leakage of its PMOS feed cascode, whose drain sits on the NMOS gate line, against that of the sink cascode at 0.70 V; the cascodes at L = 1 um with half the width took the ratio from -0.604 to -0.381 % at 100 kOhm ff_hot. The sink reference is now fed from 96 units of the coarse array, so the splitter, the coarse reference and the coarse op-amp's offset are common to both sides: the ratio reads -0.251 % at 100 kOhm ff_hot and -0.090 % at 1 kOhm ff_hot (ratio bench, schematic with the extracted coarse DAC, whole run at db0d3ac). About 0.10 % of the rest is the feed units' drain under the sink op-amp's offset (VR 65.9 mV above VS there; -0.158 % with the feed's drain held at VS in a scratch deck), the remainder the sink DAC's own gate-line leakage and switch gate tunnelling at 85 C. ratio_sink_mismatch runs at every corner.
    * - S11
      - VS 13 mV high at code 144 at 100 kOhm ff_hot, coarse code 141, model 1.50 pp off the channel there.
      - serious
      - Every current into VS was metered. 10 mV came from the benches' 100 MOhm resistor on the reference pin (11 nA beside 778 nA of IREF), now 1 GOhm (10 GOhm slowed the start-up at 100 kOhm ss_cold from 275 to 346 us). The source DAC's on-side switch junctions leak 7.8 nA into VS at 85 C, which the model now takes from its block runs at code 0. The coarse DAC's own +0.39 % is in the model already.
      - startup bench; row model_agreement_decades
-     - Met: VS settles at 0.6989, 0.6999 and 0.7011 V at 100 kOhm (tt, ss_cold, ff_hot; startup bench, 2026-12-24), the search finds code 143 at every corner and decade, and the model follows the channel within 0.71 pp (row model_agreement_decades, whole sign-off run of 2026-12-24). The run at 100 kOhm, tt, Rs/R0 = 4, which the exact IREF had sent searching without end, now tracks one step every other clock (design failures, section 5.10) and meets its rows.
+     - Met: VS settles at 0.6998, 0.7003 and 0.7033 V at 100 kOhm (tt, ss_cold, ff_hot; startup bench, 2026-12-25, with the coarse gain at +0.20 % there since the sink reference is fed from the coarse array), the search finds code 143 at every corner and decade, and the model follows the channel within 0.71 pp (row model_agreement_decades, whole sign-off run of 2026-12-25 at db0d3ac). The run at 100 kOhm, tt, Rs/R0 = 4, which the exact IREF had sent searching without end, now tracks one step every other clock (design failures, section 5.10) and meets its rows.
    * - S12
      - Model agreement shown at 10 kOhm only.
      - minor
      - Project row from the channel runs at 1 and 100 kOhm.
      - row model_agreement_decades (at most 1 pp)
-     - Met: 0.71 pp at worst over the twelve runs at 1 and 100 kOhm (whole sign-off run of 2026-12-24).
+     - Met: 0.71 pp at worst over the twelve runs at 1 and 100 kOhm (whole sign-off run of 2026-12-25 at db0d3ac).
    * - S13
      - The model's bits came out a sixth wider than measured, and its DAC seeds were seed, seed + 1 and seed + 2, so samples shared draw streams.
      - serious
@@ -166,7 +166,7 @@ run that covers it, with its status in the present design.
      - serious
      - One per-unit operating point was timed first (4 min 40 s at ss_cold against 5 s as written), so the per-unit view runs only in the sink_views and sink_unit_spread benches, and the model takes the unit spread (design failures, section 8.1). The measured parts at 100 kOhm, ss_cold: sink reference against its array 0.28 %, splitter 0.25 % (100 samples), coarse reference against its array about 0.20 % (estimated from the kit's threshold coefficient at gm/I near 35 per volt).
      - rows error_model and ratio_sink_mismatch_1k, _10k, _100k; CI time in the README
-     - error_model met: 2.87 % (tt), 3.61 % (ss_cold), 4.38 % (ff_hot). The sink reference now has 128 units (design failures, section 2.10) and the splitter's NMOS input and coarse mirrors 2.25 times the area (section 2.11), and the sink-to-coarse sigma at 100 kOhm is 0.27, 0.32 and 0.27 % (tt, ss_cold, ff_hot; model bench, 20 samples a corner, signoff sim on 2026-12-24), so ratio_sink_mismatch_100k is met at every corner. The 0.30 % aim is missed at ss_cold, 0.31 % at 10 kOhm and 0.32 % at 100 kOhm (stretch rows ratio_sink_aim_10k and _100k). The parts at 100 kOhm ss_cold, measured over 80 seeds of the DAC deck with the kit's mismatch switched off group by group (design failures, section 2.13): the splitter 0.20 %, the coarse reference against its merged array 0.20 % (0.19 % unmerged), and the sink reference against its array about 0.22 % (one unit 1.99 % over 128 and 255 units), about 0.36 % together; the model bench over 80 samples reads 0.161, 0.257 and 0.343 % at 1, 10 and 100 kOhm. Four steps were weighed and none kept: a 256-unit sink reference (0.313 % at 100 kOhm on the model), an unmerged view of the coarse array (no better over 20 samples), and coarse units of 1.5 to 2.25 times the area, which took the coarse loop from 61.9 to between 56.7 and 37.8 degrees at 1 kOhm ff_hot, Rs/R0 = 4 (schematic) and slowed its start-up. The aim needs the three parts about halved in variance, with the coarse op-amp compensated again for the larger gate line. CI time is in the README.
+     - Met for the rows; the CI time is not. error_model reads 1.41 % (tt), 1.76 % (ss_cold) and 2.48 % (ff_hot), and the sink-to-coarse sigma is 0.15 / 0.21 / 0.16 % (tt), 0.15 / 0.23 / 0.19 % (ss_cold) and 0.14 / 0.19 / 0.13 % (ff_hot) at 1 / 10 / 100 kOhm (model bench, 20 samples a corner, whole sign-off run of 2026-12-25 at db0d3ac), so the 0.30 % aim is met at every corner and decade (stretch rows ratio_sink_aim_1k, _10k and _100k). The steps before: a 128-unit sink reference (design failures, section 2.10) and the splitter's NMOS input and coarse mirrors at 2.25 times the area (section 2.11) left 0.31 and 0.32 % at 10 and 100 kOhm ss_cold; the parts there, over 80 seeds of the DAC deck with the kit's mismatch switched off group by group (section 2.13), were the splitter 0.20 %, the coarse reference against its merged array 0.20 % and the sink reference against its array about 0.22 %; further steps were weighed and not kept (a 256-unit sink reference, an unmerged view of the coarse array, coarse units of 1.5 to 2.25 times the area). The kept step takes the sink reference from 96 units on the coarse gate line (section 2.14), which leaves the splitter and the coarse reference out of the ratio; the coarse op-amp's Miller capacitor went to 2.4 pF for the tracking margin. CI time: the whole run took 54 min 39 s on this machine on 2026-12-25, over 30 minutes, while the same channel run of the design before and of this one took the same time side by side (README, section 2).
 
 2 Changes to the architecture
 =============================

@@ -422,6 +422,22 @@ read a sink full scale of -11 nA at 1 kOhm, which the model refuses. The
 rows' 20 samples solve; the 80-sample run was not repeated on the final
 design, and the deck's start was not mended.
 
+The whole run at db0d3ac (schematic blocks with the extracted coarse DAC)
+reads the sink-to-coarse ratio at -0.072, -0.038 and -0.251 % at worst at tt,
+ss_cold and ff_hot (ratio bench; -0.090 and -0.103 % at 1 and 10 kOhm
+ff_hot), from -0.114, -0.131 and -0.381 %, so ratio_sink stays open at
+100 kOhm ff_hot. There VR of the sink DAC sits 65.9 mV above VS, and in a
+scratch deck that held the feed's drain at VS through an ideal copy the ratio
+read -0.158 %: about 0.10 % is the feed units' drain under the sink op-amp's
+offset. The sigma of the sink-to-coarse ratio over the model bench's 20
+samples is 0.15 / 0.21 / 0.16 % (tt), 0.15 / 0.23 / 0.19 % (ss_cold) and
+0.14 / 0.19 / 0.13 % (ff_hot) at 1 / 10 / 100 kOhm, from up to 0.32 %, so the
+0.30 % aim of the stretch rows is met at every corner, and error_model reads
+1.41, 1.76 and 2.48 % (from 2.87, 3.61 and 4.38 %). ratio_source reads
+-0.119 % at worst (100 kOhm ff_hot), where the coarse gain is +0.204 %, and
+the source-to-coarse sigma at 100 kOhm on the model bench is
+0.32, 0.38 and 0.49 % (tt, ss_cold, ff_hot), which no row bounds.
+
 3 Hysteresis comparator
 =======================
 
@@ -1165,6 +1181,22 @@ pm_coarse_search, whose run points differ in loop_transient, each ran that
 point into a folder of its own, so two return-ratio files were found. The
 script now asks for loop_transient = 0 as well, so both rows run one point;
 the figure is the return ratio alone.
+
+7.22 Bits bench from a wrong operating point
+--------------------------------------------
+
+With the sink reference fed from the coarse DAC (section 2.14), two of the
+bits bench's 20 samples at ss_cold (samples 1 and 16) read the coarse bit 1
+at a tenth of its share and the sink's at -0.1 nA, and the record refused
+them, so model/bit_spread_ss_cold.txt was written from 18 samples. Each code's
+sweep started at the 1 kOhm IREF from the 100 kOhm point of the sweep before,
+a hundredfold step: gmin and source stepping failed, and ngspice's transient
+fallback settled on a wrong state. The same code alone solved from a fresh
+start. The deck now sweeps every other code back up from the 100 kOhm IREF,
+so that each sweep starts from the last point of the one before with one code
+changed; samples 1 and 2 at ss_cold then read every bit near its share
+(signoff sim of the bits bench, 2 samples). The bit-spread files were not
+made again, so the ss_cold file still holds 18 samples.
 
 8 Per-unit view of the sink array
 =================================

@@ -50,8 +50,8 @@ at coarse offsets of 0, 1 and 2 are averaged.
 ## 2 Results
 
 The figures below come from the whole run `make test` in `.ci/run` on a fresh
-clone on 2026-12-24 (commit 9258cc3, whose rows' worst figures equal those of
-the run at a36c99b; see the end of this section), on this design, unless a row says otherwise. The coarse
+clone on 2026-12-25 (commit db0d3ac), on this design, unless a row says
+otherwise. The coarse
 array and coarse op-amp are drawn, so every bench simulates their extracted
 netlist (capacitance only, the array's parallel units merged); every other
 block is schematic with estimated wire loads. The corners are tt (1.2 V,
@@ -63,12 +63,12 @@ the controller in Icarus through d_cosim, from a supply ramp with reset held
 
 | Row (limit) | Rs/R0 | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| error_typical, Rs/R0 error at typical (at most 3 %) | 0.25 | 0.09 % | | | met, extracted coarse DAC |
+| error_typical, Rs/R0 error at typical (at most 3 %) | 0.25 | 0.00 % | | | met, extracted coarse DAC |
 | | 4 | 0.00 % | | | met, extracted coarse DAC |
-| error_corners, Rs/R0 error at every corner (at most 5 %) | 0.25 | 0.09 % | 0.00 % | 0.00 % | met, extracted coarse DAC |
-| | 4 | 0.00 % | 0.35 % | 0.35 % | met, extracted coarse DAC |
+| error_corners, Rs/R0 error at every corner (at most 5 %) | 0.25 | 0.00 % | 0.09 % | 0.26 % | met, extracted coarse DAC |
+| | 4 | 0.00 % | 0.00 % | 0.35 % | met, extracted coarse DAC |
 | power, supply power less the sensor current (at most 1.7 mW at typical) | 4 | 0.97 mW | 0.87 mW | 1.07 mW | met |
-| error_typical_2pct, stretch (at most 2 %) | 0.25 and 4 | 0.09 % | | | met, extracted coarse DAC |
+| error_typical_2pct, stretch (at most 2 %) | 0.25 and 4 | 0.00 % | | | met, extracted coarse DAC |
 | baseline_code, project row (122 to 166) | 0.25 and 4 | 143 | 143 | 143 | met at every decade |
 
 The table below gives the channel at the other two decades (rows
@@ -77,12 +77,12 @@ baseline_code, same run), with the coarse code of the search and the power.
 
 | R0 | Rs/R0 | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| 1 kOhm | 0.25 | 0.09 %, 0.00 pp, code 143, 9.62 mW | 0.09 %, 0.09 pp, code 143, 8.65 mW | 0.09 %, 0.09 pp, code 143, 10.58 mW |
-| 1 kOhm | 4 | 0.00 %, 0.00 pp, code 143 | 0.00 %, 0.00 pp, code 143 | 0.70 %, 0.00 pp, code 143 |
-| 100 kOhm | 0.25 | 0.61 %, 0.52 pp, code 143, 0.097 mW | 0.35 %, 0.26 pp, code 143, 0.087 mW | 0.35 %, 0.09 pp, code 143, 0.109 mW |
-| 100 kOhm | 4 | 0.70 %, 0.00 pp, code 143 | 0.70 %, 0.35 pp, code 143 | 2.12 %, 0.71 pp, code 143 |
+| 1 kOhm | 0.25 | 0.00 %, 0.09 pp, code 143, 9.63 mW | 0.00 %, 0.00 pp, code 143, 8.65 mW | 0.09 %, 0.09 pp, code 143, 10.60 mW |
+| 1 kOhm | 4 | 0.00 %, 0.00 pp, code 143 | 0.00 %, 0.00 pp, code 143 | 0.35 %, 0.35 pp, code 143 |
+| 100 kOhm | 0.25 | 0.26 %, 0.00 pp, code 143, 0.097 mW | 0.35 %, 0.35 pp, code 143, 0.087 mW | 0.26 %, 0.00 pp, code 143, 0.109 mW |
+| 100 kOhm | 4 | 0.35 %, 0.35 pp, code 143 | 0.35 %, 0.35 pp, code 143 | 1.77 %, 0.71 pp, code 143 |
 
-The rows error_decades (2.12 % at worst), model_agreement_decades (0.71 pp at
+The rows error_decades (1.77 % at worst), model_agreement_decades (0.71 pp at
 worst) and baseline_code are met at every run point.
 
 Every run finds coarse code 143 with one coarse search and its gas response
@@ -91,16 +91,17 @@ and a window exit three samples on one side, because VS there settles with
 2.8 us and the comparator answers in 1.7 us at tt, longer than the half clock
 between a step and the next sample; one step a clock swung the sink code over
 five codes and out of the window without end at tt, Rs/R0 = 4 (design
-failures, section 5.10). The 2.12 % at 100 kOhm ff_hot with Rs/R0 = 4 comes
-mostly from the sink-to-coarse ratio there (-0.38 %, row ratio_sink), which
+failures, section 5.10). The 1.77 % at 100 kOhm ff_hot with Rs/R0 = 4 comes
+mostly from the sink-to-coarse ratio there (-0.25 %, row ratio_sink), which
 Rs/R0 = 4 multiplies by three. Power at 1 kOhm is mostly the idle source DAC's
 dump current; the specification sets no bar there. The benches' reference
 source has 1 GOhm, as a cascoded current source has (design failures, section
-5.9). A complete channel run lasts 0.9 to 2.1 ms of simulated time and 4 to 7
-minutes of CPU; the 1 kOhm runs use the kit's reltol of 1e-4, the others
-1e-3. The gate lines settle before the first coarse code with a margin of
-1.72 (100 kOhm ss_cold) to 9.5 (start_margin, the time of the first code over the last
-movement of any gate line by 1 mV).
+5.9). A complete channel run lasts 0.9 to 2.2 ms of simulated time and 9 to
+14 minutes of wall time with eight runs on the eight cores of this machine in
+the run above; the 1 kOhm runs use the kit's reltol of 1e-4, the others 1e-3.
+The gate lines settle before the first coarse code with a margin of 1.55
+(100 kOhm ss_cold) to 8.5 (start_margin, the time of the first code over the
+last movement of any gate line by 1 mV).
 
 The DAC, loop and block rows follow, each as the worst point over R0 of 1, 10
 and 100 kOhm (and Rs/R0 of 0.25 and 4 for the loops, in both sense states where
@@ -108,38 +109,39 @@ the row says so).
 
 | Row (limit) | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|
-| dac_flatness, coarse full-scale shift over VS of 0.65 to 0.75 V (at most 0.5 %) | 0.020 % | 0.025 % | 0.014 % | met, extracted |
-| pm_coarse, phase margin (at least 55 deg) | 63.9 deg | 66.6 deg | 58.4 deg | met, extracted |
-| pm_coarse_search, project row, vref sensed (at least 55 deg) | 66.6 deg | 70.2 deg | 64.7 deg | met, extracted |
-| pm_source (at least 55 deg) | 74.1 deg | 76.8 deg | 72.5 deg | met |
-| pm_source_search, project row | 76.6 deg | 79.6 deg | 74.9 deg | met |
-| pm_sink (at least 55 deg) | 76.9 deg | 76.4 deg | 76.4 deg | met |
-| pm_sink_search, project row | 80.4 deg | 79.1 deg | 80.6 deg | met |
-| pm_sink_ff_low_vdd, project row, ff at 1.08 V and 85 C (at least 55 deg) | | | 75.2 deg | met |
-| pm_splitter, project row (at least 55 deg) | 68.9 deg | 74.3 deg | 58.6 deg | met |
-| ratio_source, source-to-coarse full-scale ratio (+/-0.15 %) | 0.018 % | 0.016 % | -0.117 % | met |
-| ratio_sink, sink-to-coarse full-scale ratio (+/-0.15 %) | -0.114 % | -0.131 % | -0.381 % | not met at ff_hot, open |
-| ratio_source_mismatch, sigma of 20 samples, arrays as written (at most 0.37 %) | 0.29 % | | | met |
-| ratio_sink_mismatch_1k, _10k and _100k, sigma of the model bench's 20 samples, sink drawn unit by unit (at most 0.37 %) | 0.19 / 0.28 / 0.27 % | 0.20 / 0.31 / 0.32 % | 0.19 / 0.25 / 0.27 % | met |
-| ratio_sink_aim_1k, _10k and _100k, stretch, the same samples against the architecture's aim (at most 0.30 %) | met | 0.31 and 0.32 % at 10 and 100 kOhm | met | missed at ss_cold, gates nothing; design failures, section 2.13 |
+| dac_flatness, coarse full-scale shift over VS of 0.65 to 0.75 V (at most 0.5 %) | 0.019 % | 0.024 % | 0.014 % | met, extracted |
+| pm_coarse, phase margin (at least 55 deg) | 67.1 deg | 71.5 deg | 59.9 deg | met, extracted |
+| pm_coarse_search, project row, vref sensed (at least 55 deg) | 72.1 deg | 76.2 deg | 67.7 deg | met, extracted |
+| pm_source (at least 55 deg) | 74.3 deg | 76.9 deg | 72.5 deg | met |
+| pm_source_search, project row | 76.6 deg | 79.6 deg | 74.8 deg | met |
+| pm_sink (at least 55 deg) | 77.8 deg | 79.4 deg | 79.0 deg | met |
+| pm_sink_search, project row | 81.7 deg | 82.9 deg | 80.1 deg | met |
+| pm_sink_ff_low_vdd, project row, ff at 1.08 V and 85 C (at least 55 deg) | | | 81.0 deg | met |
+| pm_splitter, project row (at least 55 deg) | 69.4 deg | 74.4 deg | 63.1 deg | met |
+| ratio_source, source-to-coarse full-scale ratio (+/-0.15 %) | 0.018 % | 0.016 % | -0.119 % | met |
+| ratio_sink, sink-to-coarse full-scale ratio (+/-0.15 %) | -0.072 % | -0.038 % | -0.251 % | not met at ff_hot, 100 kOhm, open |
+| ratio_source_mismatch, sigma of 20 samples, arrays as written (at most 0.37 %) | 0.32 % | | | met |
+| ratio_sink_mismatch_1k, _10k and _100k, sigma of the model bench's 20 samples, sink drawn unit by unit (at most 0.37 %) | 0.15 / 0.21 / 0.16 % | 0.15 / 0.23 / 0.19 % | 0.14 / 0.19 / 0.13 % | met |
+| ratio_sink_aim_1k, _10k and _100k, stretch, the same samples against the architecture's aim (at most 0.30 %) | met | met | met | met at every corner and decade |
 | sink_views, sink array as written against its per-unit view without mismatch (at most 0.01 %) | 0.000 % | 0.000 % | 0.000 % | met |
 | hysteresis, project row (5 to 9 mV) | 8.7 mV | | 5.2 mV at 1.08 V | met |
 | window_upper and window_lower, stretch (14 to 26 mV, 20 samples at tt) | 20.4 to 21.5 mV | | | met |
 | logic_reset, unknown controller outputs after reset (0) | 0 | | | met |
 
 The closed-loop step of the tracking-state loop rows overshoots by at most
-16.3 %, at the coarse loop's 58.4-degree point (1 kOhm ff_hot, Rs/R0 = 4), in
-71 of their 72 runs; in the sink loop's run at 100 kOhm ff_hot, Rs/R0 = 0.25,
+11.1 %, at the coarse loop's 59.9-degree point (1 kOhm ff_hot, Rs/R0 = 4), in
+71 of their 72 runs, with a 1 TOhm shunt on every node during the transients
+(design failures, section 2.14); in the sink loop's run at 100 kOhm ff_hot, Rs/R0 = 0.25,
 with the sink DAC idle, the runs with and without the step start from
 operating points that ngspice found by different methods, the bench's check
 that the step starts at rest fails, and the step gives no figure (design
 failures, section 4.17); no row reads it. The search-state and low-supply
 rows are judged by the return ratio alone, and `make loop-steps` runs their
-step outside CI. The sink gate line sits at 0.249 V at 100 kOhm
+step outside CI. The sink gate line sits at 0.248 V at 100 kOhm
 ff_hot with 0.104 V of margin to its op-amp's first stage (flatness bench). The
 coarse DAC's own configuration, signoff/coarse_dac.toml, shows zero DRC errors
 in the kit's deck, an LVS match for both cells, the flatness row met on the
-extracted netlist (0.025 % at worst), and its planted layout fault caught by
+extracted netlist (0.024 % at worst), and its planted layout fault caught by
 LVS: SIGNOFF PASS. The array, with the 96 units that feed the sink DAC's
 reference in its 20 by 21 core, measures 135.2 by 366.2 um and the op-amp,
 with its 40 by 40 um Miller capacitor, 78.0 by 61.1 um.
@@ -199,8 +201,8 @@ show an extreme being ignored.
 
 | Row (limit) | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|
-| error_model, worst Rs/R0 error of the model over 20 samples (at most 5 %) | 2.87 % | 3.61 % | 4.38 % | met |
-| model_agreement, model error less transistor error at 10 kOhm (at most 1 pp) | 0.35 pp | 0.00 pp | 0.00 pp | met |
+| error_model, worst Rs/R0 error of the model over 20 samples (at most 5 %) | 1.41 % | 1.76 % | 2.48 % | met |
+| model_agreement, model error less transistor error at 10 kOhm (at most 1 pp) | 0.09 pp | 0.09 pp | 0.35 pp | met |
 | logic_bench, failed checks of the controller testbench around the model (0) | 0 of 2,891, 4 listed misses | | | met |
 | flow_setup, worst setup slack, slow and fast Liberty with 5 % derate (at least 0) | 4994.9 ns | | | met |
 | flow_hold, worst hold slack (at least 0) | 0.101 ns | | | met |
@@ -213,36 +215,37 @@ after routing, on a die of 272.8 um square. The flow's
 own `make lvs` fails as installed and is left out, so the routed controller has
 no LVS.
 
-`make records` was run on 2026-12-24 on this design (model, from block runs
-with the extracted coarse DAC; datasheet, section 5.7), less its `make units`
-step, since no sink netlist changed and the model checks the unit-spread
-files' digests. Over Rs/R0 of 0.25 to 4 the model's worst error is 0.70 % at
-tt, 0.44 % at ss_cold and 1.41 % at ff_hot. Rs swept in 0.05 % steps around
-40 kOhm at R0 = 10 kOhm moves the result by at most 0.31 pp between neighbours
-(design review R6). Over each of the five IREF settings' bands, 0.58 to 1.834
-R0nom, every point reads, within 1.28 % at tt, 1.11 % at ss_cold and 2.25 % at
-ff_hot, and a slow drift of R0 in hold and responses that reverse are followed
-within 0.35 % once settled. The 1000-run sample record at 100 kOhm, ss_cold,
-Rs/R0 = 4 (design review R4), from the 20 samples of the model bench with each
-sample's bits drawn again 50 times, has a mean of +0.22 %, a sigma of 1.18 %
-and a worst of 3.62 %, with no run beyond 5 %. The bits bench gave the coarse
-and source bit spreads of the model's files again (20 samples at each corner).
-The sink_unit_spread bench (128 separate sink units of the per-unit view, 20
-samples at each corner, 2026-12-24; the bench holds no splitter) gives one unit a
-spread of 0.75 to 0.82 % at 1 kOhm, 1.24 to 1.51 % at 10 kOhm and 1.39 to
-1.99 % at 100 kOhm, and groups of 1 to 64 units spread as independent units do
-(datasheet, section 5.7). `make ratio-samples` was not run again.
+`make records` was run on 2026-12-25 on this design (model, from block runs
+with the extracted coarse DAC; datasheet, section 5.7), with its `make units`
+step, since the sink DAC's netlist changed. Over Rs/R0 of 0.25 to 4 the
+model's worst error is 0.70 % at tt, 0.15 % at ss_cold and 1.06 % at ff_hot.
+Rs swept in 0.05 % steps around 40 kOhm at R0 = 10 kOhm moves the result by
+at most 0.31 pp between neighbours (design review R6). Over each of the five
+IREF settings' bands, 0.58 to 1.834 R0nom, every point reads, within 1.28 % at
+tt, 0.56 % at ss_cold and 1.30 % at ff_hot, and a slow drift of R0 in hold and
+responses that reverse are followed within 0.70 % once settled (0.18 % but
+for a sink response that reverses at ff_hot). The 1000-run sample record at
+100 kOhm, ss_cold, Rs/R0 = 4 (design review R4), from the 20 samples of the
+model bench with each sample's bits drawn again 50 times, has a mean of
++0.10 %, a sigma of 0.92 % and a worst of 3.20 %, with no run beyond 5 %. The
+bits bench gave the coarse and source bit spreads of the model's files again
+(20 samples at tt and ff_hot; at ss_cold two samples read bit 1 from a wrong
+operating point and were refused, so model/bit_spread_ss_cold.txt holds 18;
+the bits deck was mended after it and was run again on those two samples
+only, design failures, section 7.22). The sink_unit_spread bench (128 separate sink
+units of the per-unit view, 20 samples at each corner, 2026-12-25; the bench
+holds no splitter and no coarse DAC) gives one unit the same spread as before,
+0.75 to 0.82 % at 1 kOhm, 1.24 to 1.51 % at 10 kOhm and 1.39 to 1.99 % at
+100 kOhm, and groups of 1 to 64 units spread as independent units do
+(datasheet, section 5.7); the unit-spread files changed in their sink DAC
+digest and in the nominal sink gain, by at most 0.0003 % of the full scale. `make
+ratio-samples` was not run again.
 
-The model bench was also run over 80 samples at each corner (`signoff sim
-signoff/bhanose.toml model --corner C --samples 80`, 2026-12-24, on this
-design; model from block runs with the extracted coarse DAC). Every sample
-gives a value once two block-deck faults that lost one sample a corner were
-mended (design failures, section 7.20). error_model reads 2.87, 3.61 and
-4.40 % at tt, ss_cold and ff_hot, and the sink-to-coarse sigma at 1, 10 and
-100 kOhm 0.156 / 0.233 / 0.292 % at tt, 0.161 / 0.257 / 0.343 % at ss_cold
-and 0.157 / 0.212 / 0.320 % at ff_hot: against the 0.30 % aim, 80 samples
-miss it at 100 kOhm ss_cold and ff_hot, where the rows' 20 samples miss it at
-10 and 100 kOhm ss_cold (design failures, section 2.13).
+The model bench was run over 80 samples at each corner on the design before
+the sink reference was fed from the coarse array (2026-12-24; design
+failures, section 7.20), and error_model read 2.87, 3.61 and 4.40 % there. It
+was not run over 80 samples on this design; one 80-sample run at ss_cold on
+an intermediate form of it lost a sample (design failures, section 2.14).
 
 Every open item is listed with its reason in `signoff/pending`, which CI prints.
 
@@ -305,24 +308,23 @@ units the sink-to-coarse sigma at tt is now 0.19 to 0.28 % over the three decade
 (model bench), against 0.40 to 0.69 % on the array as written, and Rs/R0 = 4
 multiplies it by three.
 
-`.ci/run` on a fresh clone with an empty HOME took 12 min 23 s of wall time on
-8 cores on 2026-12-24 (commit 9258cc3, after the model bench's deck mends of
-design failures, section 7.20) and passed, with the worst figure of every row
-as this section quotes it from the runs at 559955b and a36c99b, which had
-taken 28 min 12 s and 28 min 54 s. No bench's
-time step or tolerance changed between them; the machine was restarted, and
-each simulation took about half its former time. The coarse DAC's
+`.ci/run` on a fresh clone with an empty HOME took 54 min 39 s of wall time on
+8 cores on 2026-12-25 (commit db0d3ac) and passed: the coarse DAC's
 configuration gave SIGNOFF PASS, and the channel's SIGNOFF OPEN, with 30 of its
 31 specification items met and the one that failed, ratio_sink, on the open
 list; the three planted faults were caught. The channel is not signed off.
-Every loop point found its operating point, since the loop benches' reference
-current now has a compliance (design failures, section 4.17); the runs before,
-at commits 1b5a769 and 5691b89, had each lost one loop point and taken 35 min
-48 s and 43 min 42 s. The sink_views bench now takes about 2 minutes a corner
-(section 4.18), and the closed-loop steps and the 100 kOhm channel runs take
-fewer time steps (section 7.19). The run at commit ab99762, with those steps
-cut further, took 28 min 4 s and failed on a time step too small in one
-channel and one loop run (section 7.19).
+That is over the 30 minutes that the whole run is held to. For about 16 of
+its minutes two or three other simulations shared the eight cores (a bits
+bench of two samples, three single operating points, and the two channel runs
+below), some 35 of its 440 core-minutes. Its channel runs took 9 to 14
+minutes each, against 4 to 7 minutes of CPU in the runs before. The channel
+run at tt, 10 kOhm, Rs/R0 = 4 of the previous design (b77cf2f) and of this
+one, started side by side in the run's last quarter, took 10 min 2 s and 10 min 4 s,
+so the time came from the machine and not from the design; the machine's
+speed has changed between restarts before (the run at 9258cc3 took 12 min
+23 s, and those at 559955b and a36c99b 28 min 12 s and 28 min 54 s, with no
+bench's time step or tolerance changed between them). The whole run was not
+repeated on a quiet machine.
 
 ## 3 Building and testing
 

@@ -696,8 +696,9 @@ Every row of the specification's table is met.
 - The sink-to-coarse ratio at 100 kOhm ff_hot, -0.251 %, against 0.15 % (row
   ratio_sink; -0.103 % at 10 kOhm and -0.090 % at 1 kOhm ff_hot).
 
-The whole run of the sign-off took 54 min 39 s on this machine, over the
-30 minutes that it is held to (README, section 2). The bits bench's record at
+The whole run of the sign-off took 54 min 39 s on this machine, and 48 min
+11 s again with nothing else running, over the 30 minutes that it is held to
+(README, section 2). The bits bench's record at
 ss_cold holds 18 samples (section 5.7).
 
 Listed misses of the controller testbench, which do not count as failures,

@@ -166,7 +166,7 @@ run that covers it, with its status in the present design.
      - serious
      - One per-unit operating point was timed first (4 min 40 s at ss_cold against 5 s as written), so the per-unit view runs only in the sink_views and sink_unit_spread benches, and the model takes the unit spread (design failures, section 8.1). The measured parts at 100 kOhm, ss_cold: sink reference against its array 0.28 %, splitter 0.25 % (100 samples), coarse reference against its array about 0.20 % (estimated from the kit's threshold coefficient at gm/I near 35 per volt).
      - rows error_model and ratio_sink_mismatch_1k, _10k, _100k; CI time in the README
-     - Met for the rows; the CI time is not. error_model reads 1.41 % (tt), 1.76 % (ss_cold) and 2.48 % (ff_hot), and the sink-to-coarse sigma is 0.15 / 0.21 / 0.16 % (tt), 0.15 / 0.23 / 0.19 % (ss_cold) and 0.14 / 0.19 / 0.13 % (ff_hot) at 1 / 10 / 100 kOhm (model bench, 20 samples a corner, whole sign-off run of 2026-12-25 at db0d3ac), so the 0.30 % aim is met at every corner and decade (stretch rows ratio_sink_aim_1k, _10k and _100k). The steps before: a 128-unit sink reference (design failures, section 2.10) and the splitter's NMOS input and coarse mirrors at 2.25 times the area (section 2.11) left 0.31 and 0.32 % at 10 and 100 kOhm ss_cold; the parts there, over 80 seeds of the DAC deck with the kit's mismatch switched off group by group (section 2.13), were the splitter 0.20 %, the coarse reference against its merged array 0.20 % and the sink reference against its array about 0.22 %; further steps were weighed and not kept (a 256-unit sink reference, an unmerged view of the coarse array, coarse units of 1.5 to 2.25 times the area). The kept step takes the sink reference from 96 units on the coarse gate line (section 2.14), which leaves the splitter and the coarse reference out of the ratio; the coarse op-amp's Miller capacitor went to 2.4 pF for the tracking margin. CI time: the whole run took 54 min 39 s on this machine on 2026-12-25, over 30 minutes, while the same channel run of the design before and of this one took the same time side by side (README, section 2).
+     - Met for the rows; the CI time is not. error_model reads 1.41 % (tt), 1.76 % (ss_cold) and 2.48 % (ff_hot), and the sink-to-coarse sigma is 0.15 / 0.21 / 0.16 % (tt), 0.15 / 0.23 / 0.19 % (ss_cold) and 0.14 / 0.19 / 0.13 % (ff_hot) at 1 / 10 / 100 kOhm (model bench, 20 samples a corner, whole sign-off run of 2026-12-25 at db0d3ac), so the 0.30 % aim is met at every corner and decade (stretch rows ratio_sink_aim_1k, _10k and _100k). The steps before: a 128-unit sink reference (design failures, section 2.10) and the splitter's NMOS input and coarse mirrors at 2.25 times the area (section 2.11) left 0.31 and 0.32 % at 10 and 100 kOhm ss_cold; the parts there, over 80 seeds of the DAC deck with the kit's mismatch switched off group by group (section 2.13), were the splitter 0.20 %, the coarse reference against its merged array 0.20 % and the sink reference against its array about 0.22 %; further steps were weighed and not kept (a 256-unit sink reference, an unmerged view of the coarse array, coarse units of 1.5 to 2.25 times the area). The kept step takes the sink reference from 96 units on the coarse gate line (section 2.14), which leaves the splitter and the coarse reference out of the ratio; the coarse op-amp's Miller capacitor went to 2.4 pF for the tracking margin. CI time: the whole run took 54 min 39 s on this machine on 2026-12-25, and 48 min 11 s again with nothing else running, over 30 minutes, while the same channel run of the design before and of this one took the same time side by side (README, section 2).
 
 2 Changes to the architecture
 =============================

@@ -387,18 +387,18 @@ Three figures failed with it:
   Rs/R0 = 4 (from 62.3) and 60.9 at 100 kOhm ff_hot, Rs/R0 = 4 (from 72.4),
   against 55 (loop_coarse bench at the three corners, schematic blocks with
   the extracted coarse DAC). The gate line now also moves the sink DAC's
-  reference, and with the sink DAC tracking that is a second path to VS,
-  which raised the crossover from 237 to 278 kHz. A scratch deck that passed
-  the feed's DC to the sink reference through 1 MH and sent its AC to ground
-  through 1 F read 58.1 degrees: 5.3 degrees came from the sink path and the
-  rest from the 96 units' gate capacitance. A 100 kOhm resistor between the
+  reference, and with the sink DAC tracking that is a second path to VS. A
+  scratch deck that passed the feed's DC to the sink reference through 1 MH
+  and sent its AC to ground through 1 F read 58.1 degrees with the crossover
+  at 237 kHz, against 278 kHz with the path: 5.3 degrees came from the sink
+  path and the rest from the 96 units' gate capacitance. A 100 kOhm resistor between the
   gate line and the feed's gates gave 58.8 degrees, but the feed's gate
   current at 1 kOhm ff_hot, 8.5 nA, dropped 0.85 mV on it, about 0.6 % of the
   feed current, so it was not kept. The coarse op-amp's Miller capacitor went
   from 25 by 25 um (0.94 pF) to 40 by 40 um (2.4 pF), which took that
   crossover to 174 kHz: the least margin is now 59.9 degrees tracking and
-  67.7 degrees searching,
-  both at 1 kOhm ff_hot, Rs/R0 = 4 (loop benches at the three corners). The
+  67.7 degrees searching, both at 1 kOhm ff_hot, Rs/R0 = 4 (loop benches at
+  the three corners). The
   op-amp now measures 78.0 by 61.1 um.
 - The closed-loop step of two loop runs stopped on a time step too small at
   the splitter's coarse mirror drain (the source loop at 1 kOhm tt,

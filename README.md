@@ -323,8 +323,11 @@ one, started side by side in the run's last quarter, took 10 min 2 s and 10 min 
 so the time came from the machine and not from the design; the machine's
 speed has changed between restarts before (the run at 9258cc3 took 12 min
 23 s, and those at 559955b and a36c99b 28 min 12 s and 28 min 54 s, with no
-bench's time step or tolerance changed between them). The whole run was not
-repeated on a quiet machine.
+bench's time step or tolerance changed between them). The whole run was
+repeated on a fresh clone at 375cfab (these documents and the bits deck,
+which no row runs, changed) with nothing else on the machine: green again in
+48 min 11 s, with every row's figure as at db0d3ac, still over the
+30 minutes.
 
 ## 3 Building and testing
 

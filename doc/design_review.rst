@@ -148,7 +148,7 @@ run that covers it, with its status in the present design.
      - serious
      - Every current into VS was metered. 10 mV came from the benches' 100 MOhm resistor on the reference pin (11 nA beside 778 nA of IREF), now 1 GOhm (10 GOhm slowed the start-up at 100 kOhm ss_cold from 275 to 346 us). The source DAC's on-side switch junctions leak 7.8 nA into VS at 85 C, which the model now takes from its block runs at code 0. The coarse DAC's own +0.39 % is in the model already.
      - startup bench; row model_agreement_decades
-     - Met: VS settles at 0.6998, 0.7003 and 0.7033 V at 100 kOhm (tt, ss_cold, ff_hot; startup bench, 2026-12-25, with the coarse gain at +0.20 % there since the sink reference is fed from the coarse array), the search finds code 143 at every corner and decade, and the model follows the channel within 0.71 pp (row model_agreement_decades, whole sign-off run of 2026-12-25 at db0d3ac). The run at 100 kOhm, tt, Rs/R0 = 4, which the exact IREF had sent searching without end, now tracks one step every other clock (design failures, section 5.10) and meets its rows.
+     - Met: VS settles at 0.6998, 0.7003 and 0.7033 V at 100 kOhm (tt, ss_cold, ff_hot; startup bench, schematic blocks with the extracted coarse DAC, 2026-12-25, with the coarse gain at +0.20 % there since the sink reference is fed from the coarse array), the search finds code 143 at every corner and decade, and the model follows the channel within 0.71 pp (row model_agreement_decades, whole sign-off run of 2026-12-25 at db0d3ac). The run at 100 kOhm, tt, Rs/R0 = 4, which the exact IREF had sent searching without end, now tracks one step every other clock (design failures, section 5.10) and meets its rows.
    * - S12
      - Model agreement shown at 10 kOhm only.
      - minor

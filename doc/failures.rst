@@ -389,7 +389,8 @@ Three figures failed with it:
   the extracted coarse DAC). The gate line now also moves the sink DAC's
   reference, and with the sink DAC tracking that is a second path to VS. A
   scratch deck that passed the feed's DC to the sink reference through 1 MH
-  and sent its AC to ground through 1 F read 58.1 degrees with the crossover
+  and sent its AC to ground through 1 F (ngspice on the loop bench's deck of
+  10 kOhm ff_hot, Rs/R0 = 4, extracted coarse DAC) read 58.1 degrees with the crossover
   at 237 kHz, against 278 kHz with the path: 5.3 degrees came from the sink
   path and the rest from the 96 units' gate capacitance. A 100 kOhm resistor between the
   gate line and the feed's gates gave 58.8 degrees, but the feed's gate
@@ -408,12 +409,17 @@ Three figures failed with it:
   moves the two overshoots by 0.006 and 0.0005 points, and all 144 loop runs
   at the three corners give their margins; of the 72 closed-loop steps only
   the known sink step at 100 kOhm ff_hot, Rs/R0 = 0.25 gives none
-  (section 4.17).
+  (section 4.17). The shunt costs one run outside CI: the sink loop at
+  100 kOhm, Rs/R0 = 0.25, at the ff_hot_low_vdd crossing, whose step had
+  failed the check that it starts at rest, now finds no operating point for
+  its transient (time step too small) and counts as failed, though it prints
+  its margin of 84.2 degrees (make crossings).
 - The 96 units slow the coarse gate line, and the sink gate line now follows
   it: the slowest start-up at 10 kOhm is 65.5 us (ss_fast_rc crossing), so
   the start and ready counts at 10 kOhm are now 14 clocks (from 12). At
   1 kOhm the slowest is 22.5 us and at 100 kOhm 320 us, within 8 and 72
-  clocks (startup bench at the three corners and the four crossings).
+  clocks (startup bench at the three corners and the four crossings,
+  schematic blocks with the extracted coarse DAC).
 
 One model-bench run outside CI failed. Over 80 samples at ss_cold, with the
 feed drawn and the splitter's sink output still in place, sample 44 found no
@@ -436,7 +442,12 @@ samples is 0.15 / 0.21 / 0.16 % (tt), 0.15 / 0.23 / 0.19 % (ss_cold) and
 1.41, 1.76 and 2.48 % (from 2.87, 3.61 and 4.38 %). ratio_source reads
 -0.119 % at worst (100 kOhm ff_hot), where the coarse gain is +0.204 %, and
 the source-to-coarse sigma at 100 kOhm on the model bench is
-0.32, 0.38 and 0.49 % (tt, ss_cold, ff_hot), which no row bounds.
+0.32, 0.38 and 0.49 % (tt, ss_cold, ff_hot), which no row bounds. The feed's
+96 units are one instance with m = 96 in the schematic and one merged device
+in the extracted array, so they share the kit's length and width draws; for
+the 10/3 um coarse unit the unit_draws bench put such shared draws at 0.03 %
+at most of a ratio's spread (design review S9), and the feed was not drawn
+unit by unit.
 
 3 Hysteresis comparator
 =======================
@@ -1197,6 +1208,19 @@ so that each sweep starts from the last point of the one before with one code
 changed; samples 1 and 2 at ss_cold then read every bit near its share
 (signoff sim of the bits bench, 2 samples). The bit-spread files were not
 made again, so the ss_cold file still holds 18 samples.
+
+7.23 CI over 30 minutes, a third time
+-------------------------------------
+
+The whole run took 54 min 39 s at db0d3ac, with other simulations sharing
+the cores for about 16 of its minutes, and 48 min 11 s at 375cfab with
+nothing else running, against 12 min 23 s at 9258cc3. Its channel runs took
+9 to 14 minutes each against 4 to 7 minutes of CPU before. The channel run at
+tt, 10 kOhm, Rs/R0 = 4 of the design at b77cf2f and of this one, started side
+by side, took 10 min 2 s and 10 min 4 s, so the time came from the machine,
+whose speed has changed between restarts before (section 7.19 and the
+README). Nothing was changed for it; the bar of 30 minutes is not shown on
+this machine today.
 
 8 Per-unit view of the sink array
 =================================

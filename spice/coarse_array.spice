@@ -14,7 +14,10 @@ xrsw  vr   vss  dref vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=64
 * holds no mirror that only one side passes. The splitter, the coarse
 * reference and the coarse op-amp's offset are common to both sides; the feed
 * against the array is left. The feed's drain is the sink reference drain,
-* which the sink op-amp holds at VS, so the feed sits where the units sit.
+* which the sink op-amp holds at VS, so the feed sits where the units sit,
+* within that op-amp's offset: 65.9 mV at 100 kOhm ff_hot, which costs the
+* ratio about 0.10 % there through the feed's output resistance (ratio
+* bench, and a scratch copy with the feed's drain held at VS).
 xfeed dfeed gate vdd  vdd sg13_lv_pmos w=10u l=3u ng=1 m=96
 * replica of the unit switch, always on
 xfsw  feed  vss  dfeed vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=96

@@ -39,7 +39,8 @@ xsrp  sense track   vref vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 * reference, whose path through the sink loop back to VS raised the
 * crossover and took the tracking margin to 52.8 degrees at 10 kOhm ff_hot,
 * Rs/R0 = 4, with 25 x 25 um (0.94 pF); at 40 x 40 um the least margin is
-* 59.9 degrees, at 1 kOhm ff_hot, Rs/R0 = 4 (loop_coarse bench).
+* 59.9 degrees, at 1 kOhm ff_hot, Rs/R0 = 4 (loop_coarse bench at the three
+* corners on the extracted array and op-amp, 2026-12-25).
 xcc   gate  vr    cap_cmim w=40u l=40u
 
 .ends coarse_opamp

@@ -163,6 +163,9 @@ Track is high while it dithers, holds and tracks.
      - 24 to 30, about twice at 100 kOhm
      - one fine LSB a step, three windows at coarse offsets 0, 1 and 2, mean fine code in each
 
+While VS stays inside the window, the controller holds and reports no window,
+and Rs/R0 is 1 within the window's span, from vlo/vref to vhi/vref.
+
 The start count and a ready count, before which no fine search begins, are
 set with IREF for each R0 decade as twice the slowest gate-line start-up from
 the supply ramp (startup bench, `signoff sim` at every corner and at the
@@ -407,9 +410,14 @@ section 5.5, with the sink array drawn unit by unit.
 
 The window thresholds sit 20.4 to 21.5 mV above and below 0.70 V over 20
 mismatch samples at typical (window bench), against the stretch goal of
-20 +/- 6 mV. The hysteresis comparator's window spans 5.2 mV (100 kOhm, ff_hot,
-1.08 V) to 8.7 mV (100 kOhm, tt) over R0 of 1 to 100 kOhm and the three corners
-(comparator bench), against 7 mV within 2 mV.
+20 +/- 6 mV. The hysteresis comparator's window spans 5.2 mV (100 kOhm, ff
+transistors at 1.08 V and 85 C) to 8.7 mV (100 kOhm, tt) over R0 of 1 to
+100 kOhm and the three corners (comparator bench), against 7 mV within 2 mV.
+The bench ramps VS at 0.1 mV/us, so these figures include the comparator's
+delay. The static window, between the trip points of a slow sweep up and down,
+is narrower, most at 100 kOhm, where the comparator runs on IREF. There it
+misses 7 mV within 2 mV at ff_hot and with fast transistors at 1.08 V and
+85 C.
 
 5.4 Layout
 ----------

@@ -130,7 +130,7 @@ run that covers it, with its status in the present design.
      - minor
      - Input pair of W/L = 52, loads of W/L = 21, cross ratio 40/32 (design failures, section 3.2).
      - rows hysteresis and hysteresis_ff_low_vdd on the comparator bench
-     - 5.2 to 8.7 mV over three corners, four crossings and three decades (comparator bench, schematic).
+     - 5.2 to 8.7 mV over three corners, four crossings and three decades, with VS ramped at 0.1 mV/us and the comparator's delay included (comparator bench, schematic). The static window is narrower and misses 7 mV within 2 mV at 100 kOhm ff_hot.
    * - S9
      - The sink array's bits are written with m, and the kit draws each instance's length and width once whatever m is, so a bit of 0.13 um segments spreads like one unit (bit 7: 0.80 % against 0.137 % as 128 instances). The ratio and bits benches, the model and error_model inherited it.
      - serious

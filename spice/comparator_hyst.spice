@@ -25,7 +25,9 @@ xn_inn   side_p   vref     tail     vss  sg13_lv_nmos w=10u l=2.5u ng=1 m=13
 * high current, where the off side's cross device drops into triode, and at
 * 100 kOhm ff_hot, where the diodes sit at a few tens of mV. Loads of
 * W/L = 21 keep it within 5.2 to 8.7 mV over IREF and corners, 1.08 V at
-* ff_hot included.
+* ff_hot included, with VS ramped at 0.1 mV/us, which adds the comparator's
+* delay. The static window is narrower and misses 7 mV within 2 mV at
+* 100 kOhm ff_hot.
 xp_diop  side_p   side_p   vdd      vdd  sg13_lv_pmos w=1u l=1.5u ng=1 m=32   $ 48 um2: 0.32 mV sigma
 xp_dion  side_n   side_n   vdd      vdd  sg13_lv_pmos w=1u l=1.5u ng=1 m=32
 xp_crsp  side_p   side_n   vdd      vdd  sg13_lv_pmos w=1u l=1.5u ng=1 m=40

@@ -21,6 +21,8 @@ channel-length error of a plain mirror DAC.
 B is the mean coarse code of the baseline dither, C' the coarse code of a
 tracking window, and P and N the mean source and sink codes in it. Three windows
 at coarse offsets of 0, 1 and 2 are averaged.
+While VS stays inside the window, the controller holds and reports no window,
+and Rs/R0 is 1 within the window's span, from vlo/vref to vhi/vref.
 
 ## 1 Block diagram
 
@@ -124,7 +126,7 @@ the row says so).
 | ratio_sink_mismatch_1k, _10k and _100k, sigma of the model bench's 20 samples, sink drawn unit by unit (at most 0.37 %) | 0.15 / 0.21 / 0.16 % | 0.15 / 0.23 / 0.19 % | 0.14 / 0.19 / 0.13 % | met |
 | ratio_sink_aim_1k, _10k and _100k, stretch, the same samples against the architecture's aim (at most 0.30 %) | met | met | met | met at every corner and decade |
 | sink_views, sink array as written against its per-unit view without mismatch (at most 0.01 %) | 0.000 % | 0.000 % | 0.000 % | met |
-| hysteresis, project row (5 to 9 mV) | 8.7 mV | | 5.2 mV at 1.08 V | met |
+| hysteresis, project row, VS ramped at 0.1 mV/us with the comparator's delay included (5 to 9 mV) | 8.7 mV | | 5.2 mV at 1.08 V | met on the ramp; the static window is narrower and misses 7 mV within 2 mV at 100 kOhm ff_hot |
 | window_upper and window_lower, stretch (14 to 26 mV, 20 samples at tt) | 20.4 to 21.5 mV | | | met |
 | logic_reset, unknown controller outputs after reset (0) | 0 | | | met |
 
@@ -275,7 +277,7 @@ small), so that run printed a margin of 84.2 degrees but counts as failed
 | loop_sink, phase margin | 77.6 deg | ss_fast_rc, 100 kOhm, Rs/R0 = 4 |
 | loop_splitter, phase margin | 62.8 deg | ff_hot_low_vdd, 1 kOhm, Rs/R0 = 4 |
 | loops, closed-loop step overshoot | 10.1 % | loop_coarse, ff_hot_low_vdd, 1 kOhm, Rs/R0 = 4 |
-| comparator, hysteresis | 5.2 to 8.1 mV | |
+| comparator, hysteresis, VS ramped at 0.1 mV/us with the comparator's delay included | 5.2 to 8.1 mV | static window narrower, missing 7 mV within 2 mV at 100 kOhm ff_hot |
 | window, upper and lower threshold | 20.1 to 23.8 mV | |
 | flatness, coarse full-scale shift | 0.060 % at most | ff_hot_low_vdd, 1 kOhm |
 | flatness, coarse and sink gate-line margin | 0.069 V and 0.104 V at least | ff_slow_rc, 100 kOhm |

@@ -329,7 +329,10 @@ bench's time step or tolerance changed between them). The whole run was
 repeated on a fresh clone at 375cfab (these documents and the bits deck,
 which no row runs, changed) with nothing else on the machine: green again in
 48 min 11 s, with every row's figure as at db0d3ac, still over the
-30 minutes.
+30 minutes. At c7b4068 (documents and comments only changed) the whole run on
+a fresh clone with an empty HOME and nothing else running was green in
+33 min 9 s of wall time and 245 CPU-minutes, with the same sign-off results
+and ratio_sink again at -0.251 %, still over the 30 minutes.
 
 ## 3 Building and testing
 

@@ -415,9 +415,9 @@ transistors at 1.08 V and 85 C) to 8.7 mV (100 kOhm, tt) over R0 of 1 to
 100 kOhm and the three corners (comparator bench), against 7 mV within 2 mV.
 The bench ramps VS at 0.1 mV/us, so these figures include the comparator's
 delay. The static window, between the trip points of a slow sweep up and down,
-is narrower, most at 100 kOhm, where the comparator runs on IREF. There it
-misses 7 mV within 2 mV at ff_hot and with fast transistors at 1.08 V and
-85 C.
+is narrower, most at 100 kOhm, where the tail current is smallest (IREF/2,
+about 0.39 uA). There it misses 7 mV within 2 mV at ff_hot and with fast
+transistors at 1.08 V and 85 C.
 
 5.4 Layout
 ----------
